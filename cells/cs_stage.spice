@@ -17,8 +17,11 @@ xswo      SRCG   EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * Driver and output source
 * ----------------------------------------------------------------------------
 
-* W/L about 40 keeps Vgs above 0.37 V at ff, 85 C, slow range
-xdrv      OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* W/L about 40 keeps Vgs above 0.37 V at ff, 85 C, slow range. Three
+* fingers of 7 um, the width of its replica, so both use one model bin
+xdrv_a    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
+xdrv_b    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
+xdrv_c    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
 
 * three PMOS units a slice
 xsrc0a    OUT    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,12 +74,5 @@ xrz       OUT1   RZG    CZ     VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435
 
 * Miller capacitor, about 0.7 pF
 xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cwcz      CZ     VSS    5f
-cwrzg     RZG    VSS    5f
 
 .ends cs_stage

@@ -51,15 +51,41 @@ xtail7b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1
 * Input pair, four finger groups a side
 * ----------------------------------------------------------------------------
 
-* short and wide for headroom at ss and 0 C, n-well on the tail
-xinp0     FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp1     FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp2     FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp3     FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn0     FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn1     FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn2     FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn3     FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* short and wide for headroom at ss and 0 C, n-well on the tail. Each group
+* of 30/0.25 is four fingers of 7.5 um, all in the widest model bin as the
+* single device was, drawn S D S D S
+xinp0a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 
 * ----------------------------------------------------------------------------
 * Sink slices
@@ -131,14 +157,5 @@ xmirn4    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 a
 xmirn5    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirn6    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirn7    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cwtail    TAIL   VSS    10f
-cwfoldp   FOLDP  VSS    10f
-cwfoldn   FOLDN  VSS    10f
-cwmird    MIRD   VSS    10f
 
 .ends fc_stage

@@ -7,7 +7,4 @@
 xfc VDD VSS INP INN OUT1 VBP VBN VCP VCN EN ENB fc_stage
 xcs VDD VSS OUT1 OUT VBP VBN EN ENB cs_stage
 
-* estimated wire load, stage to stage
-cout1 OUT1 VSS 20f
-
 .ends ota_core

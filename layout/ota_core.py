@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ota_core.py    layout of the navy_slice amplifier core
+# ----------------------------------------------------------------------------
+
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "met4_label": (71, 5),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota_core")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+
+def square(layer, xc, yc, size):
+    box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*LAYERS[layer + "_label"])).insert(
+        db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Every transistor has its gates along x (W along x) and its source and
+# drain strips stacked in y. Each terminal is brought out as a vertical
+# metal-1 riser; the row's metal-2 tracks pick the risers up with vias.
+
+CONTACT = 0.17
+STRIP = 0.29            # licon with 0.06 to the gate on both sides
+RISER = 0.26
+PAD_TO_DIFF = 0.25      # poly licon to diffusion, and li spacing
+ENDCAP = 0.13
+
+
+class Device:
+
+    def __init__(self, name, kind, w, l, nf, drain, gate, source):
+        self.name, self.kind = name, kind
+        self.w, self.l, self.nf = w, l, nf
+        self.nets = {"d": drain, "g": gate, "s": source}
+        self.height = (nf + 1) * STRIP + nf * l
+        self.narrow = w < 1.2
+        self.left = CONTACT + PAD_TO_DIFF + 0.1
+        self.right = 0.35 + 0.45 + RISER / 2 + 0.02 if self.narrow else ENDCAP
+
+    def risers(self, x0):
+        if self.narrow:
+            xs, xd = x0 + self.w + 0.35, x0 + self.w + 0.8
+        else:
+            xs, xd = x0 + 0.25, x0 + self.w - 0.25
+        xg = x0 - PAD_TO_DIFF - CONTACT / 2
+        return {"g": xg, "s": xs, "d": xd}
+
+    def draw(self, x0, y0):
+        """Draw at diffusion corner (x0, y0); return [(net, x, y_contact)]."""
+        w, l, nf = self.w, self.l, self.nf
+        x1 = x0 + w
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        box("diff", x0, y0, x1, y0 + self.height)
+        box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + self.height + 0.125)
+        at = self.risers(x0)
+        pins = []
+
+        # source and drain strips
+        count = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
+        span = (count - 1) * 0.34
+        first = x0 + w / 2 - span / 2
+        for i in range(nf + 1):
+            yc = y0 + i * (STRIP + l) + STRIP / 2
+            term = "s" if i % 2 == 0 else "d"
+            for k in range(count):
+                square("licon", first + k * 0.34, yc, CONTACT)
+            xr = at[term]
+            left = first - CONTACT / 2 - 0.08
+            right = max(first + span + CONTACT / 2 + 0.08, xr + CONTACT / 2)
+            box("li", left, yc - CONTACT / 2, right, yc + CONTACT / 2)
+            square("mcon", xr, yc, CONTACT)
+            pins.append((self.nets[term], xr, yc))
+
+        # gates, joined by a poly spine at the left with one contact each
+        xg = at["g"]
+        for i in range(nf):
+            yb = y0 + (i + 1) * STRIP + i * l
+            yc = yb + l / 2
+            box("poly", xg - 0.165, yb, x1 + ENDCAP, yb + l)
+            box("poly", xg - 0.165, yc - 0.165, xg + 0.165, yc + 0.165)
+            square("licon", xg, yc, CONTACT)
+            square("li", xg, yc, 0.33)
+            square("mcon", xg, yc, CONTACT)
+            box("npc", xg - 0.185, yc - 0.185, xg + 0.185, yc + 0.185)
+            pins.append((self.nets["g"], xg, yc))
+        if nf > 1:
+            ylo = y0 + STRIP + l / 2
+            yhi = y0 + nf * STRIP + (nf - 1) * l + l / 2
+            box("poly", xg - 0.165, ylo, xg + 0.165, yhi)
+            box("npc", xg - 0.185, ylo - 0.185, xg + 0.185, yhi + 0.185)
+        return pins
+
+
+def tap_strip(kind, x0, y0, x1, y1, m0=None, m1=None):
+    """Tap of kind p (substrate) or n (well) on (x0, y0, x1, y1), with metal 1
+    along its long side, extended to m0..m1 where it must reach a trunk."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    box("tap", x0, y0, x1, y1)
+    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    along_x = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if along_x else (y1 - y0)
+    middle = ((x0 + x1) / 2, (y0 + y1) / 2)
+    for cut, pitch, margin in (("licon", 0.34, 0.24), ("mcon", 0.38, 0.1)):
+        count = int((length - margin - CONTACT) / pitch + 1e-6) + 1
+        for k in range(count):
+            offset = (k - (count - 1) / 2) * pitch
+            if along_x:
+                square(cut, middle[0] + offset, middle[1], CONTACT)
+            else:
+                square(cut, middle[0], middle[1] + offset, CONTACT)
+    if along_x:
+        box("li", x0, middle[1] - 0.125, x1, middle[1] + 0.125)
+        lo = x0 if m0 is None else min(m0, x0)
+        hi = x1 if m1 is None else max(m1, x1)
+        box("met1", lo, middle[1] - 0.17, hi, middle[1] + 0.17)
+    else:
+        # reaches into the strips that it joins at both ends
+        box("li", middle[0] - 0.125, y0 - 0.5, middle[0] + 0.125, y1 + 0.5)
+        box("met1", middle[0] - 0.17, y0 - 0.5, middle[0] + 0.17, y1 + 0.5)
+
+
+def mim(x0, y0, side):
+    """cap_mim_m3_1 of side x side um: bottom plate on metal 3, top on metal 4."""
+    box("capm", x0, y0, x0 + side, y0 + side)
+    box("met3", x0 - 0.14 - 0.01, y0 - 0.15, x0 + side + 0.15, y0 + side + 0.15)
+    box("met4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
+    count = int((side - 0.8) / 0.8) + 1
+    first = x0 + side / 2 - (count - 1) * 0.8 / 2
+    for i in range(count):
+        for k in range(count):
+            square("via3", first + i * 0.8, first - x0 + y0 + k * 0.8, 0.2)
+
+
+def via_stack(x, y, lower, upper):
+    """Vias from metal `lower` to metal `upper` at (x, y), with landing pads."""
+    for level in range(lower, upper):
+        cut = {1: ("via1", 0.15), 2: ("via2", 0.2), 3: ("via3", 0.2)}[level]
+        square(cut[0], x, y, cut[1])
+    for level in range(lower, upper + 1):
+        size = {1: 0.32, 2: 0.37, 3: 0.5, 4: 0.5}[level]
+        if lower < level < upper or level in (lower, upper):
+            box("met%d" % level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ----------------------------------------------------------------------------
+# Rows, tracks and trunks
+# ----------------------------------------------------------------------------
+# A row is a line of devices with a zone of metal-2 tracks beside it, one
+# track a net. Each track runs out to its net's metal-3 trunk at the left or
+# right of the arrays. Two half-rows facing each other keep separate zones,
+# so no two risers of different nets can overlap.
+
+GAP = 0.4               # between device extents in a row
+PITCH = 0.5             # metal-2 track pitch
+TRUNK = 0.8             # metal-3 trunk pitch
+
+LEFT = ["VSS", "VDD", "EN", "ENB", "VBN", "SINKG", "VBP", "TAILG", "SRCG",
+        "MIRG", "VCN", "VCP", "INP"]
+RIGHT = ["INN", "FOLDP", "FOLDN", "TAIL", "OUT1", "MIRD", "RZG", "OUT"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN", "EN", "ENB"]
+
+trunk_x = {}
+trunk_y = {net: [] for net in LEFT + RIGHT}
+tracks = []             # [y, net, [riser x]]
+
+
+def row_width(devices):
+    return sum(d.left + d.w + d.right for d in devices) + GAP * (len(devices) - 1)
+
+
+def place(devices, x_center, y0):
+    """Draw devices left to right, centred on x_center; return their pins."""
+    x = x_center - row_width(devices) / 2
+    pins = []
+    for device in devices:
+        x += device.left
+        pins += device.draw(x, y0)
+        x += device.w + device.right + GAP
+    return pins
+
+
+def zone(pins, y_first, step):
+    """Tracks for the nets of pins from y_first, one PITCH apart in the
+    direction of step (+1 up, -1 down); risers from each pin to its track."""
+    nets = []
+    for net, _, _ in pins:
+        if net not in nets:
+            nets.append(net)
+    at = {net: y_first + step * k * PITCH for k, net in enumerate(nets)}
+    rows = {net: [at[net], net, []] for net in nets}
+    for net, x, y in pins:
+        yt = at[net]
+        lo, hi = sorted((y, yt))
+        box("met1", x - RISER / 2, lo - 0.17, x + RISER / 2, hi + 0.17)
+        square("via1", x, yt, 0.15)
+        rows[net][2].append(x)
+    tracks.extend(rows.values())
+    return y_first + step * (len(nets) - 1) * PITCH
+
+
+def draw_tracks():
+    for y, net, xs in tracks:
+        ends = list(xs)
+        if net in trunk_x:
+            ends.append(trunk_x[net])
+            square("via2", trunk_x[net], y, 0.2)
+            trunk_y[net].append(y)
+        box("met2", min(ends) - 0.2, y - 0.15, max(ends) + 0.2, y + 0.15)
+
+
+def tie(net, y):
+    """Tap metal 1 at height y up to the trunk of net."""
+    via_stack(trunk_x[net], y, 1, 3)
+    trunk_y[net].append(y)
+
+
+def draw_trunks(y_top):
+    for net, ys in trunk_y.items():
+        if not ys:
+            continue
+        x = trunk_x[net]
+        hi = y_top if net in PORTS else max(ys) + 0.25
+        box("met3", x - 0.2, min(ys) - 0.25, x + 0.2, hi)
+        if net in PORTS:
+            label("met3", net, x, y_top - 0.3)
+
+
+# ----------------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------------
+
+ORDER = [6, 4, 2, 0, 1, 3, 5, 7]    # slice 0 nearest the middle
+
+
+def dummy(kind, w, l, nf, net):
+    return Device("dummy", kind, w, l, nf, net, net, net)
+
+
+def unit_gate(k, first, rest):
+    return first if k == 0 else rest
+
+
+def sink_rows():
+    def sink(side, k, unit):
+        return Device("xsink%s%d%s" % (side, k, unit), "n", 3, 12, 1,
+                      "FOLD" + side.upper(), unit_gate(k, "VBN", "SINKG"), "VSS")
+    lower, upper = [dummy("n", 3, 12, 1, "VSS")], [dummy("n", 3, 12, 1, "VSS")]
+    for k in ORDER:
+        lower += [sink("p", k, "a"), sink("n", k, "a")]
+        upper += [sink("n", k, "b"), sink("p", k, "b")]
+    return lower + [dummy("n", 3, 12, 1, "VSS")], upper + [dummy("n", 3, 12, 1, "VSS")]
+
+
+def nmos_row():
+    return [
+        Device("xswtn", "n", 0.42, 0.15, 1, "VBP", "EN", "TAILG"),
+        Device("xswsn", "n", 0.42, 0.15, 1, "VBN", "EN", "SINKG"),
+        Device("xswso", "n", 0.42, 0.15, 1, "SINKG", "ENB", "VSS"),
+        Device("xswmn", "n", 0.42, 0.15, 1, "MIRD", "EN", "MIRG"),
+        Device("xswn", "n", 0.42, 0.15, 1, "VBP", "EN", "SRCG"),
+        Device("xrz", "n", 1.5, 0.5, 1, "OUT1", "RZG", "CZ"),
+        Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
+        Device("xrdrv", "n", 7, 0.5, 1, "RDRV", "RDRV", "VSS"),
+        Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
+        Device("xcasnp", "n", 8, 0.5, 1, "OUT1", "VCN", "FOLDP"),
+        Device("xcasnn", "n", 8, 0.5, 1, "MIRD", "VCN", "FOLDN"),
+    ]
+
+
+def pair_rows():
+    def group(side, index):
+        return Device("xin%s%d" % (side, index), "p", 7.5, 0.25, 4,
+                      "FOLD" + side.upper(), "IN" + side.upper(), "TAIL")
+    edge = dummy("p", 7.5, 0.25, 4, "TAIL")
+    lower = [edge, group("p", 0), group("n", 0), group("n", 1), group("p", 1), edge]
+    upper = [edge, group("n", 2), group("p", 2), group("p", 3), group("n", 3), edge]
+    return lower, upper
+
+
+def tail_rows():
+    def unit(name, k, drain):
+        return Device("%s%d" % (name, k), "p", 4, 2, 1, drain,
+                      unit_gate(k, "VBP", "SRCG" if name == "xrsrc" else "TAILG"), "VDD")
+    edge = dummy("p", 4, 2, 1, "VDD")
+    lower = [edge, unit("xrsrc", 1, "RZG"), unit("xrsrc", 3, "RZG")]
+    upper = [edge, unit("xrsrc", 2, "RZG"), unit("xrsrc", 4, "RZG")]
+    for k in ORDER:
+        lower.append(unit("xtail", k, "TAIL"))
+        upper.append(unit("xtail", k, "TAIL"))
+    lower += [unit("xrsrc", 5, "RZG"), unit("xrsrc", 7, "RZG"), edge]
+    upper += [unit("xrsrc", 6, "RZG"), unit("xrsrc", 0, "RZG"), edge]
+    return lower, upper
+
+
+def source_rows():
+    def unit(k):
+        return Device("xsrc%d" % k, "p", 4, 2, 1, "OUT", unit_gate(k, "VBP", "SRCG"), "VDD")
+    edge = dummy("p", 4, 2, 1, "VDD")
+    lower = [edge, unit(6), unit(2)] + [unit(k) for k in ORDER] + [unit(3), unit(7), edge]
+    upper = [edge, unit(4), unit(0)] + [unit(k) for k in ORDER] + [unit(1), unit(5), edge]
+    return lower, upper
+
+
+def pmos_row():
+    row = [
+        Device("xswtp", "p", 0.42, 0.15, 1, "VBP", "ENB", "TAILG"),
+        Device("xswto", "p", 0.42, 0.15, 1, "TAILG", "EN", "VDD"),
+        Device("xswsp", "p", 0.42, 0.15, 1, "VBN", "ENB", "SINKG"),
+        Device("xswmp", "p", 0.42, 0.15, 1, "MIRD", "ENB", "MIRG"),
+        Device("xswmo", "p", 0.42, 0.15, 1, "MIRG", "EN", "VDD"),
+        Device("xswp", "p", 0.42, 0.15, 1, "VBP", "ENB", "SRCG"),
+        Device("xswo", "p", 0.42, 0.15, 1, "SRCG", "EN", "VDD"),
+        dummy("p", 1.5, 6, 1, "VDD"),
+    ]
+    for i, k in enumerate(ORDER):
+        pair = [("p", "MIRP"), ("n", "MIRN")]
+        for side, drain in (pair if i % 2 == 0 else pair[::-1]):
+            row.append(Device("xmir%s%d" % (side, k), "p", 1.5, 6, 1, drain,
+                              unit_gate(k, "MIRD", "MIRG"), "VDD"))
+    return row + [
+        dummy("p", 1.5, 6, 1, "VDD"),
+        Device("xcaspp", "p", 8, 0.5, 1, "OUT1", "VCP", "MIRP"),
+        Device("xcaspn", "p", 8, 0.5, 1, "MIRD", "VCP", "MIRN"),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+def nets_of(devices):
+    return {net for device in devices for net in device.nets.values()}
+
+
+def double_row(lower, upper, x_center, y):
+    """Two half-rows facing each other across their two track zones."""
+    pins = place(lower, x_center, y)
+    last = zone(pins, y + max(d.height for d in lower) + 0.6, +1)
+    first = last + PITCH * len(nets_of(upper))
+    y_upper = first + 0.6
+    zone(place(upper, x_center, y_upper), first, -1)
+    return y_upper + max(d.height for d in upper)
+
+
+def single_row(devices, x_center, y):
+    pins = place(devices, x_center, y)
+    return zone(pins, y + max(d.height for d in devices) + 0.6, +1)
+
+
+def draw():
+    for i, net in enumerate(LEFT):
+        trunk_x[net] = 0.7 + i * TRUNK
+    sinks, nmos, pair = sink_rows(), nmos_row(), pair_rows()
+    tails, sources, pmos = tail_rows(), source_rows(), pmos_row()
+    width = max(row_width(r) for r in [*sinks, nmos, *pair, *tails, *sources, pmos])
+    x0 = trunk_x[LEFT[-1]] + 1.2
+    x1 = x0 + width + 1.2
+    middle = (x0 + x1) / 2
+    for i, net in enumerate(RIGHT):
+        trunk_x[net] = x1 + 1.2 + i * TRUNK
+
+    # NMOS: sinks, then cascodes, driver, Rz and switches
+    y = 0.5
+    tap_strip("p", x0, y, x1, y + 0.5, m0=trunk_x["VSS"] - 0.25)
+    tie("VSS", y + 0.25)
+    y = double_row(*sinks, middle, y + 1.3)
+    tap_strip("p", x0, y + 0.8, x1, y + 1.3, m0=trunk_x["VSS"] - 0.25)
+    tie("VSS", y + 1.05)
+    y = single_row(nmos, middle, y + 2.1)
+    tap_strip("p", x0, y + 0.8, x1, y + 1.3, m0=trunk_x["VSS"] - 0.25)
+    tie("VSS", y + 1.05)
+
+    # input pair in its own well on TAIL, inside an n-tap ring
+    well0 = y + 2.0
+    ring0 = well0 + 0.3
+    y = double_row(*pair, middle, ring0 + 1.3)
+    ring1 = y + 0.8
+    well1 = ring1 + 0.8
+    box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
+    tap_strip("n", x0 - 0.5, ring0, x1 + 0.5, ring0 + 0.5, m1=trunk_x["TAIL"] + 0.25)
+    tap_strip("n", x0 - 0.5, ring1, x1 + 0.5, ring1 + 0.5)
+    tap_strip("n", x0 - 0.5, ring0 + 0.5, x0, ring1)
+    tap_strip("n", x1, ring0 + 0.5, x1 + 0.5, ring1)
+    tie("TAIL", ring0 + 0.25)
+
+    # PMOS: tail and replica sources, output sources, mirror and cascodes
+    well2 = well1 + 1.5
+    y = well2 + 0.3
+    for rows in (tails, sources):
+        tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
+        tie("VDD", y + 0.25)
+        y = double_row(*rows, middle, y + 1.3) + 0.8
+    tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
+    tie("VDD", y + 0.25)
+    y = single_row(pmos, middle, y + 1.3) + 0.8
+    tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
+    tie("VDD", y + 0.25)
+    well3 = y + 0.8
+    box("nwell", x0 - 0.8, well2, x1 + 0.8, well3)
+
+    # Miller capacitor beside the arrays, bottom plate on CZ, top on OUT
+    y_cz = next(t[0] for t in tracks if t[1] == "CZ")
+    x_cc = trunk_x[RIGHT[-1]] + 2.6
+    side = 18.5
+    mim(x_cc, y_cz - 2.0, side)
+    box("met3", x_cc - 1.0, y_cz - 0.25, x_cc, y_cz + 0.25)
+    square("via2", x_cc - 0.7, y_cz, 0.2)
+    for t in tracks:
+        if t[1] == "CZ":
+            t[2].append(x_cc - 0.7)
+    y_out = y_cz + side / 2
+    box("met4", trunk_x["OUT"] - 0.25, y_out - 0.25, x_cc + 1.0, y_out + 0.25)
+    square("via3", trunk_x["OUT"], y_out, 0.2)
+    trunk_y["OUT"].append(y_out)
+
+    draw_tracks()
+    draw_trunks(well3 + 0.5)
+
+
+def main():
+    draw()
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    main()
