@@ -8,26 +8,32 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SHELL   := bash
 
-.PHONY: all function bench test pytest signoff plots clean
+LAYOUT  := build/gds/ota_core.gds
+
+.PHONY: all function bench test pytest signoff plots layout clean
 
 # main job: the whole amplifier sampled through power-up and a range toggle
 all: function
 
-function:
+function: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=step_fast CORNER=slow_hot
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
+
+# drawn core and its picture; the GDS is never committed
+layout:
+	$(PYTHON) layout/ota_core.py $(LAYOUT) --png doc/img/layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. The open items are printed after the
 # verdict, and the target fails on any verdict but SIGNOFF PASS or OPEN.
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config 2>&1 | tee build/signoff.log; \
@@ -41,7 +47,7 @@ signoff:
 # datasheet curves; needs matplotlib, which CI does not install
 PLOTTED := step_fast step_slow loop_fast loop_slow noise_slow
 
-plots:
+plots: layout
 	for bench in $(PLOTTED); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	$(PYTHON) scripts/plots.py
 

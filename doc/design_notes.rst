@@ -155,3 +155,86 @@ only the settling time when a guard trips. Own rows judge the guard
 quantities, so the fault fails ``ramp_slow_supply`` on a measured value
 (0.04 uA at most over the four corners, against 1.9 uA), while ``ramp_slow`` itself still gets no
 figure.
+
+2 Layout of ota_core
+====================
+
+The core is drawn by ``layout/ota_core.py`` (``make layout``). Every figure
+below comes from that script's GDS, checked by ``signoff run
+signoff/ota_core.toml --only drc,lvs,pex`` and simulated with ``signoff sim``
+on Magic's extraction (parasitics "c") with schematic bias cells and string,
+unless another run is named. Intermediate versions of the script were not
+committed, so their figures can't be rerun from the repository as it
+stands.
+
+2.1 Floorplan against the plan
+------------------------------
+
+Every transistor is drawn with W along the row, its source and drain
+strips stacked across the row and one metal-1 riser for each terminal.
+Each row has a zone of metal-2 tracks, one a net, and every track runs to a
+vertical metal-3 trunk at the left or right of the arrays. One orientation
+for every array keeps this scheme the same in every row. The plan had L
+along the row for the 4/2 PMOS units and the input pair. With W along the
+row a 4/2 unit takes 5 um, so the tail and replica sources and the output
+sources are each folded into two half-rows of 14, like the sinks. The
+mirror row sits between the input pair and the output sources, not at the
+top (note 2.5).
+
+2.2 Metal-1 enclosure at the ends of the risers (m1.5, via.5a)
+--------------------------------------------------------------
+
+The first device test failed m1.5, because a riser ended 0.045 um past its
+mcon on two adjacent edges. The first full core then failed via.5a 426
+times (KLayout) and 1704 times (Magic) where a riser ended at a via. The
+risers now run 0.17 um past every cut at their ends.
+
+2.3 Local interconnect at the corners of the pair's tap ring (li.3, m1.2)
+-------------------------------------------------------------------------
+
+The side strips of the n-tap ring stopped 0.125 um short of the long
+strips' local interconnect and metal 1. The side strips now reach half a
+strip into the long ones, with their contacts kept clear of the corners.
+
+2.4 INN shorted to VSS
+----------------------
+
+When the input pair's track zones were moved out of its well (note 2.5),
+the lowest track sat on the p-tap strip below, and the INN riser ran
+into that strip's metal 1. LVS refused the layout ("the ports VSS and INN
+are shorted"). The zone now starts 0.8 um higher.
+
+2.5 Phase margin lost on extraction
+-----------------------------------
+
+The first extracted core lost 3.9 deg of phase margin in the fast range
+(``loop_fast`` at fast_hot, 65.2 deg on the schematic, 61.3 deg extracted)
+and 5.7 deg in the slow range (``loop_slow``, 89.2 to 83.5 deg). Removing
+the extracted capacitors of one group of nets at a time from the netlist
+showed where it went: TAIL 1.2 deg fast (232 fF, 140 fF of it the pair's
+well to the substrate), FOLDP and FOLDN 1.4 deg fast and 2.6 deg slow
+(90 fF each), MIRD 1.3 and 2.1 deg (43 fF), and OUT1 1.8 deg slow (33 fF).
+Four changes were made in the layout:
+
+- The pair's well is no wider than the pair, and its two half-rows sit back
+  to back with their track zones outside the well (TAIL 232 fF to 131 fF).
+- Tracks are 0.8 um apart instead of 0.5 um.
+- The drain strip of every unit faces its track zone, so no drain riser
+  crosses a gate (FOLDP 90 fF to 72 fF).
+- The mirror and PMOS cascode row sits next to the input pair, just above
+  the NMOS cascodes, and the MIRD and OUT1 trunks are no longer neighbours.
+
+The margin at fast_hot became 63.0 deg fast and 84.8 deg slow. The rest is
+the intrinsic capacitance of the folding nodes and the mirror, which the
+schematic's estimated wire loads had left out.
+
+2.6 Offset estimate moved on extraction
+---------------------------------------
+
+The offset stretch row read 5.70 mV at 3 sigma on the schematic and 7.94 mV
+on the first extracted core, from 30 samples each. Extraction adds only
+capacitance, so the operating point is the same; the extracted netlist lists
+the devices in another order and so draws other mismatch values. With 300
+samples (``signoff sim signoff/navy_slice.toml offset --corner tt --samples
+300``, first extracted core) the figure is 6.67 mV at 3 sigma (sigma
+2.21 mV in the slow range and 1.58 mV in the fast range).

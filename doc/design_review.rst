@@ -125,3 +125,64 @@ cases. Both held for the plan as written and are listed in the table below.
        string's resistors, MIMs, parasitics and input capacitance, with
        values taken from the block runs.
      - ``model_fast``, ``model_slow`` (not built yet, listed as pending)
+
+3 Review of the first cut and of the layout and model plan
+==========================================================
+
+The first cut was read as netlists and waveforms, and the plan for the
+layout and the model was checked case by case against the kit's rule and
+model files. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R7
+     - Fast range, a rising full-scale step. A model whose first-stage node
+       has no limit winds that node down by volts while the class-A source
+       slews OUT, so the model rises at about half the transistors' rate
+       and overshoots far past 1.05 V on recovery. Its settling time is 20 %
+       to 65 % off the transistors', against a 15 % limit.
+     - serious
+     - The model holds the first-stage node in OUT1's real range with
+       smooth clamps, lets the driver current fall to zero below its
+       threshold, and takes the clamp levels and the input capacitance at
+       FB from the transistors at the same corner.
+     - ``model_fast`` and ``model_slow``; the model is not built yet, so
+       both rows and the part ``verilog_a_model`` stand in the pending list
+   * - R8
+     - The planned rows of 48 PMOS units of 4/2 and of 34 NMOS sinks of 3/12
+       do not fit in a block of about 110 um in either orientation.
+     - serious
+     - The output source units have rows of their own, and every unit
+       array (sinks, tail and replica sources, output sources) is folded
+       into two half-rows that face each other across their track zones.
+       Every array has W along the row, one orientation within each
+       matched array. The core is 120 um by 126 um with the Miller
+       capacitor beside the arrays.
+     - DRC and LVS of ``ota_core`` in ``signoff/ota_core.toml``, and its
+       ``ota_core.area_um2`` figure
+   * - R9
+     - A rising full-scale step overshoots to about 1.05 V in both ranges,
+       because the class-A source slews OUT more slowly than the first
+       stage cuts the driver off.
+     - minor
+     - None required, because settling meets its limit at every corner.
+       No clamp or class-AB source was tried in this cut.
+     - ``settle_fast`` and ``settle_slow``; the slope and peak that the
+       model bench will print
+   * - R10
+     - A driver drawn as fingers of 3.5 um or 5.25 um instead of one 21 um
+       device falls into another model bin, OUT1 rises by about 30 mV, and
+       an unfingered replica no longer copies the driver's Vgs.
+     - minor
+     - The schematic carries the fingers that the layout draws. The driver
+       is three fingers of 7 um and its replica one finger of 7 um, both in
+       the bin of W of 7 um and more; each input-pair group is four
+       fingers of 7.5 um, in the same bin as the 30 um device it replaces.
+     - ``pm_fast`` and ``pm_slow`` on the extracted core, and the LVS match

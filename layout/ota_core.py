@@ -3,7 +3,10 @@
 # ota_core.py    layout of the navy_slice amplifier core
 # ----------------------------------------------------------------------------
 
-import sys
+import argparse
+import os
+import struct
+import zlib
 
 import klayout.db as db
 
@@ -14,9 +17,7 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-    "met4_label": (71, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "met3_label": (70, 5),
 }
 
 layout = db.Layout()
@@ -76,8 +77,10 @@ class Device:
         xg = x0 - PAD_TO_DIFF - CONTACT / 2
         return {"g": xg, "s": xs, "d": xd}
 
-    def draw(self, x0, y0):
-        """Draw at diffusion corner (x0, y0); return [(net, x, y_contact)]."""
+    def draw(self, x0, y0, flip=False):
+        """Draw at diffusion corner (x0, y0); return [(net, x, y_contact)].
+        The top strip is the drain, or with flip the bottom one, which keeps
+        the drain riser short on the side of the track zone."""
         w, l, nf = self.w, self.l, self.nf
         x1 = x0 + w
         implant = "nsdm" if self.kind == "n" else "psdm"
@@ -92,7 +95,7 @@ class Device:
         first = x0 + w / 2 - span / 2
         for i in range(nf + 1):
             yc = y0 + i * (STRIP + l) + STRIP / 2
-            term = "s" if i % 2 == 0 else "d"
+            term = "sd"[(i + (flip and nf % 2)) % 2]
             for k in range(count):
                 square("licon", first + k * 0.34, yc, CONTACT)
             xr = at[term]
@@ -122,16 +125,19 @@ class Device:
         return pins
 
 
-def tap_strip(kind, x0, y0, x1, y1, m0=None, m1=None):
+def tap_strip(kind, x0, y0, x1, y1, m0=None, m1=None, metal=True):
     """Tap of kind p (substrate) or n (well) on (x0, y0, x1, y1), with metal 1
-    along its long side, extended to m0..m1 where it must reach a trunk."""
+    along its long side, extended to m0..m1 where it must reach a trunk.
+    Without metal the strip is joined in local interconnect alone, so that
+    risers can cross it."""
     implant = "psdm" if kind == "p" else "nsdm"
     box("tap", x0, y0, x1, y1)
     box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     along_x = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if along_x else (y1 - y0)
     middle = ((x0 + x1) / 2, (y0 + y1) / 2)
-    for cut, pitch, margin in (("licon", 0.34, 0.24), ("mcon", 0.38, 0.1)):
+    cuts = [("licon", 0.34, 0.24)] + ([("mcon", 0.38, 0.1)] if metal else [])
+    for cut, pitch, margin in cuts:
         count = int((length - margin - CONTACT) / pitch + 1e-6) + 1
         for k in range(count):
             offset = (k - (count - 1) / 2) * pitch
@@ -143,7 +149,8 @@ def tap_strip(kind, x0, y0, x1, y1, m0=None, m1=None):
         box("li", x0, middle[1] - 0.125, x1, middle[1] + 0.125)
         lo = x0 if m0 is None else min(m0, x0)
         hi = x1 if m1 is None else max(m1, x1)
-        box("met1", lo, middle[1] - 0.17, hi, middle[1] + 0.17)
+        if metal:
+            box("met1", lo, middle[1] - 0.17, hi, middle[1] + 0.17)
     else:
         # reaches into the strips that it joins at both ends
         box("li", middle[0] - 0.125, y0 - 0.5, middle[0] + 0.125, y1 + 0.5)
@@ -153,24 +160,22 @@ def tap_strip(kind, x0, y0, x1, y1, m0=None, m1=None):
 def mim(x0, y0, side):
     """cap_mim_m3_1 of side x side um: bottom plate on metal 3, top on metal 4."""
     box("capm", x0, y0, x0 + side, y0 + side)
-    box("met3", x0 - 0.14 - 0.01, y0 - 0.15, x0 + side + 0.15, y0 + side + 0.15)
+    box("met3", x0 - 0.15, y0 - 0.15, x0 + side + 0.15, y0 + side + 0.15)
     box("met4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
     count = int((side - 0.8) / 0.8) + 1
-    first = x0 + side / 2 - (count - 1) * 0.8 / 2
+    offset = (side - (count - 1) * 0.8) / 2
     for i in range(count):
         for k in range(count):
-            square("via3", first + i * 0.8, first - x0 + y0 + k * 0.8, 0.2)
+            square("via3", x0 + offset + i * 0.8, y0 + offset + k * 0.8, 0.2)
 
 
-def via_stack(x, y, lower, upper):
-    """Vias from metal `lower` to metal `upper` at (x, y), with landing pads."""
-    for level in range(lower, upper):
-        cut = {1: ("via1", 0.15), 2: ("via2", 0.2), 3: ("via3", 0.2)}[level]
-        square(cut[0], x, y, cut[1])
-    for level in range(lower, upper + 1):
-        size = {1: 0.32, 2: 0.37, 3: 0.5, 4: 0.5}[level]
-        if lower < level < upper or level in (lower, upper):
-            box("met%d" % level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def via_stack(x, y):
+    """Metal 1 up to metal 3 at (x, y), with landing pads."""
+    square("via1", x, y, 0.15)
+    square("via2", x, y, 0.2)
+    square("met1", x, y, 0.32)
+    square("met2", x, y, 0.37)
+    square("met3", x, y, 0.5)
 
 
 # ----------------------------------------------------------------------------
@@ -182,13 +187,17 @@ def via_stack(x, y, lower, upper):
 # so no two risers of different nets can overlap.
 
 GAP = 0.4               # between device extents in a row
-PITCH = 0.5             # metal-2 track pitch
+PITCH = 0.8             # metal-2 track pitch, spaced for low coupling
 TRUNK = 0.8             # metal-3 trunk pitch
 
 LEFT = ["VSS", "VDD", "EN", "ENB", "VBN", "SINKG", "VBP", "TAILG", "SRCG",
         "MIRG", "VCN", "VCP", "INP"]
-RIGHT = ["INN", "FOLDP", "FOLDN", "TAIL", "OUT1", "MIRD", "RZG", "OUT"]
+RIGHT = ["INN", "FOLDP", "FOLDN", "TAIL", "MIRD", "RZG", "OUT1", "OUT"]
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN", "EN", "ENB"]
+
+# INP and INN run as mirror images: each track reaches across to the
+# other's trunk, so both see the same length and the same crossings.
+MIRRORED = {"INP": "INN", "INN": "INP"}
 
 trunk_x = {}
 trunk_y = {net: [] for net in LEFT + RIGHT}
@@ -199,13 +208,13 @@ def row_width(devices):
     return sum(d.left + d.w + d.right for d in devices) + GAP * (len(devices) - 1)
 
 
-def place(devices, x_center, y0):
+def place(devices, x_center, y0, flip=False):
     """Draw devices left to right, centred on x_center; return their pins."""
     x = x_center - row_width(devices) / 2
     pins = []
     for device in devices:
         x += device.left
-        pins += device.draw(x, y0)
+        pins += device.draw(x, y0, flip)
         x += device.w + device.right + GAP
     return pins
 
@@ -218,20 +227,22 @@ def zone(pins, y_first, step):
         if net not in nets:
             nets.append(net)
     at = {net: y_first + step * k * PITCH for k, net in enumerate(nets)}
-    rows = {net: [at[net], net, []] for net in nets}
+    found = {net: [at[net], net, []] for net in nets}
     for net, x, y in pins:
         yt = at[net]
         lo, hi = sorted((y, yt))
         box("met1", x - RISER / 2, lo - 0.17, x + RISER / 2, hi + 0.17)
         square("via1", x, yt, 0.15)
-        rows[net][2].append(x)
-    tracks.extend(rows.values())
+        found[net][2].append(x)
+    tracks.extend(found.values())
     return y_first + step * (len(nets) - 1) * PITCH
 
 
 def draw_tracks():
     for y, net, xs in tracks:
         ends = list(xs)
+        if net in MIRRORED:
+            ends.append(trunk_x[MIRRORED[net]])
         if net in trunk_x:
             ends.append(trunk_x[net])
             square("via2", trunk_x[net], y, 0.2)
@@ -241,7 +252,7 @@ def draw_tracks():
 
 def tie(net, y):
     """Tap metal 1 at height y up to the trunk of net."""
-    via_stack(trunk_x[net], y, 1, 3)
+    via_stack(trunk_x[net], y)
     trunk_y[net].append(y)
 
 
@@ -289,12 +300,13 @@ def nmos_row():
         Device("xswso", "n", 0.42, 0.15, 1, "SINKG", "ENB", "VSS"),
         Device("xswmn", "n", 0.42, 0.15, 1, "MIRD", "EN", "MIRG"),
         Device("xswn", "n", 0.42, 0.15, 1, "VBP", "EN", "SRCG"),
-        Device("xrz", "n", 1.5, 0.5, 1, "OUT1", "RZG", "CZ"),
-        Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
         Device("xrdrv", "n", 7, 0.5, 1, "RDRV", "RDRV", "VSS"),
+        Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
         Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
         Device("xcasnp", "n", 8, 0.5, 1, "OUT1", "VCN", "FOLDP"),
         Device("xcasnn", "n", 8, 0.5, 1, "MIRD", "VCN", "FOLDN"),
+        # last in the row, so CZ to the Miller capacitor stays short
+        Device("xrz", "n", 1.5, 0.5, 1, "OUT1", "RZG", "CZ"),
     ]
 
 
@@ -369,7 +381,7 @@ def double_row(lower, upper, x_center, y):
     last = zone(pins, y + max(d.height for d in lower) + 0.6, +1)
     first = last + PITCH * len(nets_of(upper))
     y_upper = first + 0.6
-    zone(place(upper, x_center, y_upper), first, -1)
+    zone(place(upper, x_center, y_upper, flip=True), first, -1)
     return y_upper + max(d.height for d in upper)
 
 
@@ -401,29 +413,38 @@ def draw():
     tap_strip("p", x0, y + 0.8, x1, y + 1.3, m0=trunk_x["VSS"] - 0.25)
     tie("VSS", y + 1.05)
 
-    # input pair in its own well on TAIL, inside an n-tap ring
-    well0 = y + 2.0
-    ring0 = well0 + 0.3
-    y = double_row(*pair, middle, ring0 + 1.3)
-    ring1 = y + 0.8
-    well1 = ring1 + 0.8
-    box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
-    tap_strip("n", x0 - 0.5, ring0, x1 + 0.5, ring0 + 0.5, m1=trunk_x["TAIL"] + 0.25)
-    tap_strip("n", x0 - 0.5, ring1, x1 + 0.5, ring1 + 0.5)
-    tap_strip("n", x0 - 0.5, ring0 + 0.5, x0, ring1)
-    tap_strip("n", x1, ring0 + 0.5, x1 + 0.5, ring1)
-    tie("TAIL", ring0 + 0.25)
+    # Input pair in its own well on TAIL, inside an n-tap ring. The two
+    # half-rows sit back to back with their track zones outside the well,
+    # because the well's junction to the substrate loads TAIL; the ring's
+    # long sides are local interconnect alone where the risers cross them.
+    lower, upper = pair
+    half = row_width(lower) / 2 + 0.8
+    left, right = middle - half, middle + half
+    top = y + 2.1 + (len(nets_of(lower)) - 1) * PITCH
+    ring0 = top + 0.6
+    y_lower = ring0 + 1.3
+    y_upper = y_lower + max(d.height for d in lower) + 1.0
+    ring1 = y_upper + max(d.height for d in upper) + 0.8
+    box("nwell", left - 0.8, ring0 - 0.3, right + 0.8, ring1 + 0.8)
+    tap_strip("n", left - 0.5, ring0, right + 0.5, ring0 + 0.5, metal=False)
+    tap_strip("n", left - 0.5, ring1, right + 0.5, ring1 + 0.5, metal=False)
+    tap_strip("n", left - 0.5, ring0 + 0.5, left, ring1)
+    tap_strip("n", right, ring0 + 0.5, right + 0.5, ring1)
+    ring = [("TAIL", right + 0.25, ring0 + 0.25), ("TAIL", right + 0.25, ring1 + 0.25)]
+    zone(place(lower, middle, y_lower) + ring[:1], top, -1)
+    y = zone(place(upper, middle, y_upper) + ring[1:], ring1 + 1.1, +1)
 
-    # PMOS: tail and replica sources, output sources, mirror and cascodes
-    well2 = well1 + 1.5
+    # PMOS: mirror and cascodes nearest the NMOS cascodes, so OUT1 and MIRD
+    # stay short; then output sources, then tail and replica sources
+    well2 = y + 1.6
     y = well2 + 0.3
-    for rows in (tails, sources):
-        tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
-        tie("VDD", y + 0.25)
-        y = double_row(*rows, middle, y + 1.3) + 0.8
     tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
     tie("VDD", y + 0.25)
     y = single_row(pmos, middle, y + 1.3) + 0.8
+    for rows in (sources, tails):
+        tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
+        tie("VDD", y + 0.25)
+        y = double_row(*rows, middle, y + 1.3) + 0.8
     tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
     tie("VDD", y + 0.25)
     well3 = y + 0.8
@@ -448,10 +469,42 @@ def draw():
     draw_trunks(well3 + 0.5)
 
 
+# ----------------------------------------------------------------------------
+# Picture
+# ----------------------------------------------------------------------------
+
+def write_png(gds, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, False)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 800, 800)
+
+    # tEXt chunk after IHDR, so the file names its generator
+    text = b"Comment\0Generated by layout/ota_core.py from build/gds/ota_core.gds"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+    with open(path, "rb") as image:
+        data = image.read()
+    with open(path, "wb") as image:
+        image.write(data[:33] + chunk + data[33:])
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Draw ota_core.")
+    parser.add_argument("gds", nargs="?", default="build/gds/ota_core.gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
     draw()
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
-    layout.write(out)
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    if args.png:
+        write_png(args.gds, args.png)
 
 
 if __name__ == "__main__":

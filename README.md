@@ -48,7 +48,7 @@ file in `cells/`.
 | `fc_stage` | PMOS-input folded cascode, four finger groups a side, tail, sinks and mirror in 8 gate-switched slices |
 | `cs_stage` | NMOS common-source driver, sliced PMOS source, 0.7 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
 | `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs |
-| `ota_core` | `fc_stage` and `cs_stage` |
+| `ota_core` | `fc_stage` and `cs_stage`, drawn by `layout/ota_core.py` |
 | `navy_slice` | top level |
 
 ## 2 Pins
@@ -67,67 +67,80 @@ The pins of `navy_slice` are listed in the table below.
 ## 3 Results
 
 Every figure in the table below comes from the sign-off run,
-`signoff run signoff/navy_slice.toml` as `make test` starts it, on the
-schematic netlists with junction areas and estimated wire loads. No layout
-has been drawn, so no figure is from an extracted netlist, and no model
-exists yet. Each figure is the worst over the four corners (tt, slow_cold,
-slow_hot and fast_hot), and the gain and offset rows are the mean and
-3 sigma of 30 fixed-seed mismatch samples at each corner.
+`signoff run signoff/navy_slice.toml` as `make test` starts it. In every
+bench ota_core is Magic's extraction of the drawn core (capacitance only),
+and the bias cells, the feedback string and the fixture are schematics with
+junction areas and estimated wire loads. The run folder of each bench shows
+this: `build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the
+core "extracted by Magic". signoff labels the figures "on the schematic",
+because not every cell is drawn. No model exists yet. Each figure is the
+worst over the four corners (tt, slow_cold, slow_hot and fast_hot), and the
+gain and offset rows are the mean and 3 sigma of 30 fixed-seed mismatch
+samples at each corner.
 
-| row | limit | worst figure | corner | source |
+The schematic column gives the same configuration run once on the core's
+schematic (fingers as drawn, no wire loads inside the core) before the
+layout existed. That run is not repeated by CI.
+
+| row | limit | extracted core | corner | schematic core |
 |---|---|---|---|---|
-| gain_fast | 3.98 to 4.02 V/V | 3.9897 | fast_hot, 3 sigma | schematic |
-| gain_slow | 3.98 to 4.02 V/V | 3.9894 | fast_hot, 3 sigma | schematic |
-| pm_fast | 55 deg min | 63.4 deg | fast_hot | schematic |
-| pm_slow | 55 deg min | 87.2 deg | fast_hot | schematic |
-| settle_fast | 5 us max | 2.88 us | slow_hot | schematic |
-| settle_slow | 40 us max | 11.1 us | slow_cold | schematic |
-| noise_slow | 40 uVrms max | 28.3 uVrms | slow_hot | schematic |
-| power_fast | 40 uW max | 31.2 uW | tt only | schematic |
-| power_slow | 10 uW max | 6.28 uW | tt only | schematic |
-| ramp_fast | 100 us max | 21.9 us | slow_cold | schematic |
-| ramp_slow | 100 us max | 10.3 us | slow_cold | schematic |
-| toggle_up | 100 us max | 18.6 us | slow_cold | schematic |
-| toggle_down | 100 us max | 4.98 us | slow_hot | schematic |
-| function_tt | 0.5 % max | 0.166 % | tt | schematic |
-| function | 0.5 % max | 0.212 % | fast_hot | schematic |
+| gain_fast | 3.98 to 4.02 V/V | 3.9890 | fast_hot, 3 sigma | 3.9876 |
+| gain_slow | 3.98 to 4.02 V/V | 3.9885 | fast_hot, 3 sigma | 3.9875 |
+| pm_fast | 55 deg min | 63.0 deg | fast_hot | 65.2 deg |
+| pm_slow | 55 deg min | 84.8 deg | fast_hot | 89.2 deg |
+| settle_fast | 5 us max | 2.98 us | slow_hot | 2.88 us |
+| settle_slow | 40 us max | 11.5 us | slow_cold | 11.1 us |
+| noise_slow | 40 uVrms max | 28.4 uVrms | slow_hot | 28.4 uVrms |
+| power_fast | 40 uW max | 31.2 uW | tt only | 31.2 uW |
+| power_slow | 10 uW max | 6.28 uW | tt only | 6.28 uW |
+| ramp_fast | 100 us max | 23.0 us | slow_cold | 21.9 us |
+| ramp_slow | 100 us max | 11.0 us | slow_cold | 10.3 us |
+| toggle_up | 100 us max | 19.9 us | slow_cold | 18.6 us |
+| toggle_down | 100 us max | 5.35 us | slow_hot | 5.07 us |
+| function_tt | 0.5 % max | 0.166 % | tt | 0.166 % |
+| function | 0.5 % max | 0.213 % | fast_hot | 0.212 % |
 | model_fast | 15 % max | not built | | |
 | model_slow | 15 % max | not built | | |
-| offset (stretch) | 4.5 mV max | 6.36 mV, missed | tt, 3 sigma, slow range | schematic |
-| psrr_fast (stretch) | 40 dB min | 64.3 dB | slow_cold | schematic |
+| offset (stretch) | 4.5 mV max | 6.58 mV, missed | tt, 3 sigma, slow range | 5.70 mV, missed |
+| psrr_fast (stretch) | 40 dB min | 64.1 dB | slow_cold | 64.4 dB |
+
+Extraction costs phase margin, because the folding nodes, the mirror, OUT1
+and TAIL carry wiring and well capacitance that the schematic's wire loads
+left out. Section 2.5 of the design notes gives the share of each node and
+the layout changes made against it.
 
 The same run also judges the project's own rows, which guard the findings
-of the project's design review. They are listed in the table below. The
-level and supply rows belong to the ramp and toggle records: when either
-trips, the settling time is withheld, so a dead or unstarted circuit fails
-on a measured figure instead of settling at REF.
+of the project's design review. They are listed in the table below, on the
+extracted core. The level and supply rows belong to the ramp and toggle
+records: when either trips, the settling time is withheld, so a dead or
+unstarted circuit fails on a measured figure instead of settling at REF.
 
 | row | bound | worst figure | corner |
 |---|---|---|---|
-| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.200 V | slow_cold |
+| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.205 V | slow_cold |
 | loop_gain_fast | 68 dB min | 89.5 dB | fast_hot |
-| loop_gain_slow | 68 dB min | 77.3 dB | fast_hot |
+| loop_gain_slow | 68 dB min | 77.2 dB | fast_hot |
 | sampler_track_fast, sampler_track_slow | 1 | 1 | every corner |
 | beta_flat (fb_beta.beta_flat_pct) | 25 % max | 18.3 % | slow_cold |
-| function_slow_signed | -0.5 % to 0.5 % | -0.212 % | fast_hot |
-| function_fast_signed | -0.5 % to 0.5 % | -0.206 % | fast_hot |
-| ramp_fast_level, ramp_slow_level | 20 mV max | 0.859 mV, 0.513 mV | fast_hot, tt |
-| toggle_up_level, toggle_down_level | 20 mV max | 0.859 mV, 0.513 mV | fast_hot, tt |
+| function_slow_signed | -0.5 % to 0.5 % | -0.213 % | fast_hot |
+| function_fast_signed | -0.5 % to 0.5 % | -0.207 % | fast_hot |
+| ramp_fast_level, ramp_slow_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
+| toggle_up_level, toggle_down_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
 | ramp_fast_supply, toggle_up_supply | 8.9 uA min | 13.9 uA, 13.9 uA | slow_cold |
-| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 2.82 uA, 2.81 uA | slow_cold |
+| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 2.81 uA, 3.00 uA | slow_cold |
 
 The verdict of that run is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 What keeps it open is listed, each item with its reason, in
-`signoff/pending`, which `make test` prints after the verdict: the model rows
-and the model itself, the ota_core layout, two of the three planted faults,
-the missed offset stretch row and the datasheet. The planted start-up fault
+`signoff/pending`, which `make test` prints after the verdicts: the model
+rows and the model itself, its long records, the second circuit fault, the
+missed offset stretch row and the datasheet. The planted start-up fault
 (`tests/faults/start_up_sense_gate.patch`, the gate of the start-up sense
-PMOS on VSS) is built, and the same run shows it caught by
-`ramp_slow_supply`.
+PMOS on VSS) is caught by `ramp_slow_supply` in the same run.
 
-The curves below are from the typical corner (schematic, tt, 1.8 V, 27 C),
-drawn by `make plots` from the runs of `step_fast`, `step_slow`, `loop_fast`,
-`loop_slow` and `noise_slow`.
+The curves below are from the typical corner (schematic core, tt, 1.8 V,
+27 C), drawn by `make plots` from the runs of `step_fast`, `step_slow`,
+`loop_fast`, `loop_slow` and `noise_slow` before the core was drawn. They
+have not been redrawn on the extracted core.
 
 ![step](doc/img/step.png)
 
@@ -140,34 +153,81 @@ A rising full-scale step is slewed by the class-A output source (about
 OUT1 down. The driver is cut off, and OUT overshoots to about 1.05 V before
 it settles. Settling to 0.5 mV still meets its limit at every corner.
 
-## 4 Use
+## 4 Layout
+
+The core (fc_stage and cs_stage with their slices, gate switches, Rz
+replica and Cc) is drawn by `layout/ota_core.py`, a klayout.db script that
+writes `build/gds/ota_core.gds` and the picture below (`make layout`). Every
+transistor has W along its row and one metal-1 riser for each terminal.
+Each row has a zone of metal-2 tracks, one a net, which run to vertical
+metal-3 trunks at the left (supplies, bias and gate lines, INP) and at the
+right (INN, the folding nodes, TAIL, MIRD, RZG, OUT1, OUT). The rows are
+listed in the table below, from the bottom.
+
+| row | contents | matching |
+|---|---|---|
+| 1 | NMOS sinks, 32 of 3/12, two half-rows facing each other | P and N units of each slice cross-coupled between the half-rows, slice 0 near the middle, a dummy at each end |
+| 2 | NMOS cascodes, driver (3 fingers of 7 um), Rz replica, Rz, NMOS gate switches | cascodes side by side, Rz next to Cc |
+| 3 | input pair, 8 groups of 4 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
+| 4 | PMOS mirror, 16 of 1.5/6, PMOS cascodes, PMOS gate switches | P and N units interleaved, a dummy at each end |
+| 5 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| 6 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| beside | Cc, one cap_mim_m3_1 of 18.5 um by 18.5 um, bottom plate on CZ | |
+
+INP and INN reach the pair by tracks of equal length that run from trunk
+to trunk as mirror images. Each NMOS row has p-taps on VSS above and below
+it, and the PMOS rows share one n-well with n-taps on VDD between rows.
+
+![layout](doc/img/layout.png)
+
+`signoff run signoff/ota_core.toml` (part of `make test`) judges the drawn
+core alone at tt, slow_cold and fast_hot. Its last run gave the results in
+the table below.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck of the kit and Magic's full rules | 0 errors |
+| LVS, Magic and Netgen | match |
+| extraction, capacitance only | 1384 fF of wiring |
+| area | 15153 um2 (120 um by 126 um) |
+| core_gain_slow, open-loop DC gain of the extracted core in unity feedback, slow range | 98.8 dB at fast_hot (80 dB min) |
+| planted fault `pair_group_wrong_input` (an INN finger group drawn on INP) | caught by LVS |
+
+The verdict of that run is SIGNOFF PASS.
+
+## 5 Use
 
 Two commands do the whole set-up on a fresh machine of this kind.
 
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages it uses, then runs `make test`: the tests of the measurement script and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; it fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make` | the main job: the `function` bench at tt, which samples the whole amplifier from power-up through a range toggle and prints its gain error |
+| `make` | the main job: draws the core, then runs the `function` bench at tt, which samples the whole amplifier from power-up through a range toggle and prints its gain error |
 
 One bench at one corner is run with `make bench BENCH=step_fast CORNER=slow_hot`.
+`make layout` draws the core alone into `build/gds/ota_core.gds` and
+redraws `doc/img/layout.png`; every target that simulates makes it first.
 `make plots` redraws the curves above and needs matplotlib, which CI does not
 install.
 
-## 5 Tools
+## 6 Tools
 
 The project needs the machine's sign-off command `signoff`, which judges the
 benches at every corner and mismatch and compares the project with the
 locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. The benches also need ngspice 45, the sky130A PDK under `$PDK_ROOT`,
-and Python 3 with numpy (pytest for the tests).
+off. It runs KLayout, Magic and Netgen for the drawn core and ngspice 45 for
+the benches, on the sky130A PDK under `$PDK_ROOT`. The scripts need Python 3
+with numpy and the klayout module (pytest for the tests); CI installs these
+three from PyPI.
 
-## 6 Files
+## 7 Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a block |
+| `layout/` | `ota_core.py`, the klayout.db script that draws the core |
 | `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`) |
 | `scripts/` | `measure.py` (settling, Tian's loop gain, integrated noise, per-range gain fit) and `plots.py` |
-| `tests/` | tests of `measure.py`; `tests/cases/` holds the inputs the project wrote itself |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `tests/` | tests of `measure.py`; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
+| `signoff/` | the configurations (`navy_slice.toml` for the amplifier, `ota_core.toml` for the drawn core), the copy of the locked limits, and `pending` |
 | `doc/` | the design review, the design notes and the plots |
