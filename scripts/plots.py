@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
 IMAGES = ROOT / "doc" / "img"
 CORNER = "tt"
-NOTE = "schematic, tt, 1.8 V, 27 C"
+NOTE = "extracted core, tt, 1.8 V, 27 C"
 
 
 def run_file(bench, name):

@@ -137,10 +137,9 @@ missed offset stretch row and the datasheet. The planted start-up fault
 (`tests/faults/start_up_sense_gate.patch`, the gate of the start-up sense
 PMOS on VSS) is caught by `ramp_slow_supply` in the same run.
 
-The curves below are from the typical corner (schematic core, tt, 1.8 V,
+The curves below are from the typical corner (extracted core, tt, 1.8 V,
 27 C), drawn by `make plots` from the runs of `step_fast`, `step_slow`,
-`loop_fast`, `loop_slow` and `noise_slow` before the core was drawn. They
-have not been redrawn on the extracted core.
+`loop_fast`, `loop_slow` and `noise_slow`.
 
 ![step](doc/img/step.png)
 
@@ -150,8 +149,8 @@ have not been redrawn on the extracted core.
 
 A rising full-scale step is slewed by the class-A output source (about
 1.7 V/us in the fast range), which is slower than the first stage can pull
-OUT1 down. The driver is cut off, and OUT overshoots to about 1.05 V before
-it settles. Settling to 0.5 mV still meets its limit at every corner.
+OUT1 down. The driver is cut off, and OUT overshoots to 1.07 V in the fast
+range and 1.04 V in the slow range (tt) before it settles. Settling to 0.5 mV still meets its limit at every corner.
 
 ## 4 Layout
 
