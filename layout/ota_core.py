@@ -250,10 +250,11 @@ def draw_tracks():
         box("met2", min(ends) - 0.2, y - 0.15, max(ends) + 0.2, y + 0.15)
 
 
-def tie(net, y):
-    """Tap metal 1 at height y up to the trunk of net."""
-    via_stack(trunk_x[net], y)
-    trunk_y[net].append(y)
+def rail(net, x0, x1, y):
+    """Tap strip from y on VSS (substrate) or VDD (well), tied to its trunk."""
+    tap_strip("p" if net == "VSS" else "n", x0, y, x1, y + 0.5, m0=trunk_x[net] - 0.25)
+    via_stack(trunk_x[net], y + 0.25)
+    trunk_y[net].append(y + 0.25)
 
 
 def draw_trunks(y_top):
@@ -404,14 +405,11 @@ def draw():
 
     # NMOS: sinks, then cascodes, driver, Rz and switches
     y = 0.5
-    tap_strip("p", x0, y, x1, y + 0.5, m0=trunk_x["VSS"] - 0.25)
-    tie("VSS", y + 0.25)
+    rail("VSS", x0, x1, y)
     y = double_row(*sinks, middle, y + 1.3)
-    tap_strip("p", x0, y + 0.8, x1, y + 1.3, m0=trunk_x["VSS"] - 0.25)
-    tie("VSS", y + 1.05)
+    rail("VSS", x0, x1, y + 0.8)
     y = single_row(nmos, middle, y + 2.1)
-    tap_strip("p", x0, y + 0.8, x1, y + 1.3, m0=trunk_x["VSS"] - 0.25)
-    tie("VSS", y + 1.05)
+    rail("VSS", x0, x1, y + 0.8)
 
     # Input pair in its own well on TAIL, inside an n-tap ring. The two
     # half-rows sit back to back with their track zones outside the well,
@@ -438,15 +436,12 @@ def draw():
     # stay short; then output sources, then tail and replica sources
     well2 = y + 1.6
     y = well2 + 0.3
-    tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
-    tie("VDD", y + 0.25)
+    rail("VDD", x0, x1, y)
     y = single_row(pmos, middle, y + 1.3) + 0.8
     for rows in (sources, tails):
-        tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
-        tie("VDD", y + 0.25)
+        rail("VDD", x0, x1, y)
         y = double_row(*rows, middle, y + 1.3) + 0.8
-    tap_strip("n", x0, y, x1, y + 0.5, m0=trunk_x["VDD"] - 0.25)
-    tie("VDD", y + 0.25)
+    rail("VDD", x0, x1, y)
     well3 = y + 0.8
     box("nwell", x0 - 0.8, well2, x1 + 0.8, well3)
 
