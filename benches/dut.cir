@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .include cells/ota_core.spice
+.include cells/navy_amp.spice
 .include cells/navy_slice.spice
 .include benches/adc_sampler.spice
 .include benches/fixture.spice

@@ -4,6 +4,7 @@ navy_slice main function
 * ----------------------------------------------------------------------------
 
 .include cells/ota_core.spice
+.include cells/navy_amp.spice
 .include cells/navy_slice.spice
 .include benches/adc_sampler.spice
 .include benches/fixture.spice

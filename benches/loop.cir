@@ -3,21 +3,14 @@
 * ----------------------------------------------------------------------------
 
 .include cells/ota_core.spice
+.include cells/navy_amp.spice
 .include benches/adc_sampler.spice
 .include benches/fixture.spice
 
 * navy_slice as in its own netlist, with the probe between the amplifier
 * output (drive) and everything it drives (out)
-Xref     vdd 0 iref bias_ref
-Xdist    vdd 0 iref fast vbp vbn vcp vcn en enb bias_dist
-Xcore    vdd 0 inp fb drive vbp vbn vcp vcn en enb ota_core
+Xamp     vdd 0 inp fb drive fast navy_amp
 Xfb      out fb ref fb_string
-Cw_vbp   vbp  0 15f
-Cw_vbn   vbn  0 15f
-Cw_vcp   vcp  0 15f
-Cw_vcn   vcn  0 15f
-Cw_en    en   0 15f
-Cw_enb   enb  0 15f
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
 

@@ -238,3 +238,100 @@ the devices in another order and so draws other mismatch values. With 300
 samples (``signoff sim signoff/navy_slice.toml offset --corner tt --samples
 300``, first extracted core) the figure is 6.67 mV at 3 sigma (sigma
 2.21 mV in the slow range and 1.58 mV in the fast range).
+
+3 Verilog-A model
+=================
+
+The model is ``model/navy_amp.va``, fitted at each corner by the ``model``
+bench (``scripts/model_bench.py``) to the amplifier with the extracted core
+and the schematic bias cells. Every figure below is from ``signoff sim
+signoff/navy_slice.toml model --corner CORNER`` or from a scratch
+configuration with the same bench, on the code as it stood at that attempt.
+The intermediate versions were not committed, so their figures can't be
+rerun from the repository as it stands.
+
+3.1 Parameters that the terminals cannot tell apart
+---------------------------------------------------
+
+The first fit took the open-loop gain and output impedance from 1 Hz to
+20 MHz with every small-signal parameter free. The output impedance between
+the poles is (1 + c1/cc)/gm2, so the fit traded c1 against gm2 and returned
+c1 = 1.9 pF and gm2 = 435 uS in the fast range, and in the slow range it
+stopped in a minimum with Rz = 11 kOhm (0.2/gm2) and a gain error of 2.4 dB.
+c1 and co are now held near the drawn loads (80 fF and 30 fF) by a prior,
+the fit starts from four values of Rz, and it runs only up to twice the
+unity-gain frequency. It now returns Rz near 8/gm2 in the slow range, as
+drawn.
+
+3.2 Settling time missed by up to 28 % (attempts 1 to 4 on model_fast)
+-----------------------------------------------------------------------
+
+``model_fast`` asks that the model's settling time agree with the
+transistors' within 15 % at every corner. Four attempts were made.
+
+1. Two-node model (first stage, Miller output stage) fitted up to half the
+   unity-gain frequency, with X clamped between a fitted lower level and
+   VDD - 0.3 V: 10.6 % fast and 5.7 % slow at tt.
+2. A first-order lag on the first-stage current (the folding nodes) and
+   the fit band raised to twice the unity-gain frequency. The open-loop gain
+   now agrees within 0.06 dB, but the fast-range error at tt was 10.1 % to
+   27.8 %, depending on how X's lower clamp was fitted to the step's peak.
+3. A capacitance between the inputs beside the one to ground, fitted to the
+   closed-loop current into INN from 1 kHz to 1 MHz. The closed-loop gain of
+   model and transistors now agrees within 1 % up to 3 MHz. With X's clamp
+   held at 0 V or above, the errors are 12.6 % (tt), 4.3 % (slow_cold),
+   6.2 % (slow_hot) and 21.4 % (fast_hot) in the fast range, and at most
+   6.9 % in the slow range.
+4. A bias-line kick: a high-pass copy of OUT that lowers the source current,
+   and in a second form the tail current and gm1, for a moment after each
+   step. The transistors do kick their bias lines (VBP rises by 6.6 mV, VCN
+   falls and VCP rises by 13 mV on the fast step at tt, recovering in about
+   0.5 us), but in the model the kick made the settling shorter, not longer,
+   and it was removed.
+
+The transistors settle with a slow tail of about 0.5 us that the model does
+not show. A 5 mV input step gives the same tail, so it is linear, yet the
+fitted open-loop gain, output impedance and closed-loop gain agree within
+1 % up to 1 MHz. The model settles 0.38 us early at fast_hot. model_fast
+stays open at 21.4 %, and the model's settling times are bounded by own rows
+(below) so that its use in the long records stays within the specification's
+limits.
+
+3.3 Peak of the rising step
+---------------------------
+
+The transistors overshoot to 1.07 V on the fast rising step (1.04 V slow),
+because OUT1 sits at ground while OUT rises and the driver turns on late.
+The model peaks at 1.00 V to 1.02 V. Lowering X's clamp below 0 V matched
+the peak (1.076 V) but made the model's tail shorter (1.5 us against 2.2 us
+at tt), so the clamp is held at 0 V or above, where OUT1 can go.
+
+3.4 Negative tail current on a miswired range
+---------------------------------------------
+
+The tail current of each range is taken as a quarter of the supply current
+that its slices add, from the ranges' supply currents. The first form took
+the fast range's current less the slow range's, and with the range enables
+swapped (the planted fault ``range_enables_swapped``) that difference is
+negative, so OpenVAF refused the parameter and the bench stopped instead of
+failing its row. The unsliced current is now found from the lower and the
+higher of the two supply currents, whichever range they belong to.
+
+4 Crossed corners
+=================
+
+Each block's shortest bench was run once, outside the sign-off, at eight
+corners that the specification's ranges allow and the locked corners do not
+hold: ss at 1.62 V and 0 C and at 85 C with low resistor and capacitor
+corners, ff at 1.62 V and 85 C with both passive corners, ff and ss at
+1.98 V and 0 C with high passives, and sf and fs at 1.62 V and 0 C. The
+benches were fb_beta, core_gain, ramp_fast, ramp_slow, toggle, gain_fast,
+gain_slow (no mismatch), loop_fast, loop_slow, step_fast, step_slow and
+psrr_fast, each with ``signoff sim`` on the extracted core. Every row met
+its limit. The narrowest margin is the tail headroom at sf, 1.62 V and 0 C,
+0.178 V against the own row's 0.15 V (0.205 V at slow_cold): the input PMOS
+has its highest threshold in the sf corner (1.031 V). The worst phase
+margin (63.6 deg fast at ff, 1.62 V, 85 C, low passives) and the longest
+fast settling (3.03 us at ff, 1.62 V, 85 C, high passives) are close to the
+locked corners' worst figures. No block needed mending, and no row was
+added.

@@ -151,10 +151,13 @@ model files. The findings are listed in the table below.
      - serious
      - The model holds the first-stage node in OUT1's real range with
        smooth clamps, lets the driver current fall to zero below its
-       threshold, and takes the clamp levels and the input capacitance at
-       FB from the transistors at the same corner.
-     - ``model_fast`` and ``model_slow``; the model is not built yet, so
-       both rows and the part ``verilog_a_model`` stand in the pending list
+       threshold, and takes the clamp level, the source current and the
+       input capacitance at FB from the transistors at the same corner.
+       The model bench prints the rising slope and peak of both views.
+     - ``model_fast`` and ``model_slow`` at every corner, and the printed
+       slope and peak. The slopes now agree within 1 % and the slow range
+       within 7 %; ``model_fast`` is still missed at fast_hot (21.4 %) and
+       stands in the pending list (design notes, section 3)
    * - R8
      - The planned rows of 48 PMOS units of 4/2 and of 34 NMOS sinks of 3/12
        do not fit in a block of about 110 um in either orientation.
@@ -175,7 +178,7 @@ model files. The findings are listed in the table below.
      - None required, because settling meets its limit at every corner.
        No clamp or class-AB source was tried in this cut.
      - ``settle_fast`` and ``settle_slow``; the slope and peak that the
-       model bench will print
+       model bench prints
    * - R10
      - A driver drawn as fingers of 3.5 um or 5.25 um instead of one 21 um
        device falls into another model bin, OUT1 rises by about 30 mV, and

@@ -33,15 +33,20 @@ def run_file(bench, name):
 
 def step_plot():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for axis, (bench, start) in zip(axes, (("step_fast", 2e-6), ("step_slow", 5e-6))):
-        record = measure.read_wrdata(run_file(bench, "step.dat"))
-        time_us = (record.scale - start) * 1e6
-        axis.plot(time_us, record.real("v(hold)"), color="tab:blue")
-        axis.set_title(bench.replace("_", " "))
+    for axis, (speed, start, span) in zip(axes, (("fast", 2e-6, 5), ("slow", 5e-6, 30))):
+        for view, color, label in (("transistors", "tab:blue", "transistors"),
+                                   ("model", "tab:orange", "Verilog-A model")):
+            record = measure.read_wrdata(run_file("model", f"{view}/step_{speed}/step.dat"))
+            time_us = (record.scale - start) * 1e6
+            axis.plot(time_us, record.real("v(hold)"), color=color, label=label,
+                      linestyle="-" if view == "transistors" else "--")
+        axis.set_xlim(-0.1 * span, span)
+        axis.set_title(f"{speed} range")
         axis.set_xlabel("time from input step (us)")
         axis.set_ylabel("V(HOLD) (V)")
         axis.grid(True, alpha=0.3)
-    figure.suptitle(f"Output step 0.35 V to 0.85 V on the 2 pF sampler ({NOTE})", fontsize=9)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Output step 0.35 V to 0.85 V on the 2 pF sampler, model bench ({NOTE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "step.png", dpi=90)
 

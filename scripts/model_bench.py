@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py    fit navy_amp.va at one corner, compare its settling
+# ----------------------------------------------------------------------------
+"""Command bench of the Verilog-A model.
+
+Run by signoff once a corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (kit
+models at the corner) and $SIGNOFF_NETLIST (the extracted ota_core, the bias
+cells and fb_string). The transistor records are taken at navy_amp's
+terminals only, because the extracted devices are renumbered. Every deck is
+a bench of benches/ with its includes inlined; the model runs replace
+cells/navy_amp.spice by the fitted model and change nothing else, so both
+see one fixture.
+"""
+
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import model_fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RANGES = ("slow", "fast")
+
+# step timing of the fit and of the comparison, as in the step benches
+SLEW = {
+    "slow": {"t_up": 5e-6, "t_down": 45e-6, "t_stop": 85e-6, "t_print": 10e-9, "t_max": 25e-9},
+    "fast": {"t_up": 2e-6, "t_down": 12e-6, "t_stop": 22e-6, "t_print": 2e-9, "t_max": 5e-9},
+}
+TOGGLE = {"t_up": 5e-6, "t_down": 45e-6, "t_stop": 85e-6}
+STEP = {
+    "fast": {"deck": "benches/step_fast.sp", "start": 2e-6},
+    "slow": {"deck": "benches/step_slow.sp", "start": 5e-6},
+}
+SETTLE_BAND = 5e-4
+
+# A slice draws 2 unit currents in the first stage, 4 in the second and
+# 2 in the tail, so the tail current is a quarter of the supply current
+# that the slices add.
+TAIL_SHARE = 0.25
+MIN_TRANGE = 10e-9
+
+# the driver's knee width, n kT/q with n = 1.4
+KNEE_N = 1.4
+X_REST = 0.5
+X_HIGH_BELOW_VDD = 0.3
+CALIBRATION_ROUNDS = 5
+
+# fixed model parameters
+FIXED = {"gclamp": 1e-3, "vclamp": 0.01, "vsat": 0.1}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def inline(path, amp_text, seen=()):
+    """Text of a deck file with its .include lines replaced by the files.
+
+    cells/ota_core.spice is dropped, because the netlist holds the extracted
+    core; cells/navy_amp.spice becomes amp_text when that is given.
+    """
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        name = match.group(1).strip("'\"")
+        if name == "cells/ota_core.spice":
+            continue
+        if name == "cells/navy_amp.spice" and amp_text is not None:
+            lines.extend(amp_text.splitlines())
+            continue
+        lines.extend(inline(name, amp_text, seen + (path,)))
+    return lines
+
+
+def compose(deck, header, netlist, amp_text=None, params=None, title=None):
+    """A whole deck: title, parameters, kit header, cells, bench body."""
+    lines = inline(deck, amp_text)
+    if title is None:
+        title, lines = lines[0], lines[1:]
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    head = [title]
+    if params:
+        head.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()))
+        head.append(".csparam " + " ".join(f"{key}={value:.6g}" for key, value in params.items()))
+    head += [f".include {header}", f".include {netlist}"]
+    return "\n".join(head + lines + [".end", ""])
+
+
+def model_text(params):
+    """navy_amp as the compiled model with the given parameters."""
+    values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
+    return "\n".join([
+        ".subckt navy_amp VDD VSS INP INN OUT FAST",
+        "Namp VDD VSS INP INN OUT FAST navy_amp_fit",
+        ".ends navy_amp",
+        f".model navy_amp_fit navy_amp {values}",
+    ])
+
+
+def run_deck(folder, text):
+    """Run one deck with ngspice in its own folder; fail on any error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode})")
+    for line in output.splitlines():
+        if re.match(r"\s*(error|fatal)", line, re.IGNORECASE):
+            raise BenchError(f"{folder}/run.log: {line.strip()}")
+    return output
+
+
+def printed(output, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not match:
+        raise BenchError(f"'{name}' was not printed")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Records of either view
+# ----------------------------------------------------------------------------
+
+class Bench:
+
+    def __init__(self, folder, header, netlist, jobs=2):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.jobs = jobs
+
+    def run(self, name, deck, amp_text=None, params=None, title=None):
+        text = compose(deck, self.header, self.netlist, amp_text, params, title)
+        folder = self.folder / name
+        output = run_deck(folder, text)
+        return folder, output
+
+    def run_all(self, jobs):
+        """Run (name, deck, amp_text, params, title) tuples, a few at a time."""
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = {job[0]: pool.submit(self.run, *job) for job in jobs}
+            return {name: future.result() for name, future in futures.items()}
+
+
+def open_loop_jobs(view, amp_text=None):
+    return [(f"{view}/open_loop_{speed}", "benches/model_open_loop.cir", amp_text,
+             {"range": 1.0 if speed == "fast" else 0.0}, f"navy_amp open loop, {speed} range")
+            for speed in RANGES]
+
+
+def slew_jobs(view, amp_text=None, suffix=""):
+    return [(f"{view}/slew_{speed}{suffix}", "benches/model_slew.cir", amp_text,
+             {"range": 1.0 if speed == "fast" else 0.0, **SLEW[speed]},
+             f"navy_amp full-range step, {speed} range")
+            for speed in RANGES]
+
+
+def step_jobs(view, amp_text=None):
+    return [(f"{view}/step_{speed}", STEP[speed]["deck"], amp_text, None, None) for speed in RANGES]
+
+
+def toggle_job(view, amp_text=None):
+    return (f"{view}/toggle", "benches/model_toggle.cir", amp_text, dict(TOGGLE),
+            "navy_amp range toggle")
+
+
+def read_open_loop(folder):
+    gain = measure.read_wrdata(folder / "gain.dat")
+    zout = measure.read_wrdata(folder / "zout.dat")
+    admittance = measure.read_wrdata(folder / "admittance.dat")
+    noise = measure.read_wrdata(folder / "noise.dat")
+    frequency = gain.scale
+    vd = gain.complex("v(inp_ol)") - gain.complex("v(inn_ol)")
+    vout = gain.complex("v(out_ol)")
+    load = gain.complex("i(vload)") / vout
+    return {
+        "frequency": frequency,
+        "gain": vout / vd,
+        "y_ext": load + 2j * math.pi * frequency * 20e-15,
+        "impedance": zout.complex("v(out_ol)"),
+        "cin": model_fit.input_capacitance(admittance.scale, admittance.complex("v(inn_cl)"),
+                                           admittance.complex("v(inp_cl)"),
+                                           admittance.complex("i(vcin)")),
+        "noise_f": noise.scale,
+        "noise": noise.real("inoise_spectrum"),
+    }
+
+
+def read_slew(folder, speed):
+    record = measure.read_wrdata(folder / "slew.dat", min_rows=3)
+    timing = SLEW[speed]
+    return model_fit.step_features(record.scale, record.real("v(hold)"), timing["t_up"], timing["t_down"])
+
+
+def read_toggle(folder):
+    record = measure.read_wrdata(folder / "toggle.dat", min_rows=3)
+    time, supply = record.scale, np.abs(record.real("i(vdd)"))
+    up, down, stop = TOGGLE["t_up"], TOGGLE["t_down"], TOGGLE["t_stop"]
+    return {
+        "trange_up": model_fit.recovery_time(time, supply, up, down),
+        "trange_down": model_fit.recovery_time(time, supply, down, stop),
+        "iq_slow": model_fit.mean_between(time, supply, up - 0.1 * up, up),
+        "iq_fast": model_fit.mean_between(time, supply, down - 0.1 * (down - up), down),
+    }
+
+
+def read_step(folder, speed):
+    record = measure.read_wrdata(folder / "step.dat", min_rows=3)
+    figures = measure.settle(folder / "step.dat", "v(hold)", STEP[speed]["start"], SETTLE_BAND,
+                             expect=0.85, expect_tol=0.02)
+    if "settle_us" not in figures:
+        raise BenchError(f"{folder}: settling withheld: {'; '.join(figures.withheld)}")
+    t_step = STEP[speed]["start"]
+    time, value = record.scale, record.real("v(hold)")
+    after = time >= t_step
+    lower, upper = 0.45, 0.75
+    t_lo = model_fit.first_crossing(time[after], value[after], lower, rising=True)
+    t_hi = model_fit.first_crossing(time[after], value[after], upper, rising=True)
+    return {"settle_us": figures["settle_us"], "slope_vus": (upper - lower) / (t_hi - t_lo) * 1e-6,
+            "peak_v": float(np.max(value[after]))}
+
+
+# ----------------------------------------------------------------------------
+# Miller capacitor of the drawn core
+# ----------------------------------------------------------------------------
+
+def miller_capacitor(bench):
+    """Capacitance of the core's MIM device, simulated alone at the corner."""
+    text = Path(bench.netlist).read_text()
+    core = re.search(r"^\.subckt ota_core .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not core:
+        raise BenchError("the netlist holds no ota_core")
+    devices = [line for line in core.group(0).splitlines() if "cap_mim_m3_1" in line]
+    if len(devices) != 1:
+        raise BenchError(f"ota_core holds {len(devices)} MIM devices, one Miller capacitor expected")
+    width = re.search(r"\bw=(\S+)", devices[0])
+    length = re.search(r"\bl=(\S+)", devices[0])
+    if not width or not length:
+        raise BenchError(f"no w or l on '{devices[0]}'")
+    deck = "\n".join([
+        "Miller capacitor alone",
+        f".include {bench.header}",
+        f"Xcc top 0 sky130_fd_pr__cap_mim_m3_1 w={width.group(1)} l={length.group(1)}",
+        "Vtest top 0 dc 0 ac 1",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let c = -imag(i(vtest)) / (2 * pi * 1e6)",
+        'echo "cc = $&c"',
+        ".endc",
+        ".end", ""])
+    output = run_deck(bench.folder / "miller", deck)
+    return printed(output, "cc")
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def fit(bench, temperature, vdd):
+    """Parameters of both ranges from the transistor records."""
+    cc = miller_capacitor(bench)
+    records = bench.run_all(open_loop_jobs("transistors") + slew_jobs("transistors")
+                            + [toggle_job("transistors")] + step_jobs("transistors"))
+
+    params = dict(FIXED)
+    report = {"cc_ff": cc * 1e15}
+    toggle = read_toggle(records["transistors/toggle"][0])
+    params["trange_up"] = max(toggle["trange_up"], MIN_TRANGE)
+    params["trange_down"] = max(toggle["trange_down"], MIN_TRANGE)
+    # supply current with no slice on, from the two ranges; a range's tail
+    # is a quarter of what its slices add to it
+    low, high = sorted((toggle["iq_slow"], toggle["iq_fast"]))
+    unsliced = low - (high - low) / 7
+
+    targets = {}
+    knee = KNEE_N * 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
+    for speed in RANGES:
+        record = read_open_loop(records[f"transistors/open_loop_{speed}"][0])
+        small, error_db = model_fit.fit_small_signal(record["frequency"], record["gain"],
+                                                     record["impedance"], record["y_ext"], cc)
+        en, fcorner = model_fit.fit_noise(record["noise_f"], record["noise"])
+        for name, value in small.items():
+            params[f"{name}_{speed}"] = value
+        params[f"cc_{speed}"] = cc
+        params[f"cin_{speed}"], params[f"cdiff_{speed}"] = record["cin"]
+        params[f"en_{speed}"] = en
+        params[f"fcorner_{speed}"] = fcorner
+        params[f"iq_{speed}"] = toggle[f"iq_{speed}"]
+        params[f"x0_{speed}"] = X_REST
+        params[f"xhigh_{speed}"] = vdd - X_HIGH_BELOW_VDD
+        report[f"ac_fit_error_{speed}_db"] = error_db
+        report[f"gain_{speed}_db"] = 20 * math.log10(abs(record["gain"][0]))
+        report[f"unity_{speed}_mhz"] = model_fit.unity_frequency(record["frequency"], record["gain"]) / 1e6
+
+        # large-signal starting point: source from the rising slope into
+        # the load and Cc, first stage from the falling slope through Cc
+        features = read_slew(records[f"transistors/slew_{speed}"][0], speed)
+        targets[speed] = features
+        load = record["y_ext"][0].imag / (2 * math.pi * record["frequency"][0])
+        load = max(load, 1e-12)
+        params[f"isrc_{speed}"] = features["rise_slope"] * (load + cc)
+        params[f"i1_{speed}"] = TAIL_SHARE * (toggle[f"iq_{speed}"] - unsliced)
+        params[f"xlow_{speed}"] = 0.1
+        params[f"vk_{speed}"] = knee
+        _set_knee(params, speed)
+
+    steps = {speed: read_step(records[f"transistors/step_{speed}"][0], speed) for speed in RANGES}
+    return params, targets, steps, report
+
+
+def _set_knee(params, speed):
+    vt, vk = model_fit.driver_knee(params[f"gm2_{speed}"], params[f"isrc_{speed}"],
+                                   params[f"x0_{speed}"], params[f"vk_{speed}"])
+    params[f"vt_{speed}"] = vt
+    params[f"vk_{speed}"] = vk
+
+
+def calibrate(bench, params, targets):
+    """Source current and X's lower clamp against the transistors' rising
+    slope and peak, by model runs."""
+    history = {speed: [] for speed in RANGES}
+    for round_ in range(CALIBRATION_ROUNDS):
+        amp = model_text(params)
+        records = bench.run_all(slew_jobs("model", amp, suffix=f"_{round_}"))
+        for speed in RANGES:
+            got = read_slew(records[f"model/slew_{speed}_{round_}"][0], speed)
+            want = targets[speed]
+            history[speed].append((params[f"xlow_{speed}"], got["peak"]))
+            params[f"isrc_{speed}"] *= want["rise_slope"] / got["rise_slope"]
+
+            # peak against X's lower clamp: secant once two points exist
+            points = history[speed]
+            if len(points) >= 2 and points[-1][1] != points[-2][1]:
+                (x_a, p_a), (x_b, p_b) = points[-2], points[-1]
+                step = (want["peak"] - p_b) * (x_b - x_a) / (p_b - p_a)
+            else:
+                step = 0.05 if got["peak"] > want["peak"] else -0.05
+            params[f"xlow_{speed}"] = float(np.clip(params[f"xlow_{speed}"] + np.clip(step, -0.1, 0.1),
+                                                    0.0, params[f"x0_{speed}"] - 0.05))
+            _set_knee(params, speed)
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model_bench.py: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 1
+
+    try:
+        bench = Bench(folder, header, netlist, jobs=int(os.environ.get("MODEL_JOBS", "2")))
+        params, targets, steps, report = fit(bench, temperature, vdd)
+        params = calibrate(bench, params, targets)
+
+        amp = model_text(params)
+        (folder / "navy_amp_model.spice").write_text(
+            "* navy_amp fitted by scripts/model_bench.py at corner "
+            f"{os.environ.get('SIGNOFF_CORNER', '?')}\n" + amp + "\n")
+        (folder / "navy_amp_params.json").write_text(json.dumps(params, indent=2, sort_keys=True))
+
+        records = bench.run_all(step_jobs("model", amp))
+        model_steps = {speed: read_step(records[f"model/step_{speed}"][0], speed) for speed in RANGES}
+    except (BenchError, model_fit.FitError, measure.MeasureError, OSError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    figures = {}
+    for speed in RANGES:
+        model, transistors = model_steps[speed], steps[speed]
+        figures[f"error_{speed}_pct"] = abs(model["settle_us"] - transistors["settle_us"]) / transistors["settle_us"] * 100
+        figures[f"settle_{speed}_us"] = model["settle_us"]
+        figures[f"transistors_settle_{speed}_us"] = transistors["settle_us"]
+        figures[f"slope_{speed}_vus"] = model["slope_vus"]
+        figures[f"transistors_slope_{speed}_vus"] = transistors["slope_vus"]
+        figures[f"peak_{speed}_v"] = model["peak_v"]
+        figures[f"transistors_peak_{speed}_v"] = transistors["peak_v"]
+    figures.update(report)
+    for speed in RANGES:
+        figures[f"gm1_{speed}_us"] = params[f"gm1_{speed}"] * 1e6
+        figures[f"r1_{speed}_mohm"] = params[f"r1_{speed}"] * 1e-6
+        figures[f"gm2_{speed}_us"] = params[f"gm2_{speed}"] * 1e6
+        figures[f"ro_{speed}_mohm"] = params[f"ro_{speed}"] * 1e-6
+        figures[f"c1_{speed}_ff"] = params[f"c1_{speed}"] * 1e15
+        figures[f"tau1_{speed}_ns"] = params[f"tau1_{speed}"] * 1e9
+        figures[f"co_{speed}_ff"] = params[f"co_{speed}"] * 1e15
+        figures[f"rz_{speed}_kohm"] = params[f"rz_{speed}"] * 1e-3
+        figures[f"i1_{speed}_ua"] = params[f"i1_{speed}"] * 1e6
+        figures[f"isrc_{speed}_ua"] = params[f"isrc_{speed}"] * 1e6
+        figures[f"xlow_{speed}_v"] = params[f"xlow_{speed}"]
+        figures[f"cin_{speed}_ff"] = params[f"cin_{speed}"] * 1e15
+        figures[f"cdiff_{speed}_ff"] = params[f"cdiff_{speed}"] * 1e15
+        figures[f"en_{speed}_nv"] = params[f"en_{speed}"] * 1e9
+        figures[f"fcorner_{speed}_hz"] = params[f"fcorner_{speed}"]
+        figures[f"trange_{'up' if speed == 'fast' else 'down'}_us"] = params[f"trange_{'up' if speed == 'fast' else 'down'}"] * 1e6
+        figures[f"iq_{speed}_ua"] = params[f"iq_{speed}"] * 1e6
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model_bench.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

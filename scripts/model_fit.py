@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_fit.py    parameters of navy_amp.va from transistor records
+# ----------------------------------------------------------------------------
+"""Fits of the Verilog-A amplifier model, one range at a time.
+
+The small-signal part of the model is two nodes. X collects the first-stage
+current, delayed by the folding nodes, and OUT the driver's::
+
+    0 = gm1 vd / (1 + s tau1) + vx (1/r1 + s c1) + (vx - vo) Ycc
+    0 = gm2 vx + vo (1/ro + s co + Yext) + (vo - vx) Ycc - i_in
+    Ycc = s cc / (1 + s rz cc)
+
+Yext is the load that the open-loop record measured at OUT (string, sampler
+and wiring). The gain A = vo / vd and the output impedance Z = vo / i_in of
+this pair are fitted together to the transistors' records, with cc taken
+from the drawn Miller capacitor.
+"""
+
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Small-signal model
+# ----------------------------------------------------------------------------
+
+SMALL_SIGNAL = ("gm1", "r1", "c1", "gm2", "ro", "co", "rz", "tau1")
+
+# The terminals see c1 and gm2 almost only through (1 + c1/cc)/gm2, so c1
+# and co are held near the drawn core's gate and drain loads by a prior.
+C1_TYPICAL = 80e-15
+CO_TYPICAL = 30e-15
+PRIOR = {"c1": 0.5, "co": 0.5}
+PRIOR_WEAK = 1e-3
+RZ_STARTS = (1.0, 3.0, 8.0, 20.0)
+
+
+def two_stage(frequency, params, cc, y_ext):
+    """Gain vo/vd and output impedance vo/i_in of the model at each frequency."""
+    s = 2j * math.pi * np.asarray(frequency)
+    y_cc = s * cc / (1 + s * params["rz"] * cc)
+    y_x = 1 / params["r1"] + s * params["c1"] + y_cc
+    y_o = 1 / params["ro"] + s * params["co"] + y_ext + y_cc
+
+    # [y_x, -y_cc; gm2 - y_cc, y_o] [vx; vo] = [-gm1 vd; i_in]
+    det = y_x * y_o + y_cc * (params["gm2"] - y_cc)
+    gm1 = params["gm1"] / (1 + s * params["tau1"])
+    gain = gm1 * (params["gm2"] - y_cc) / det
+    impedance = y_x / det
+    return gain, impedance
+
+
+def _wrap(phase):
+    return (phase + math.pi) % (2 * math.pi) - math.pi
+
+
+def _residual(log_p, frequency, gain, impedance, cc, y_ext, log_p0, prior):
+    params = dict(zip(SMALL_SIGNAL, np.exp(log_p)))
+    model_gain, model_impedance = two_stage(frequency, params, cc, y_ext)
+    ratio_gain = np.log(model_gain / gain)
+    ratio_impedance = np.log(model_impedance / impedance)
+    return np.concatenate([ratio_gain.real, _wrap(ratio_gain.imag),
+                           ratio_impedance.real, _wrap(ratio_impedance.imag),
+                           prior * (log_p - log_p0)])
+
+
+def _levenberg_marquardt(start, args, iterations):
+    log_p0 = np.log([start[name] for name in SMALL_SIGNAL])
+    prior = np.array([PRIOR.get(name, PRIOR_WEAK) for name in SMALL_SIGNAL])
+    args = args + (log_p0, prior)
+    log_p = log_p0.copy()
+    residual = _residual(log_p, *args)
+    cost = float(residual @ residual)
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((len(residual), len(log_p)))
+        for k in range(len(log_p)):
+            step = np.zeros_like(log_p)
+            step[k] = 1e-6
+            jacobian[:, k] = (_residual(log_p + step, *args) - residual) / 1e-6
+        normal = jacobian.T @ jacobian
+        rhs = jacobian.T @ residual
+        delta = np.zeros_like(log_p)
+        improved = False
+        while damping < 1e8:
+            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -rhs)
+            trial = _residual(log_p + delta, *args)
+            trial_cost = float(trial @ trial)
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                log_p, residual, cost = log_p + delta, trial, trial_cost
+                damping = max(damping / 3, 1e-9)
+                improved = True
+                break
+            damping *= 4
+        if not improved or np.max(np.abs(delta)) < 1e-6:
+            break
+    return log_p, cost
+
+
+def fit_small_signal(frequency, gain, impedance, y_ext, cc, span=2.0, iterations=60):
+    """Levenberg-Marquardt on log parameters from a few starting points of rz.
+
+    The fit runs up to span times the unity-gain frequency, which holds the
+    loop crossover (near a quarter of it) and the phase that the folding
+    nodes add there. Returns the parameters and the rms gain error in dB
+    over that band.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    impedance = np.asarray(impedance, dtype=complex)
+    y_ext = np.asarray(y_ext, dtype=complex)
+    if not (len(frequency) == len(gain) == len(impedance) == len(y_ext)):
+        raise FitError("records of different lengths")
+    if not cc > 0:
+        raise FitError("Miller capacitance must be positive")
+    if abs(gain[0]) < 10:
+        raise FitError(f"open-loop gain at {frequency[0]:g} Hz is {abs(gain[0]):.3g}, no amplifier")
+    unity = _crossing(frequency, np.abs(gain), 1.0)
+    kept = frequency <= span * unity
+    f, a, z, y = frequency[kept], gain[kept], impedance[kept], y_ext[kept]
+    if len(f) < 10:
+        raise FitError("fewer than 10 frequency points to fit")
+
+    # Starting point from the record's features. Between the two poles the
+    # output impedance is flat at (1 + c1/cc)/gm2, because Cc closes the
+    # driver around itself.
+    gm1 = 2 * math.pi * unity * cc
+    r_out = abs(1 / (1 / z[0] - y[0]))
+    r_total = 1 / (1 / r_out + y[0].real)
+    middle = (f > unity / 3e3) & (f < unity / 3)
+    if not middle.any():
+        raise FitError("no frequency points between the poles")
+    flat = np.argmin(np.abs(np.angle(z[middle])))
+    gm2 = (1 + C1_TYPICAL / cc) / abs(z[middle][flat])
+    r1 = abs(a[0]) / (gm1 * gm2 * r_total)
+
+    best = None
+    for rz_gm2 in RZ_STARTS:
+        start = {"gm1": gm1, "r1": r1, "c1": C1_TYPICAL, "gm2": gm2,
+                 "ro": r_out, "co": CO_TYPICAL, "rz": rz_gm2 / gm2,
+                 "tau1": 1 / (2 * math.pi * 4 * unity)}
+        log_p, cost = _levenberg_marquardt(start, (f, a, z, cc, y), iterations)
+        if best is None or cost < best[1]:
+            best = (log_p, cost)
+
+    params = dict(zip(SMALL_SIGNAL, np.exp(best[0])))
+    model_gain, _ = two_stage(f, params, cc, y)
+    error_db = 20 * np.log10(np.abs(model_gain / a))
+    return params, float(np.sqrt(np.mean(error_db ** 2)))
+
+
+def _crossing(frequency, magnitude, level):
+    above = magnitude > level
+    if above.all() or not above[0]:
+        raise FitError(f"magnitude does not fall through {level:g} in the record")
+    i = int(np.argmin(above)) - 1
+    f1, f2 = math.log(frequency[i]), math.log(frequency[i + 1])
+    m1, m2 = math.log(magnitude[i]), math.log(magnitude[i + 1])
+    return math.exp(f1 + (math.log(level) - m1) * (f2 - f1) / (m2 - m1))
+
+
+def unity_frequency(frequency, gain):
+    """Frequency where |gain| first falls through 1."""
+    return _crossing(np.asarray(frequency), np.abs(np.asarray(gain)), 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance and noise
+# ----------------------------------------------------------------------------
+
+def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=1e6):
+    """Capacitance from INN to ground and from INN to INP, fitted to the
+    current into INN over lo to hi:  i = s c_in v_inn + s c_diff (v_inn - v_inp).
+
+    In closed loop v_inn - v_inp grows with frequency as the loop gain
+    falls, so the two terms part above the audio band.
+    """
+    frequency = np.asarray(frequency)
+    band = (frequency >= lo) & (frequency <= hi)
+    if np.count_nonzero(band) < 3:
+        raise FitError(f"fewer than 3 points between {lo:g} and {hi:g} Hz")
+    s = 2j * math.pi * frequency[band]
+    v_inn = np.asarray(v_inn)[band]
+    v_inp = np.asarray(v_inp)[band]
+    current = np.asarray(current)[band]
+    if np.any(v_inn == 0):
+        raise FitError("input voltage is zero in the band")
+
+    # each point's relative error weighs the same
+    scale = 1 / np.abs(current)
+    columns = np.column_stack([s * v_inn * scale, s * (v_inn - v_inp) * scale])
+    rows = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([(current * scale).real, (current * scale).imag])
+    (c_in, c_diff), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if c_in <= 0:
+        raise FitError("input admittance is not capacitive")
+    return float(c_in), float(max(c_diff, 0.0))
+
+
+def fit_noise(frequency, density, lo=1.0, hi=1e5):
+    """White density and 1/f corner of density^2 = en^2 (1 + fc / f)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band = (frequency >= lo) & (frequency <= hi)
+    if np.count_nonzero(band) < 5:
+        raise FitError(f"fewer than 5 noise points between {lo:g} and {hi:g} Hz")
+    f, power = frequency[band], density[band] ** 2
+    if np.any(power <= 0):
+        raise FitError("noise density is not positive")
+
+    # relative error of each point weighs the same
+    rows = np.column_stack([1 / power, 1 / (f * power)])
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones(len(f)), rcond=None)
+    if white <= 0:
+        raise FitError("fitted white noise is not positive")
+    return math.sqrt(white), max(flicker / white, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Large-signal step and range toggle
+# ----------------------------------------------------------------------------
+
+def step_features(time, value, t_up, t_down, low=0.35, high=0.85):
+    """Rising and falling slope (V/s) between 20 % and 80 % of the step, and
+    the peak after the rising edge."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    if not time[0] <= t_up < t_down <= time[-1]:
+        raise FitError("step edges lie outside the record")
+    swing = high - low
+    lower, upper = low + 0.2 * swing, low + 0.8 * swing
+
+    rise = (time >= t_up) & (time < t_down)
+    fall = time >= t_down
+    t_rise_lo = first_crossing(time[rise], value[rise], lower, rising=True)
+    t_rise_hi = first_crossing(time[rise], value[rise], upper, rising=True)
+    t_fall_hi = first_crossing(time[fall], value[fall], upper, rising=False)
+    t_fall_lo = first_crossing(time[fall], value[fall], lower, rising=False)
+    return {
+        "rise_slope": (upper - lower) / (t_rise_hi - t_rise_lo),
+        "fall_slope": (upper - lower) / (t_fall_lo - t_fall_hi),
+        "peak": float(np.max(value[rise])),
+    }
+
+
+def first_crossing(time, value, level, rising):
+    """First time the signal passes level in the given direction."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    passed = value >= level if rising else value <= level
+    if not passed.any():
+        edge = "rise through" if rising else "fall through"
+        raise FitError(f"signal does not {edge} {level:g} V")
+    i = int(np.argmax(passed))
+    if i == 0:
+        raise FitError(f"signal already past {level:g} V at the start")
+    fraction = (level - value[i - 1]) / (value[i] - value[i - 1])
+    return time[i - 1] + fraction * (time[i] - time[i - 1])
+
+
+def recovery_time(time, current, t_edge, t_end, share=math.exp(-1)):
+    """Time from t_edge until |current| stays within share of its change
+    from the final value (one time constant for a first-order recovery)."""
+    time = np.asarray(time)
+    current = np.abs(np.asarray(current))
+    span = t_end - t_edge
+    before = (time < t_edge) & (time >= t_edge - 0.05 * span)
+    after = (time > t_end - 0.05 * span) & (time <= t_end)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise FitError("too few points before the edge or at the end")
+    start, final = np.mean(current[before]), np.mean(current[after])
+    change = abs(final - start)
+    if change < 0.1 * max(start, final):
+        raise FitError("supply current hardly changes at the toggle")
+    window = (time >= t_edge) & (time <= t_end)
+    t, deviation = time[window], np.abs(current[window] - final)
+    outside = np.nonzero(deviation > share * change)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise FitError("supply current has not recovered by the end of the window")
+    fraction = (deviation[last] - share * change) / (deviation[last] - deviation[last + 1])
+    return t[last] + fraction * (t[last + 1] - t[last]) - t_edge
+
+
+def mean_between(time, value, t_start, t_stop):
+    time = np.asarray(time)
+    window = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"fewer than 2 points between {t_start:g} and {t_stop:g} s")
+    return float(np.mean(np.asarray(value)[window]))
+
+
+# ----------------------------------------------------------------------------
+# Driver knee
+# ----------------------------------------------------------------------------
+
+def softplus(u):
+    return max(u, 0.0) + math.log1p(math.exp(-abs(u)))
+
+
+def sigmoid(u):
+    return 1 / (1 + math.exp(-u)) if u >= 0 else math.exp(u) / (1 + math.exp(u))
+
+
+def driver_knee(gm2, isrc, x0, vk):
+    """Knee vt of idrv = isrc softplus((vx - vt)/vk) / softplus((x0 - vt)/vk)
+    that gives the slope gm2 at vx = x0.
+
+    The slope there is isrc sigmoid(u) / (vk softplus(u)) with u = (x0 - vt)/vk,
+    which falls from 1/vk (u far below zero) towards zero, so gm2/isrc must
+    stay below 1/vk; vk is narrowed to 0.8 isrc/gm2 where it does not.
+    """
+    if gm2 <= 0 or isrc <= 0 or vk <= 0:
+        raise FitError("driver parameters must be positive")
+    vk = min(vk, 0.8 * isrc / gm2)
+    target = gm2 * vk / isrc
+    low, high = -60.0, 60.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if sigmoid(middle) / softplus(middle) > target:
+            low = middle
+        else:
+            high = middle
+    u = 0.5 * (low + high)
+    return x0 - u * vk, vk
