@@ -67,13 +67,15 @@ The pins of `navy_slice` are listed in the table below.
 ## 3 Results
 
 Every figure in the table below comes from the sign-off run,
-`signoff run signoff/navy_slice.toml` as `make test` starts it. In every
+`signoff run signoff/navy_slice.toml` as `make test` starts it, in the
+clean-clone run of `bash .ci/run` at commit d5593c9. In every
 bench ota_core is Magic's extraction of the drawn core (capacitance only),
 and the bias cells, the feedback string and the fixture are schematics with
 junction areas and estimated wire loads. The run folder of each bench shows
 this: `build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the
 core "extracted by Magic". signoff labels the figures "on the schematic",
-because not every cell is drawn. No model exists yet. Each figure is the
+because not every cell is drawn. The model rows compare the Verilog-A
+model, fitted in the same run, with those transistors. Each figure is the
 worst over the four corners (tt, slow_cold, slow_hot and fast_hot), and the
 gain and offset rows are the mean and 3 sigma of 30 fixed-seed mismatch
 samples at each corner.
@@ -99,8 +101,8 @@ layout existed. That run is not repeated by CI.
 | toggle_down | 100 us max | 5.35 us | slow_hot | 5.07 us |
 | function_tt | 0.5 % max | 0.166 % | tt | 0.166 % |
 | function | 0.5 % max | 0.213 % | fast_hot | 0.212 % |
-| model_fast | 15 % max | not built | | |
-| model_slow | 15 % max | not built | | |
+| model_fast | 15 % max | 21.4 %, missed | fast_hot | not run |
+| model_slow | 15 % max | 6.93 % | fast_hot | not run |
 | offset (stretch) | 4.5 mV max | 6.58 mV, missed | tt, 3 sigma, slow range | 5.70 mV, missed |
 | psrr_fast (stretch) | 40 dB min | 64.1 dB | slow_cold | 64.4 dB |
 
@@ -128,18 +130,32 @@ unstarted circuit fails on a measured figure instead of settling at REF.
 | toggle_up_level, toggle_down_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
 | ramp_fast_supply, toggle_up_supply | 8.9 uA min | 13.9 uA, 13.9 uA | slow_cold |
 | ramp_slow_supply, toggle_down_supply | 1.9 uA min | 2.81 uA, 3.00 uA | slow_cold |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 2.82 us | slow_cold |
+| model_settle_slow (model.settle_slow_us) | 40 us max | 11.9 us | slow_cold |
 
 The verdict of that run is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 What keeps it open is listed, each item with its reason, in
-`signoff/pending`, which `make test` prints after the verdicts: the model
-rows and the model itself, its long records, the second circuit fault, the
-missed offset stretch row and the datasheet. The planted start-up fault
-(`tests/faults/start_up_sense_gate.patch`, the gate of the start-up sense
-PMOS on VSS) is caught by `ramp_slow_supply` in the same run.
+`signoff/pending`, which `make test` prints after the verdicts: the
+fast-range model row (missed at fast_hot after four recorded attempts,
+design notes section 3), the missed offset stretch row, and the long
+records whose results are not yet recorded. Two planted circuit faults run
+in the same sign-off: `start_up_sense_gate` (the gate of the start-up sense
+PMOS on VSS) is caught by `ramp_slow_supply`, and `range_enables_swapped`
+(the slice enables of ota_core wired in the wrong order in navy_amp) by
+`model_settle_fast`, the model's own settling time after it is fitted to the
+faulted circuit.
+
+The product datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds
+the electrical characteristics by corner, the characterisation of both
+ranges (`make characterise`), the model's parameters and agreement at every
+corner, and the long records on the model (`make burst-fast`,
+`make burst-slow`, `make burst-toggle`), each table naming the run that made
+it.
 
 The curves below are from the typical corner (extracted core, tt, 1.8 V,
-27 C), drawn by `make plots` from the runs of `step_fast`, `step_slow`,
-`loop_fast`, `loop_slow` and `noise_slow`.
+27 C), drawn by `make plots` from the runs of `model` (the step of the
+transistors and of the fitted model in one fixture), `loop_fast`,
+`loop_slow` and `noise_slow`.
 
 ![step](doc/img/step.png)
 
@@ -147,8 +163,8 @@ The curves below are from the typical corner (extracted core, tt, 1.8 V,
 
 ![noise](doc/img/noise.png)
 
-A rising full-scale step is slewed by the class-A output source (about
-1.7 V/us in the fast range), which is slower than the first stage can pull
+A rising full-scale step is slewed by the class-A output source (1.14 V/us
+from 20 % to 80 % in the fast range at tt, about 1.7 V/us near the top), which is slower than the first stage can pull
 OUT1 down. The driver is cut off, and OUT overshoots to 1.07 V in the fast
 range and 1.04 V in the slow range (tt) before it settles. Settling to 0.5 mV still meets its limit at every corner.
 
@@ -215,18 +231,21 @@ The project needs the machine's sign-off command `signoff`, which judges the
 benches at every corner and mismatch and compares the project with the
 locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. It runs KLayout, Magic and Netgen for the drawn core and ngspice 45 for
-the benches, on the sky130A PDK under `$PDK_ROOT`. The scripts need Python 3
-with numpy and the klayout module (pytest for the tests); CI installs these
-three from PyPI.
+the benches, on the sky130A PDK under `$PDK_ROOT`. OpenVAF compiles the
+Verilog-A model (`make model`), which ngspice loads as OSDI. The scripts need
+Python 3 with numpy and the klayout module (pytest for the tests); CI
+installs these three from PyPI.
 
 ## 7 Files
 
 | folder | contents |
 |---|---|
-| `cells/` | one subcircuit a block |
+| `cells/` | one subcircuit a block; `navy_amp.spice` is the amplifier with its bias, which the model stands for |
+| `model/` | `navy_amp.va`, the Verilog-A model |
 | `layout/` | `ota_core.py`, the klayout.db script that draws the core |
-| `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`) |
-| `scripts/` | `measure.py` (settling, Tian's loop gain, integrated noise, per-range gain fit) and `plots.py` |
-| `tests/` | tests of `measure.py`; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
+| `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`); `model_*.cir` for the model fit, `char_*` for characterisation, `burst*` for the long records |
+| `scripts/` | `measure.py` (settling, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), `burst.py`, `characterise.py`, the table generators and `plots.py` |
+| `sweeps/` | configurations of the make targets outside CI (characterisation and bursts) |
+| `tests/` | tests of the scripts; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`navy_slice.toml` for the amplifier, `ota_core.toml` for the drawn core), the copy of the locked limits, and `pending` |
-| `doc/` | the design review, the design notes and the plots |
+| `doc/` | the datasheet with its generated tables, the design review, the design notes and the plots |
