@@ -65,7 +65,7 @@ wrdata zout.dat v(out_ol)
 * input admittance at INN in closed loop
 alter iout acmag=0
 alter vsensor acmag=1
-ac dec 20 100 1meg
+ac dec 20 100 3meg
 wrdata admittance.dat v(inn_cl) v(inp_cl) i(vcin)
 
 * input-referred noise of the open loop

@@ -263,11 +263,12 @@ the fit starts from four values of Rz, and it runs only up to twice the
 unity-gain frequency. It now returns Rz near 8/gm2 in the slow range, as
 drawn.
 
-3.2 Settling time missed by up to 28 % (attempts 1 to 4 on model_fast)
------------------------------------------------------------------------
+3.2 Settling time missed by up to 28 % (model_fast, five attempts)
+------------------------------------------------------------------
 
 ``model_fast`` asks that the model's settling time agree with the
-transistors' within 15 % at every corner. Four attempts were made.
+transistors' within 15 % at every corner. Five attempts were made, the
+last of which meets it.
 
 1. Two-node model (first stage, Miller output stage) fitted up to half the
    unity-gain frequency, with X clamped between a fitted lower level and
@@ -277,25 +278,30 @@ transistors' within 15 % at every corner. Four attempts were made.
    now agrees within 0.06 dB, but the fast-range error at tt was 10.1 % to
    27.8 %, depending on how X's lower clamp was fitted to the step's peak.
 3. A capacitance between the inputs beside the one to ground, fitted to the
-   closed-loop current into INN from 1 kHz to 1 MHz. The closed-loop gain of
-   model and transistors now agrees within 1 % up to 3 MHz. With X's clamp
-   held at 0 V or above, the errors are 12.6 % (tt), 4.3 % (slow_cold),
-   6.2 % (slow_hot) and 21.4 % (fast_hot) in the fast range, and at most
-   6.9 % in the slow range.
+   closed-loop current into INN from 1 kHz to 1 MHz. With X's clamp held at
+   0 V or above, the errors were 12.6 % (tt), 4.3 % (slow_cold), 6.2 %
+   (slow_hot) and 21.4 % (fast_hot) in the fast range, and at most 6.9 % in
+   the slow range. This version passed CI at commit d5593c9 with model_fast
+   pending.
 4. A bias-line kick: a high-pass copy of OUT that lowers the source current,
    and in a second form the tail current and gm1, for a moment after each
    step. The transistors do kick their bias lines (VBP rises by 6.6 mV, VCN
-   falls and VCP rises by 13 mV on the fast step at tt, recovering in about
-   0.5 us), but in the model the kick made the settling shorter, not longer,
-   and it was removed.
-
-The transistors settle with a slow tail of about 0.5 us that the model does
-not show. A 5 mV input step gives the same tail, so it is linear, yet the
-fitted open-loop gain, output impedance and closed-loop gain agree within
-1 % up to 1 MHz. The model settles 0.38 us early at fast_hot. model_fast
-stays open at 21.4 %, and the model's settling times are bounded by own rows
-(below) so that its use in the long records stays within the specification's
-limits.
+   falls and VCP rises by 13 mV on the fast step at tt), but in the model the
+   kick made the settling shorter, not longer, and it was removed.
+5. The transistors settled with a tail of about 0.5 us that the model did
+   not have, after a 5 mV step as after a 0.5 V step of either sign, so the
+   cause was linear. The fitted open-loop gain and output impedance left no
+   room for it, which put it at the input. The current into INN, split by
+   frequency, gave a capacitance between the inputs of about 10 fF up to
+   40 kHz that rises to about 56 fF at 1 MHz, with its loss peaking near
+   300 kHz: the pair's gate-source capacitance is bootstrapped by TAIL only
+   below TAIL's own corner (about 0.56 us in the fast range). The model now
+   carries a second capacitance between the inputs behind a first-order
+   high-pass of that time constant (c_lag, t_lag), fitted with the others to
+   the same record from 1 kHz to 3 MHz. The fast-range tail then matches,
+   and the errors became 4.3 % (tt), 0.8 % (slow_cold), 2.0 % (slow_hot) and
+   9.7 % (fast_hot) in the fast range, with the slow range unchanged
+   (``signoff sim signoff/navy_slice.toml model`` at each corner).
 
 3.3 Peak of the rising step
 ---------------------------
@@ -306,7 +312,28 @@ The model peaks at 1.00 V to 1.02 V. Lowering X's clamp below 0 V matched
 the peak (1.076 V) but made the model's tail shorter (1.5 us against 2.2 us
 at tt), so the clamp is held at 0 V or above, where OUT1 can go.
 
-3.4 Negative tail current on a miswired range
+3.4 Range toggle
+----------------
+
+After FAST rises, the transistors' supply current falls from 3.5 uA to
+0.76 uA for about 12 us (tt) and OUT drifts to REF before the amplifier
+comes back. The sink and mirror slices' gates, which sat at their off
+rail, share their charge with VBN and VCP when their switches close, and
+the reference recharges the lines slowly. A first-order range state with
+the supply current's time constant (15.8 us) missed the dip. The model now
+has a bias-line node that shares its charge with a node of switched gates
+and recharges with its own time constant, and every current follows its
+level. Fitted to the dip's depth and length, it reproduces the fall of the
+supply current and its return, but the model's amplifier, with every
+current at about 5 %, still holds OUT within about 2 mV, where the
+transistors' lets it fall to REF. The model therefore understates the
+samples lost after a toggle to the fast range; ``toggle_up`` (14 us to
+20 us on the transistors) is the figure to design with. A first form
+that drove the line from ``ddt`` of the range target inside ``max`` also
+dipped on the falling edge, because OpenVAF takes such a term as a charge;
+the switched gates are now a node of their own.
+
+3.5 Negative tail current on a miswired range
 ---------------------------------------------
 
 The tail current of each range is taken as a quarter of the supply current

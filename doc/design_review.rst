@@ -155,9 +155,9 @@ model files. The findings are listed in the table below.
        input capacitance at FB from the transistors at the same corner.
        The model bench prints the rising slope and peak of both views.
      - ``model_fast`` and ``model_slow`` at every corner, and the printed
-       slope and peak. The slopes now agree within 1 % and the slow range
-       within 7 %; ``model_fast`` is still missed at fast_hot (21.4 %) and
-       stands in the pending list (design notes, section 3)
+       slope and peak. Clamping X was not enough: the model also needed a
+       capacitance between the inputs that appears above TAIL's corner
+       (design notes, section 3.2)
    * - R8
      - The planned rows of 48 PMOS units of 4/2 and of 34 NMOS sinks of 3/12
        do not fit in a block of about 110 um in either orientation.

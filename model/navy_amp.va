@@ -15,7 +15,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
 
     inout vdd, vss, inp, inn, out, fast;
     electrical vdd, vss, inp, inn, out, fast;
-    electrical fold, x, cz, state;
+    electrical fold, x, cz, lag, state, line, gates;
 
     // ------------------------------------------------------------------------
     // First stage
@@ -69,20 +69,31 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
     parameter real cin_fast   = 30.0e-15 from [0:inf);
     parameter real cdiff_slow = 50.0e-15 from [0:inf);   // capacitance between the inputs
     parameter real cdiff_fast = 50.0e-15 from [0:inf);
+    parameter real clag_slow  = 0.0      from [0:inf);   // between the inputs, above the TAIL corner
+    parameter real clag_fast  = 0.0      from [0:inf);
+    parameter real tlag_slow  = 0.5e-6   from (0:inf);   // TAIL's time constant
+    parameter real tlag_fast  = 0.5e-6   from (0:inf);
     parameter real en_slow    = 60.0e-9  from [0:inf);   // white input noise, V/sqrt(Hz)
     parameter real en_fast    = 25.0e-9  from [0:inf);
     parameter real fcorner_slow = 100.0  from [0:inf);   // 1/f corner, Hz
     parameter real fcorner_fast = 500.0  from [0:inf);
     parameter real iq_slow    = 3.5e-6   from [0:inf);   // supply current
     parameter real iq_fast    = 17.0e-6  from [0:inf);
-    parameter real trange_up   = 10.0e-6 from (0:inf);   // bias recovery, slow to fast
-    parameter real trange_down = 1.0e-6  from (0:inf);   // bias recovery, fast to slow
+    parameter real trange_up   = 50.0e-9 from (0:inf);   // slices switching on
+    parameter real trange_down = 50.0e-9 from (0:inf);   // slices switching off
+
+    // The bias lines share their charge with the slice gates that switch
+    // on, and the reference recharges both. Every current falls by e for
+    // wline of the line's relative voltage.
+    parameter real cgates     = 0.0      from [0:inf);   // gate charge over line charge
+    parameter real tline      = 1.0e-6   from (0:inf);   // recharge time constant
+    parameter real wline      = 0.07     from (0:inf);
 
     real target, trange, range;
     real gm1, i1max, tau1, r1, c1, xlow, xhigh;
     real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
-    real cin, cdiff, en, fcorner, iq;
-    real i1, idrv, rest;
+    real cin, cdiff, clag, tlag, en, fcorner, iq;
+    real i1, idrv, rest, level;
 
     analog begin
 
@@ -93,6 +104,15 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
         I(state) <+ (V(state) - target) / trange;
         I(state) <+ ddt(V(state));
         range = V(state);
+
+        // bias line level, 1 at rest; the switched gates sit at 0 while
+        // their slices are off and join the line when they turn on
+        I(line, vss) <+ ddt(V(line, vss));
+        I(line, vss) <+ (1.0 + cgates) * (V(line, vss) - 1.0) / tline;
+        I(gates, vss) <+ ddt(cgates * V(gates, vss));
+        I(gates, line) <+ 1.0e9 * pow(target, 8) * V(gates, line);
+        I(gates, vss) <+ 1.0e9 * pow(1.0 - target, 8) * V(gates, vss);
+        level = exp(max(min(V(line, vss) - 1.0, 0.0), -0.7) / wline);
 
         // parameters of the present range
         gm1     = `mix(gm1_slow, gm1_fast);
@@ -113,9 +133,18 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
         rz      = `mix(rz_slow, rz_fast);
         cin     = `mix(cin_slow, cin_fast);
         cdiff   = `mix(cdiff_slow, cdiff_fast);
+        clag    = `mix(clag_slow, clag_fast);
+        tlag    = `mix(tlag_slow, tlag_fast);
         en      = `mix(en_slow, en_fast);
         fcorner = `mix(fcorner_slow, fcorner_fast);
         iq      = `mix(iq_slow, iq_fast);
+
+        // currents follow the bias line
+        gm1     = gm1 * level;
+        i1max   = i1max * level;
+        gm2     = gm2 * level;
+        isrc    = isrc * level;
+        iq      = iq * level;
 
         // first stage, limited to its tail current and delayed by the
         // folding nodes; fold carries the current at 1 V per uA
@@ -143,10 +172,14 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
         I(out, vss) <+ ddt(co * V(out, vss));
 
         // input capacitance; the pair's gate-source share sits between
-        // the inputs, because TAIL follows their common mode
+        // the inputs, because TAIL follows their common mode, and part of
+        // it only shows above TAIL's corner
         I(inp, vss) <+ ddt(cin * V(inp, vss));
         I(inn, vss) <+ ddt(cin * V(inn, vss));
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));
+        I(lag, vss) <+ V(lag, vss) - V(inp, inn);
+        I(lag, vss) <+ ddt(tlag * V(lag, vss));
+        I(inp, inn) <+ ddt(clag * (V(inp, inn) - V(lag, vss)));
 
         // input noise, carried to X through gm1
         I(x, vss) <+ white_noise(gm1 * gm1 * en * en, "white");

@@ -17,6 +17,7 @@ printed as one.
 import argparse
 import concurrent.futures
 import csv
+import hashlib
 import json
 import math
 import os
@@ -508,6 +509,44 @@ def simulate_all(runs):
         return list(pool.map(lambda run: run.simulate(), runs))
 
 
+def compiled_models(init_dir):
+    """The OSDI files that ngspice loads from the .spiceinit in init_dir."""
+    path = Path(init_dir) / ".spiceinit"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BurstError(f"{path}: cannot read ({error.strerror})")
+    models = [Path(match) for match in re.findall(r"^\s*osdi\s+'?([^'\s]+)'?", text, re.MULTILINE)]
+    if not models:
+        raise BurstError(f"{path}: loads no compiled model")
+    return models
+
+
+def model_stamp(models, fit_file):
+    """Digest of the compiled models, which must be older than the fit. Every
+    chunk loads them afresh, so a model compiled during a record would
+    split it between two models."""
+    stamp = {}
+    for model in models:
+        try:
+            if model.stat().st_mtime > Path(fit_file).stat().st_mtime:
+                raise BurstError(f"{model} was compiled after the fit {fit_file}, so the fit must run again")
+            stamp[str(model)] = hashlib.sha256(model.read_bytes()).hexdigest()
+        except OSError as error:
+            raise BurstError(f"{error.filename}: cannot read ({error.strerror})")
+    return stamp
+
+
+def simulate_with_model(runs, fit_folder):
+    models = compiled_models(os.environ.get("SPICE_USERINIT_DIR", ""))
+    fit_file = Path(fit_folder) / "navy_amp_model.spice"
+    before = model_stamp(models, fit_file)
+    done = simulate_all(runs)
+    if model_stamp(models, fit_file) != before:
+        raise BurstError("the compiled model changed during the record")
+    return done
+
+
 def record_runs(env, name, deck, amp_text, label, seed, plan, sources, noise, stretches, bounds):
     return [Run(env, f"{name}/chunk_{number:03d}", deck, amp_text, label, seed, plan, first, stop,
                 sources, noise, stretches)
@@ -581,15 +620,16 @@ def run_time(runs):
 
 
 def run_burst(env, kind, fit, seed, samples=SAMPLES):
-    amp_text, params = read_fit(Path(fit) / "spec" / "model" / env.corner, env.corner)
+    fit_folder = Path(fit) / "spec" / "model" / env.corner
+    amp_text, params = read_fit(fit_folder, env.corner)
     rng = np.random.default_rng(seed)
     plan = Plan(kind, samples, rng)
     noise_times, noise_values, stretches = plan_noise(plan, params, rng)
     sources = sources_of(plan, env.vdd)
     noise = (noise_times, noise_values)
 
-    runs = simulate_all(record_runs(env, "model", DECK[kind], amp_text, f"burst {kind}", seed, plan,
-                                    sources, noise, stretches, chunks(plan)))
+    runs = simulate_with_model(record_runs(env, "model", DECK[kind], amp_text, f"burst {kind}", seed, plan,
+                                           sources, noise, stretches, chunks(plan)), fit_folder)
     held = np.concatenate([run.held for run in runs])
     columns = {"sample": list(range(plan.count)), "time_s": plan.read_ns * NS, "range": plan.ranges,
                "inp_v": plan.levels, "expected_v": expected(plan.levels), "hold_v": held}
@@ -606,8 +646,8 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
         # within the first half of this one.
         bounds = [bound for bound in chunks(plan) if bound[0] == TOGGLE_SAMPLE]
         steady = dict(sources, fast=(np.array([0], dtype=np.int64), np.array([env.vdd])))
-        reference = simulate_all(record_runs(env, "reference", DECK["fast"], amp_text, "toggle reference",
-                                             seed, plan, steady, noise, stretches, bounds))[0]
+        reference = simulate_with_model(record_runs(env, "reference", DECK["fast"], amp_text, "toggle reference",
+                                                    seed, plan, steady, noise, stretches, bounds), fit_folder)[0]
         timing["reference"] = run_time([reference])
         ref_held = np.full(plan.count, np.nan)
         ref_held[reference.first:reference.stop] = reference.held
@@ -644,7 +684,8 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
 
 
 def run_excerpt(env, fit, seed, samples):
-    amp_text, params = read_fit(Path(fit) / "spec" / "model" / env.corner, env.corner)
+    fit_folder = Path(fit) / "spec" / "model" / env.corner
+    amp_text, params = read_fit(fit_folder, env.corner)
     rng = np.random.default_rng(seed)
     plan = Plan("fast", SAMPLES, rng)
     if not 3 <= samples <= CHUNK_AFTER_CHANGE:
@@ -657,7 +698,7 @@ def run_excerpt(env, fit, seed, samples):
     for view, text in (("transistors", None), ("model", amp_text)):
         views[view] = record_runs(env, view, DECK["fast"], text, "burst fast excerpt", seed, plan,
                                   sources, noise, stretches, [(0, samples)])[0]
-    simulate_all(list(views.values()))
+    simulate_with_model(list(views.values()), fit_folder)
     held = {view: run.held for view, run in views.items()}
 
     levels = plan.levels[:samples]

@@ -49,6 +49,10 @@ SETTLE_BAND = 5e-4
 TAIL_SHARE = 0.25
 MIN_TRANGE = 10e-9
 
+# The bias lines sit near 0.5 V and their slices in weak inversion, so the
+# currents fall by e for about 7 % of the line voltage.
+WLINE = 0.07
+
 # the driver's knee width, n kT/q with n = 1.4
 KNEE_N = 1.4
 X_REST = 0.5
@@ -219,12 +223,13 @@ def read_toggle(folder):
     record = measure.read_wrdata(folder / "toggle.dat", min_rows=3)
     time, supply = record.scale, np.abs(record.real("i(vdd)"))
     up, down, stop = TOGGLE["t_up"], TOGGLE["t_down"], TOGGLE["t_stop"]
-    return {
-        "trange_up": model_fit.recovery_time(time, supply, up, down),
-        "trange_down": model_fit.recovery_time(time, supply, down, stop),
+    figures = {
         "iq_slow": model_fit.mean_between(time, supply, up - 0.1 * up, up),
         "iq_fast": model_fit.mean_between(time, supply, down - 0.1 * (down - up), down),
+        "trange_down": model_fit.recovery_time(time, supply, down, stop),
     }
+    figures.update(model_fit.bias_dip(time, supply, up, down, figures["iq_fast"], WLINE))
+    return figures
 
 
 def read_step(folder, speed):
@@ -288,8 +293,12 @@ def fit(bench, temperature, vdd):
     params = dict(FIXED)
     report = {"cc_ff": cc * 1e15}
     toggle = read_toggle(records["transistors/toggle"][0])
-    params["trange_up"] = max(toggle["trange_up"], MIN_TRANGE)
-    params["trange_down"] = max(toggle["trange_down"], MIN_TRANGE)
+    params["trange_up"] = params["trange_down"] = max(toggle["trange_down"], MIN_TRANGE)
+    params["cgates"] = toggle["cgates"]
+    params["tline"] = toggle["tline"]
+    params["wline"] = WLINE
+    report["dip_depth"] = toggle["depth"]
+    report["dip_us"] = toggle["dead_time"] * 1e6
     # supply current with no slice on, from the two ranges; a range's tail
     # is a quarter of what its slices add to it
     low, high = sorted((toggle["iq_slow"], toggle["iq_fast"]))
@@ -305,7 +314,8 @@ def fit(bench, temperature, vdd):
         for name, value in small.items():
             params[f"{name}_{speed}"] = value
         params[f"cc_{speed}"] = cc
-        params[f"cin_{speed}"], params[f"cdiff_{speed}"] = record["cin"]
+        for name, value in record["cin"].items():
+            params[f"{name}_{speed}"] = value
         params[f"en_{speed}"] = en
         params[f"fcorner_{speed}"] = fcorner
         params[f"iq_{speed}"] = toggle[f"iq_{speed}"]
@@ -421,9 +431,10 @@ def main():
         figures[f"xlow_{speed}_v"] = params[f"xlow_{speed}"]
         figures[f"cin_{speed}_ff"] = params[f"cin_{speed}"] * 1e15
         figures[f"cdiff_{speed}_ff"] = params[f"cdiff_{speed}"] * 1e15
+        figures[f"clag_{speed}_ff"] = params[f"clag_{speed}"] * 1e15
+        figures[f"tlag_{speed}_ns"] = params[f"tlag_{speed}"] * 1e9
         figures[f"en_{speed}_nv"] = params[f"en_{speed}"] * 1e9
         figures[f"fcorner_{speed}_hz"] = params[f"fcorner_{speed}"]
-        figures[f"trange_{'up' if speed == 'fast' else 'down'}_us"] = params[f"trange_{'up' if speed == 'fast' else 'down'}"] * 1e6
         figures[f"iq_{speed}_ua"] = params[f"iq_{speed}"] * 1e6
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -174,33 +174,47 @@ def unity_frequency(frequency, gain):
 # Input capacitance and noise
 # ----------------------------------------------------------------------------
 
-def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=1e6):
-    """Capacitance from INN to ground and from INN to INP, fitted to the
-    current into INN over lo to hi:  i = s c_in v_inn + s c_diff (v_inn - v_inp).
+def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=3e6):
+    """Capacitances at INN fitted to the closed-loop current into it over lo
+    to hi::
 
+        i = s c_in v_inn + s (c_diff + c_lag s t_lag / (1 + s t_lag)) (v_inn - v_inp)
+
+    c_in runs to ground and the rest between the inputs. TAIL follows the
+    inputs' common mode below 1 / (2 pi t_lag), which hides c_lag there.
     In closed loop v_inn - v_inp grows with frequency as the loop gain
-    falls, so the two terms part above the audio band.
+    falls, so the terms part above the audio band. t_lag is searched on a
+    grid; the three capacitances follow from linear least squares.
     """
     frequency = np.asarray(frequency)
     band = (frequency >= lo) & (frequency <= hi)
-    if np.count_nonzero(band) < 3:
-        raise FitError(f"fewer than 3 points between {lo:g} and {hi:g} Hz")
+    if np.count_nonzero(band) < 6:
+        raise FitError(f"fewer than 6 points between {lo:g} and {hi:g} Hz")
     s = 2j * math.pi * frequency[band]
     v_inn = np.asarray(v_inn)[band]
     v_inp = np.asarray(v_inp)[band]
     current = np.asarray(current)[band]
-    if np.any(v_inn == 0):
-        raise FitError("input voltage is zero in the band")
+    if np.any(v_inn == 0) or np.any(current == 0):
+        raise FitError("input voltage or current is zero in the band")
 
     # each point's relative error weighs the same
     scale = 1 / np.abs(current)
-    columns = np.column_stack([s * v_inn * scale, s * (v_inn - v_inp) * scale])
-    rows = np.vstack([columns.real, columns.imag])
     target = np.concatenate([(current * scale).real, (current * scale).imag])
-    (c_in, c_diff), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    best = None
+    for t_lag in np.logspace(-8, -5, 61):
+        lag = s * t_lag / (1 + s * t_lag)
+        columns = np.column_stack([s * v_inn, s * (v_inn - v_inp), s * lag * (v_inn - v_inp)])
+        columns = columns * scale[:, None]
+        rows = np.vstack([columns.real, columns.imag])
+        solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
+        cost = float(np.sum((rows @ solution - target) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, solution, t_lag)
+    _, (c_in, c_diff, c_lag), t_lag = best
     if c_in <= 0:
         raise FitError("input admittance is not capacitive")
-    return float(c_in), float(max(c_diff, 0.0))
+    return {"cin": float(c_in), "cdiff": float(max(c_diff, 0.0)),
+            "clag": float(max(c_lag, 0.0)), "tlag": float(t_lag)}
 
 
 def fit_noise(frequency, density, lo=1.0, hi=1e5):
@@ -288,6 +302,41 @@ def recovery_time(time, current, t_edge, t_end, share=math.exp(-1)):
         raise FitError("supply current has not recovered by the end of the window")
     fraction = (deviation[last] - share * change) / (deviation[last] - deviation[last + 1])
     return t[last] + fraction * (t[last + 1] - t[last]) - t_edge
+
+
+def bias_dip(time, supply, t_edge, t_end, final, width):
+    """Charge sharing and recharge of the bias lines after slices switch on.
+
+    The supply current falls to its least value within 2 us of the edge and
+    comes back to half its final value after the dead time. With currents
+    exp((line - 1) / width), the line drops to 1 + width ln(least / final),
+    which sets the gates' charge against the line's, cgates = 1/line - 1,
+    and it recharges towards 1 with the time constant tline that brings it
+    to 1 + width ln(0.5) after the dead time. A dip to no less than half the
+    final current is no dip: cgates is 0.
+    """
+    time = np.asarray(time)
+    supply = np.abs(np.asarray(supply))
+    if not final > 0 or not width > 0:
+        raise FitError("final current and line width must be positive")
+    early = (time >= t_edge) & (time <= t_edge + 2e-6)
+    if np.count_nonzero(early) < 2:
+        raise FitError("too few points after the edge")
+    least = float(np.min(supply[early]))
+    depth = least / final
+    if depth >= 0.5:
+        return {"cgates": 0.0, "tline": 1e-8, "depth": depth, "dead_time": 0.0}
+    after = (time > t_edge + 1e-6) & (time <= t_end)
+    back = np.nonzero(supply[after] >= 0.5 * final)[0]
+    if back.size == 0:
+        raise FitError("supply current does not come back after the edge")
+    dead_time = float(time[after][back[0]] - t_edge)
+    drop = -width * math.log(max(depth, 1e-6))
+    if drop >= 1:
+        raise FitError("bias line would fall below zero")
+    half = width * math.log(2)
+    return {"cgates": 1 / (1 - drop) - 1, "tline": dead_time / math.log(drop / half),
+            "depth": depth, "dead_time": dead_time}
 
 
 def mean_between(time, value, t_start, t_stop):

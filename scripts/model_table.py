@@ -37,6 +37,8 @@ ROWS = (
     ("xlow_{}_v", "lower clamp of X", "V", "{:.3f}"),
     ("cin_{}_ff", "C_in, each input to ground", "fF", "{:.1f}"),
     ("cdiff_{}_ff", "C_diff, between the inputs", "fF", "{:.1f}"),
+    ("clag_{}_ff", "C_lag, between the inputs above TAIL's corner", "fF", "{:.1f}"),
+    ("tlag_{}_ns", "TAIL's time constant", "ns", "{:.0f}"),
     ("en_{}_nv", "white input noise", "nV/sqrt(Hz)", "{:.1f}"),
     ("fcorner_{}_hz", "1/f corner", "Hz", "{:.0f}"),
     ("iq_{}_ua", "supply current", "uA", "{:.2f}"),

@@ -5,6 +5,7 @@
 import importlib.util
 import json
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -332,6 +333,29 @@ def test_samples_file_round_trip(tmp_path):
         burst.read_samples(path, "hold_v")
     with pytest.raises(burst.BurstError):
         burst.read_samples(tmp_path / "none.csv", "error_mv")
+
+
+def test_compiled_models_of_the_spiceinit(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nosdi '/a/navy_amp.osdi'\nosdi /b/other.osdi\n")
+    assert burst.compiled_models(tmp_path) == [Path("/a/navy_amp.osdi"), Path("/b/other.osdi")]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(burst.BurstError):
+        burst.compiled_models(tmp_path)
+    with pytest.raises(burst.BurstError):
+        burst.compiled_models(tmp_path / "none")
+
+
+def test_model_compiled_after_the_fit_fails(tmp_path):
+    fit = tmp_path / "navy_amp_model.spice"
+    model = tmp_path / "navy_amp.osdi"
+    fit.write_text("fit")
+    model.write_bytes(b"model")
+    os.utime(fit, (1000, 1000))
+    os.utime(model, (2000, 2000))
+    with pytest.raises(burst.BurstError):
+        burst.model_stamp([model], fit)
+    os.utime(model, (500, 500))
+    assert list(burst.model_stamp([model], fit)) == [str(model)]
 
 
 def test_results_without_a_summary_fail(tmp_path):

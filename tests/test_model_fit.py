@@ -70,19 +70,28 @@ def test_fit_refuses_records_of_different_lengths():
 # Input capacitance and noise
 # ----------------------------------------------------------------------------
 
-def _admittance(c_in, c_diff):
-    frequency = np.logspace(2, 6, 81)
+def _admittance(c_in, c_diff, c_lag=0.0, t_lag=0.5e-6):
+    frequency = np.logspace(2, 6.5, 91)
     s = 2j * math.pi * frequency
     v_inn = 1 / (1 + s / (2 * math.pi * 2e6))
     v_inp = np.ones_like(v_inn)
-    current = s * c_in * v_inn + s * c_diff * (v_inn - v_inp)
+    lag = s * t_lag / (1 + s * t_lag)
+    current = s * c_in * v_inn + s * (c_diff + c_lag * lag) * (v_inn - v_inp)
     return frequency, v_inn, v_inp, current
 
 
 def test_input_capacitance_parts_are_recovered():
-    c_in, c_diff = model_fit.input_capacitance(*_admittance(36e-15, 50e-15))
-    assert c_in == pytest.approx(36e-15, rel=0.01)
-    assert c_diff == pytest.approx(50e-15, rel=0.01)
+    fit = model_fit.input_capacitance(*_admittance(36e-15, 10e-15, 59e-15, 0.56e-6))
+    assert fit["cin"] == pytest.approx(36e-15, rel=0.01)
+    assert fit["cdiff"] == pytest.approx(10e-15, rel=0.05)
+    assert fit["clag"] == pytest.approx(59e-15, rel=0.05)
+    assert fit["tlag"] == pytest.approx(0.56e-6, rel=0.1)
+
+
+def test_input_capacitance_without_lag_has_none():
+    fit = model_fit.input_capacitance(*_admittance(36e-15, 50e-15))
+    assert fit["cdiff"] == pytest.approx(50e-15, rel=0.01)
+    assert fit["clag"] < 1e-15
 
 
 def test_input_capacitance_with_reversed_current_fails():
@@ -156,6 +165,41 @@ def test_recovery_time_refuses_a_record_without_change():
     time = np.linspace(0, 80e-6, 8001)
     with pytest.raises(FitError):
         model_fit.recovery_time(time, np.full_like(time, 5e-6), 10e-6, 80e-6)
+
+
+def _toggle(least, dead_time):
+    time = np.linspace(0, 40e-6, 40001)
+    supply = np.where(time < 5e-6, 3.5e-6, 17e-6)
+    dip = (time >= 5e-6) & (time < 5e-6 + dead_time)
+    supply[dip] = least
+    return time, supply
+
+
+def test_bias_dip_reads_depth_and_dead_time():
+    time, supply = _toggle(0.7e-6, 12e-6)
+    dip = model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)
+    assert dip["depth"] == pytest.approx(0.7 / 17, rel=1e-3)
+    assert dip["dead_time"] == pytest.approx(12e-6, rel=1e-3)
+    drop = -0.07 * math.log(0.7 / 17)
+    assert 1 / (1 + dip["cgates"]) == pytest.approx(1 - drop, rel=1e-6)
+    assert dip["tline"] == pytest.approx(12e-6 / math.log(drop / (0.07 * math.log(2))), rel=1e-6)
+
+
+def test_bias_dip_longer_dead_time_gives_longer_recharge():
+    short = model_fit.bias_dip(*_toggle(0.7e-6, 6e-6), 5e-6, 40e-6, 17e-6, 0.07)
+    long = model_fit.bias_dip(*_toggle(0.7e-6, 12e-6), 5e-6, 40e-6, 17e-6, 0.07)
+    assert long["tline"] == pytest.approx(2 * short["tline"], rel=1e-3)
+
+
+def test_bias_dip_without_a_dip_has_no_gate_charge():
+    time, supply = _toggle(12e-6, 1e-6)
+    assert model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)["cgates"] == 0.0
+
+
+def test_bias_dip_that_never_recovers_fails():
+    time, supply = _toggle(0.7e-6, 50e-6)
+    with pytest.raises(FitError):
+        model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)
 
 
 # ----------------------------------------------------------------------------
