@@ -362,3 +362,58 @@ margin (63.6 deg fast at ff, 1.62 V, 85 C, low passives) and the longest
 fast settling (3.03 us at ff, 1.62 V, 85 C, high passives) are close to the
 locked corners' worst figures. No block needed mending, and no row was
 added.
+
+5 Long records
+==============
+
+The bursts run on the model with ``make burst-fast``, ``make burst-slow``
+and ``make burst-toggle``, and the figures below come from those runs and
+from scratch runs of the same scripts.
+
+5.1 Quadratic run time of a long PWL source
+-------------------------------------------
+
+ngspice finds a PWL source's segment by a scan from its first point at
+every time step, so one 10 ms record with 200 000 noise points took 395 s,
+and the time grows with the square of the length. Each record is now run
+in chunks of about 10 000 points, each started from its own operating point
+1 us after the previous hold ends. Chunked and single fast bursts agree
+within 9 uV. An expression source built on the same points crashed ngspice
+after 3 minutes.
+
+5.2 Noise step too long
+-----------------------
+
+With a 50 ns noise step the sampled noise of the fast burst read 10 % below
+its .noise estimate, because the closed-loop transfer to HOLD falls only as
+the gain-bandwidth over frequency and noise up to about 20 MHz reaches the
+sample. The step is now 10 ns in the fast range and 50 ns in the slow one,
+and the two agree within 3.2 %.
+
+6 Offset stretch row
+====================
+
+The offset stretch row (4.5 mV at 3 sigma) reads 6.58 mV on the extracted
+core in CI (30 samples, slow range at tt). Offset is a DC figure and the
+extraction adds only capacitance, so the attempts below were run on the
+core's schematic in scratch configurations, with ``signoff sim ... offset
+--corner tt`` and ``loop_fast --corner fast_hot``. On that schematic the
+row reads 5.70 mV with 30 samples and 6.44 mV with 300 (sigma 2.12 mV).
+
+1. Sinks and their generators (bias_dist) at 5/20 instead of 3/12, 2.8
+   times the area at the same W/L: 5.78 mV with 30 samples (sigma 1.90 mV
+   against 1.82 mV), no gain.
+2. Mirror units at 3/12 instead of 1.5/6, four times the area: 5.45 mV with
+   300 samples (sigma 1.80 mV). The fast-range phase margin at fast_hot
+   falls from 65.2 deg to 60.2 deg, because the mirror's gates load MIRD.
+3. Mirror units at 3/12 and the input pair twice as wide (eight fingers a
+   group): 4.44 mV with 300 samples (sigma 1.44 mV), which meets the row,
+   but the phase margin at fast_hot falls to 56.3 deg on the schematic and
+   the crossover from 3.24 MHz to 2.20 MHz. Extraction has cost the fast
+   range 2.2 deg (design note 2.5), which leaves the margin below the
+   specification's 55 deg.
+
+The offset is shared by the input pair and the slice-0 mirror, and both
+cures load the folded cascode's nodes that set the fast range's margin. The
+stretch row is therefore left unmet at 6.58 mV. None of these changes was
+taken into the design or the layout.

@@ -259,7 +259,8 @@ def noise_text(label, seed, stretches, points):
                      f"  en {stretch['en'] * 1e9:.4g} nV/sqrt(Hz)  1/f corner {stretch['fcorner']:.4g} Hz"
                      f"  step {stretch['step_s'] * 1e9:.4g} ns  rms {stretch['rms_v'] * 1e6:.4g} uV")
     times = points[0]
-    lines.append(f"* this file holds {len(times)} points, from {times[0] * NS:.9g} s to {times[-1] * NS:.9g} s of its run")
+    lines.append(f"* this file holds {len(times)} points, from {times[0] * NS:.9g} s "
+                 f"to {times[-1] * NS:.9g} s of its run")
     lines += pwl_source("Vnoise", "sensor", "sensor_level", points, extra=" ac 1")
     return "\n".join(lines) + "\n"
 
@@ -464,6 +465,10 @@ class Run:
         (self.folder / "stimulus.spice").write_text(
             stimulus_text(label, self.seed, self.env.vdd, self.sources))
         (self.folder / "noise.spice").write_text(noise_text(label, self.seed, self.stretches, self.noise))
+        times, values = read_pwl(self.folder / "noise.spice", "Vnoise")
+        if not (np.allclose(times, self.noise[0] * NS, rtol=1e-9, atol=1e-15)
+                and np.allclose(values, self.noise[1], rtol=1e-6, atol=1e-12)):
+            raise BurstError(f"{self.folder}/noise.spice does not hold the generated noise")
         span = (self.stop_ns - self.start_ns) * NS
         step = max(stretch["step_s"] for stretch in self.stretches)
         params = {"t_grid": GRID_NS * NS, "t_stop": span, "t_max": step, "t_check": span - HOLD_NS * NS}
@@ -538,13 +543,14 @@ def model_stamp(models, fit_file):
 
 
 def simulate_with_model(runs, fit_folder):
+    """Runs the chunks, and the digest of the compiled model they used."""
     models = compiled_models(os.environ.get("SPICE_USERINIT_DIR", ""))
     fit_file = Path(fit_folder) / "navy_amp_model.spice"
     before = model_stamp(models, fit_file)
     done = simulate_all(runs)
     if model_stamp(models, fit_file) != before:
         raise BurstError("the compiled model changed during the record")
-    return done
+    return done, before
 
 
 def record_runs(env, name, deck, amp_text, label, seed, plan, sources, noise, stretches, bounds):
@@ -628,8 +634,8 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
     sources = sources_of(plan, env.vdd)
     noise = (noise_times, noise_values)
 
-    runs = simulate_with_model(record_runs(env, "model", DECK[kind], amp_text, f"burst {kind}", seed, plan,
-                                           sources, noise, stretches, chunks(plan)), fit_folder)
+    runs, stamp = simulate_with_model(record_runs(env, "model", DECK[kind], amp_text, f"burst {kind}", seed,
+                                                  plan, sources, noise, stretches, chunks(plan)), fit_folder)
     held = np.concatenate([run.held for run in runs])
     columns = {"sample": list(range(plan.count)), "time_s": plan.read_ns * NS, "range": plan.ranges,
                "inp_v": plan.levels, "expected_v": expected(plan.levels), "hold_v": held}
@@ -646,8 +652,10 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
         # within the first half of this one.
         bounds = [bound for bound in chunks(plan) if bound[0] == TOGGLE_SAMPLE]
         steady = dict(sources, fast=(np.array([0], dtype=np.int64), np.array([env.vdd])))
-        reference = simulate_with_model(record_runs(env, "reference", DECK["fast"], amp_text, "toggle reference",
-                                                    seed, plan, steady, noise, stretches, bounds), fit_folder)[0]
+        references, _ = simulate_with_model(record_runs(env, "reference", DECK["fast"], amp_text,
+                                                        "toggle reference", seed, plan, steady, noise,
+                                                        stretches, bounds), fit_folder)
+        reference = references[0]
         timing["reference"] = run_time([reference])
         ref_held = np.full(plan.count, np.nan)
         ref_held[reference.first:reference.stop] = reference.held
@@ -677,7 +685,7 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
     write_samples(env.folder / "samples.csv", header, columns)
     summary = {"kind": kind, "seed": seed, "corner": env.corner, "view": "model",
                "fit": str(Path(fit) / "spec" / "model" / env.corner), "folder": str(env.folder),
-               "noise": stretches, "figures": named, "runs": timing}
+               "models": stamp, "noise": stretches, "figures": named, "runs": timing}
     if kind == "toggle":
         summary["lost"] = lost
     return named, summary
@@ -698,7 +706,7 @@ def run_excerpt(env, fit, seed, samples):
     for view, text in (("transistors", None), ("model", amp_text)):
         views[view] = record_runs(env, view, DECK["fast"], text, "burst fast excerpt", seed, plan,
                                   sources, noise, stretches, [(0, samples)])[0]
-    simulate_with_model(list(views.values()), fit_folder)
+    _, stamp = simulate_with_model(list(views.values()), fit_folder)
     held = {view: run.held for view, run in views.items()}
 
     levels = plan.levels[:samples]
@@ -731,7 +739,7 @@ def run_excerpt(env, fit, seed, samples):
     summary = {"kind": "excerpt", "seed": seed, "corner": env.corner,
                "view": "extracted transistors and model", "samples": samples,
                "fit": str(Path(fit) / "spec" / "model" / env.corner), "folder": str(env.folder),
-               "noise": stretches, "figures": named,
+               "models": stamp, "noise": stretches, "figures": named,
                "runs": {view: run_time([run]) for view, run in views.items()}}
     return named, summary
 
@@ -775,6 +783,8 @@ def results(target, command, folders, config="sweeps/burst.toml"):
                 f"{'ngspice':<10}" + ", ".join(f"{name} {run['chunks']} chunks {run['seconds']:.0f} s"
                                                for name, run in summary["runs"].items()),
             ]
+            for model, digest in summary.get("models", {}).items():
+                block.append(f"{'model':<10}{model}, sha256 {digest[:16]}")
             for stretch in summary["noise"]:
                 block.append(f"{'noise':<10}{stretch['range']} range, en {stretch['en'] * 1e9:.4g} nV/sqrt(Hz), "
                              f"1/f corner {stretch['fcorner']:.4g} Hz, PWL step {stretch['step_s'] * 1e9:.4g} ns")
@@ -800,8 +810,10 @@ def results(target, command, folders, config="sweeps/burst.toml"):
         lines += [
             "",
             "A sample after the toggle is lost while it differs by more than "
-            f"{LOST_BOUND * 1e3:g} mV from a fast-range",
-            "reference record with the same input and noise, which starts 20 us before hold 499.",
+            f"{LOST_BOUND * 1e3:g} mV from a reference run of",
+            "the chunk that starts at the toggle, with the same input and noise but FAST high from its",
+            "operating point on, so the noise cancels in the difference. Later chunks start in the fast",
+            "range, so a recovery longer than half that chunk stops the run.",
         ]
     return "\n".join(lines) + "\n"
 

@@ -136,9 +136,8 @@ unstarted circuit fails on a measured figure instead of settling at REF.
 The verdict of that run is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 What keeps it open is listed, each item with its reason, in
 `signoff/pending`, which `make test` prints after the verdicts: the
-fast-range model row (missed at fast_hot after four recorded attempts,
-design notes section 3), the missed offset stretch row, and the long
-records whose results are not yet recorded. Two planted circuit faults run
+missed offset stretch row, after three recorded attempts (design notes,
+section 6). Two planted circuit faults run
 in the same sign-off: `start_up_sense_gate` (the gate of the start-up sense
 PMOS on VSS) is caught by `ramp_slow_supply`, and `range_enables_swapped`
 (the slice enables of ota_core wired in the wrong order in navy_amp) by
@@ -223,7 +222,10 @@ One bench at one corner is run with `make bench BENCH=step_fast CORNER=slow_hot`
 `make layout` draws the core alone into `build/gds/ota_core.gds` and
 redraws `doc/img/layout.png`; every target that simulates makes it first.
 `make plots` redraws the curves above and needs matplotlib, which CI does not
-install.
+install. `make model` compiles the Verilog-A model. `make characterise`
+and `make burst-fast`, `make burst-slow` and `make burst-toggle` run the
+characterisation and the long records outside CI (about 14, 7, 15 and 10
+minutes); the datasheet records their results.
 
 ## 6 Tools
 
