@@ -306,11 +306,13 @@ last of which meets it.
 3.3 Peak of the rising step
 ---------------------------
 
-The transistors overshoot to 1.07 V on the fast rising step (1.04 V slow),
-because OUT1 sits at ground while OUT rises and the driver turns on late.
-The model peaks at 1.00 V to 1.02 V. Lowering X's clamp below 0 V matched
-the peak (1.076 V) but made the model's tail shorter (1.5 us against 2.2 us
-at tt), so the clamp is held at 0 V or above, where OUT1 can go.
+The transistors overshoot to 1.07 V on the fast rising step at tt (1.04 V
+slow), because OUT1 sits at ground while OUT rises and the driver turns on
+late. The model peaks at 1.00 V (0.93 V to 1.03 V over the corners, fast
+range). Lowering X's clamp below 0 V matched the peak (1.076 V, with the
+model of attempt 2) but made the model's tail shorter (1.5 us against
+2.2 us at tt), so the clamp is held at 0 V or above, where OUT1 can go. The
+settling time, which the specification compares, is not set by the peak.
 
 3.4 Range toggle
 ----------------

@@ -124,7 +124,8 @@ cases. Both held for the plan as written and are listed in the table below.
      - The model will be the open-loop amplifier alone, closed through the
        string's resistors, MIMs, parasitics and input capacitance, with
        values taken from the block runs.
-     - ``model_fast``, ``model_slow`` (not built yet, listed as pending)
+     - ``model_fast``, ``model_slow``; the model bench closes the fitted
+       amplifier through the real string and fixture at every corner
 
 3 Review of the first cut and of the layout and model plan
 ==========================================================

@@ -68,7 +68,7 @@ The pins of `navy_slice` are listed in the table below.
 
 Every figure in the table below comes from the sign-off run,
 `signoff run signoff/navy_slice.toml` as `make test` starts it, in the
-clean-clone run of `bash .ci/run` at commit d5593c9. In every
+clean-clone run of `bash .ci/run` at commit af2371f. In every
 bench ota_core is Magic's extraction of the drawn core (capacitance only),
 and the bias cells, the feedback string and the fixture are schematics with
 junction areas and estimated wire loads. The run folder of each bench shows
@@ -101,7 +101,7 @@ layout existed. That run is not repeated by CI.
 | toggle_down | 100 us max | 5.35 us | slow_hot | 5.07 us |
 | function_tt | 0.5 % max | 0.166 % | tt | 0.166 % |
 | function | 0.5 % max | 0.213 % | fast_hot | 0.212 % |
-| model_fast | 15 % max | 21.4 %, missed | fast_hot | not run |
+| model_fast | 15 % max | 9.70 % | fast_hot | not run |
 | model_slow | 15 % max | 6.93 % | fast_hot | not run |
 | offset (stretch) | 4.5 mV max | 6.58 mV, missed | tt, 3 sigma, slow range | 5.70 mV, missed |
 | psrr_fast (stretch) | 40 dB min | 64.1 dB | slow_cold | 64.4 dB |
@@ -130,14 +130,13 @@ unstarted circuit fails on a measured figure instead of settling at REF.
 | toggle_up_level, toggle_down_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
 | ramp_fast_supply, toggle_up_supply | 8.9 uA min | 13.9 uA, 13.9 uA | slow_cold |
 | ramp_slow_supply, toggle_down_supply | 1.9 uA min | 2.81 uA, 3.00 uA | slow_cold |
-| model_settle_fast (model.settle_fast_us) | 5 us max | 2.82 us | slow_cold |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 2.97 us | slow_cold |
 | model_settle_slow (model.settle_slow_us) | 40 us max | 11.9 us | slow_cold |
 
-The verdict of that run is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
-What keeps it open is listed, each item with its reason, in
-`signoff/pending`, which `make test` prints after the verdicts: the
-missed offset stretch row, after three recorded attempts (design notes,
-section 6). Two planted circuit faults run
+The verdict of that run is SIGNOFF PASS, the only verdict that is signed
+off. The offset stretch row is missed; a stretch row gates nothing, and it
+stands with its reason in `signoff/pending`, which `make test` prints after
+the verdicts, after three recorded attempts (design notes, section 6). Two planted circuit faults run
 in the same sign-off: `start_up_sense_gate` (the gate of the start-up sense
 PMOS on VSS) is caught by `ramp_slow_supply`, and `range_enables_swapped`
 (the slice enables of ota_core wired in the wrong order in navy_amp) by
@@ -215,8 +214,8 @@ Two commands do the whole set-up on a fresh machine of this kind.
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | installs the packages it uses, then runs `make test`: the tests of the measurement script and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; it fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make` | the main job: draws the core, then runs the `function` bench at tt, which samples the whole amplifier from power-up through a range toggle and prints its gain error |
+| `bash .ci/run` | installs the packages it uses, then runs `make test`: the tests of the scripts and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; it fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make` | the main job: draws the core and compiles the model, then runs the `function` bench at tt, which samples the whole amplifier from power-up through a range toggle and prints its gain error |
 
 One bench at one corner is run with `make bench BENCH=step_fast CORNER=slow_hot`.
 `make layout` draws the core alone into `build/gds/ota_core.gds` and
