@@ -79,8 +79,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
     parameter real fcorner_fast = 500.0  from [0:inf);
     parameter real iq_slow    = 3.5e-6   from [0:inf);   // supply current
     parameter real iq_fast    = 17.0e-6  from [0:inf);
-    parameter real trange_up   = 50.0e-9 from (0:inf);   // slices switching on
-    parameter real trange_down = 50.0e-9 from (0:inf);   // slices switching off
+    parameter real trange     = 50.0e-9  from (0:inf);   // slices switching on or off
 
     // The bias lines share their charge with the slice gates that switch
     // on, and the reference recharges both. Every current falls by e for
@@ -89,7 +88,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
     parameter real tline      = 1.0e-6   from (0:inf);   // recharge time constant
     parameter real wline      = 0.07     from (0:inf);
 
-    real target, trange, range;
+    real target, range;
     real gm1, i1max, tau1, r1, c1, xlow, xhigh;
     real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
     real cin, cdiff, clag, tlag, en, fcorner, iq;
@@ -97,10 +96,8 @@ module navy_amp(vdd, vss, inp, inn, out, fast);
 
     analog begin
 
-        // range state follows FAST with the bias lines' recovery time,
-        // which differs between switching slices on and off
+        // range state follows FAST as the slices switch
         target = 0.5 * (1.0 + tanh((V(fast, vss) - 0.5 * V(vdd, vss)) / 0.05));
-        trange = trange_down + (trange_up - trange_down) * 0.5 * (1.0 + tanh((target - V(state)) / 0.01));
         I(state) <+ (V(state) - target) / trange;
         I(state) <+ ddt(V(state));
         range = V(state);

@@ -3,7 +3,6 @@
 # characterise.py    characterisation figures and their table
 # ----------------------------------------------------------------------------
 
-import argparse
 import csv
 import math
 import re
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, _Parser, read_wrdata  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -588,12 +587,6 @@ def rst(results, run_folder, command, commit, changed, corners=CORNERS):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-
-class _Parser(argparse.ArgumentParser):
-
-    def error(self, message):
-        raise MeasureError(message)
-
 
 def _parser():
     parser = _Parser(prog="characterise.py")

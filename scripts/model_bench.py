@@ -162,10 +162,10 @@ class Bench:
         output = run_deck(folder, text)
         return folder, output
 
-    def run_all(self, jobs):
+    def run_all(self, tasks):
         """Run (name, deck, amp_text, params, title) tuples, a few at a time."""
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = {job[0]: pool.submit(self.run, *job) for job in jobs}
+            futures = {task[0]: pool.submit(self.run, *task) for task in tasks}
             return {name: future.result() for name, future in futures.items()}
 
 
@@ -226,7 +226,7 @@ def read_toggle(folder):
     figures = {
         "iq_slow": model_fit.mean_between(time, supply, up - 0.1 * up, up),
         "iq_fast": model_fit.mean_between(time, supply, down - 0.1 * (down - up), down),
-        "trange_down": model_fit.recovery_time(time, supply, down, stop),
+        "trange": model_fit.recovery_time(time, supply, down, stop),
     }
     figures.update(model_fit.bias_dip(time, supply, up, down, figures["iq_fast"], WLINE))
     return figures
@@ -238,14 +238,9 @@ def read_step(folder, speed):
                              expect=0.85, expect_tol=0.02)
     if "settle_us" not in figures:
         raise BenchError(f"{folder}: settling withheld: {'; '.join(figures.withheld)}")
-    t_step = STEP[speed]["start"]
-    time, value = record.scale, record.real("v(hold)")
-    after = time >= t_step
-    lower, upper = 0.45, 0.75
-    t_lo = model_fit.first_crossing(time[after], value[after], lower, rising=True)
-    t_hi = model_fit.first_crossing(time[after], value[after], upper, rising=True)
-    return {"settle_us": figures["settle_us"], "slope_vus": (upper - lower) / (t_hi - t_lo) * 1e-6,
-            "peak_v": float(np.max(value[after]))}
+    slope, peak = model_fit.rising_edge(record.scale, record.real("v(hold)"), STEP[speed]["start"],
+                                        record.scale[-1])
+    return {"settle_us": figures["settle_us"], "slope_vus": slope * 1e-6, "peak_v": peak}
 
 
 # ----------------------------------------------------------------------------
@@ -293,7 +288,7 @@ def fit(bench, temperature, vdd):
     params = dict(FIXED)
     report = {"cc_ff": cc * 1e15}
     toggle = read_toggle(records["transistors/toggle"][0])
-    params["trange_up"] = params["trange_down"] = max(toggle["trange_down"], MIN_TRANGE)
+    params["trange"] = max(toggle["trange"], MIN_TRANGE)
     params["cgates"] = toggle["cgates"]
     params["tline"] = toggle["tline"]
     params["wline"] = WLINE
@@ -326,7 +321,7 @@ def fit(bench, temperature, vdd):
         report[f"unity_{speed}_mhz"] = model_fit.unity_frequency(record["frequency"], record["gain"]) / 1e6
 
         # large-signal starting point: source from the rising slope into
-        # the load and Cc, first stage from the falling slope through Cc
+        # the load and Cc, first stage from the supply current
         features = read_slew(records[f"transistors/slew_{speed}"][0], speed)
         targets[speed] = features
         load = record["y_ext"][0].imag / (2 * math.pi * record["frequency"][0])

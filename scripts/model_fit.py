@@ -247,20 +247,30 @@ def step_features(time, value, t_up, t_down, low=0.35, high=0.85):
     value = np.asarray(value)
     if not time[0] <= t_up < t_down <= time[-1]:
         raise FitError("step edges lie outside the record")
-    swing = high - low
-    lower, upper = low + 0.2 * swing, low + 0.8 * swing
-
-    rise = (time >= t_up) & (time < t_down)
+    rise_slope, peak = rising_edge(time, value, t_up, t_down, low, high)
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
     fall = time >= t_down
-    t_rise_lo = first_crossing(time[rise], value[rise], lower, rising=True)
-    t_rise_hi = first_crossing(time[rise], value[rise], upper, rising=True)
     t_fall_hi = first_crossing(time[fall], value[fall], upper, rising=False)
     t_fall_lo = first_crossing(time[fall], value[fall], lower, rising=False)
     return {
-        "rise_slope": (upper - lower) / (t_rise_hi - t_rise_lo),
+        "rise_slope": rise_slope,
         "fall_slope": (upper - lower) / (t_fall_lo - t_fall_hi),
-        "peak": float(np.max(value[rise])),
+        "peak": peak,
     }
+
+
+def rising_edge(time, value, t_start, t_stop, low=0.35, high=0.85):
+    """Slope (V/s) between 20 % and 80 % of a rising step from low to high
+    after t_start, and the peak up to t_stop."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    window = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"fewer than 2 points between {t_start:g} and {t_stop:g} s")
+    t_lo = first_crossing(time[window], value[window], lower, rising=True)
+    t_hi = first_crossing(time[window], value[window], upper, rising=True)
+    return (upper - lower) / (t_hi - t_lo), float(np.max(value[window]))
 
 
 def first_crossing(time, value, level, rising):
