@@ -7,6 +7,7 @@
 Vdd      vdd      0  dc {vdd} ac 0
 Vsensor  sensor   0  dc 0.6 ac 0
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set num_threads=1

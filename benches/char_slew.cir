@@ -9,6 +9,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  pwl(0 0.5375 {t_rise} 0.5375 {t_rise+10n} 0.6625 {t_fall} 0.6625 {t_fall+10n} 0.5375)
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  pwl(0 0.62 10u 0.62 1m 0.44 4m 1.0)
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set num_threads=1

@@ -15,5 +15,5 @@ Vref    refsrc   0  0.6
 Vclk    clksrc   0  {vdd}
 Vclkb   clkbsrc  0  0
 
-Xdut    vdd 0 inp ref out fast navy_slice
-Xfix    vdd 0 sensor inp refsrc ref fastsrc fast clksrc clkbsrc out hold fixture
+Xdut    vdd 0 inp ref out fast mid navy_slice
+Xfix    vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture

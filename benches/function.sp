@@ -20,6 +20,7 @@ navy_slice main function
 Vdd      vdd      0  pwl(0 0 1m {vdd})
 Vref     refsrc   0  0.6
 Vfast    fastsrc  0  pwl(0 0 1.3005m 0 1.30051m {vdd})
+Vmid     midsrc   0  0
 Vsensor  sensor   0  pwl(0 0.5375
 +                        1.1005m 0.5375 1.10051m 0.6    1.2005m 0.6    1.20051m 0.6625
 +                        1.3005m 0.6625 1.30051m 0.5375 1.4005m 0.5375 1.40051m 0.6
@@ -27,8 +28,8 @@ Vsensor  sensor   0  pwl(0 0.5375
 Vclk     clksrc   0  pulse({vdd} 0 1.008m 5n 5n 2u 10u)
 Vclkb    clkbsrc  0  pulse(0 {vdd} 1.008m 5n 5n 2u 10u)
 
-Xdut     vdd 0 inp ref out fast navy_slice
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast clksrc clkbsrc out hold fixture
+Xdut     vdd 0 inp ref out fast mid navy_slice
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

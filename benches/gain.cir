@@ -7,6 +7,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  0.5375
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set num_threads=1

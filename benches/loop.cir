@@ -9,7 +9,7 @@
 
 * navy_slice as in its own netlist, with the probe between the amplifier
 * output (drive) and everything it drives (out)
-Xamp     vdd 0 inp fb drive fast navy_amp
+Xamp     vdd 0 inp fb drive fast mid navy_amp
 Xfb      out fb ref fb_string
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
@@ -25,9 +25,10 @@ Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  0.6
 Vref     refsrc   0  0.6
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 Vclk     clksrc   0  {vdd}
 Vclkb    clkbsrc  0  0
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast clksrc clkbsrc out hold fixture
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  pwl(0 0.5375 {t_up} 0.5375 {t_up+10n} 0.6625 {t_down} 0.6625 {t_down+10n} 0.5375)
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set wr_singlescale

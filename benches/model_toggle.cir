@@ -8,6 +8,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  0.6625
 Vfast    fastsrc  0  pwl(0 0 {t_up} 0 {t_up+10n} {vdd} {t_down} {vdd} {t_down+10n} 0)
+Vmid     midsrc   0  0
 
 .control
 set wr_singlescale

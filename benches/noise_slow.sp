@@ -8,6 +8,7 @@ navy_slice input-referred noise, slow range
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  dc 0.6 ac 1
 Vfast    fastsrc  0  0
+Vmid     midsrc   0  0
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ navy_slice input offset
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  0.6
 Vfast    fastsrc  0  0
+Vmid     midsrc   0  0
 
 .control
 set num_threads=1

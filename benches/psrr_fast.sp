@@ -8,6 +8,7 @@ navy_slice supply rejection, fast range
 Vdd      vdd      0  dc {vdd} ac 0
 Vsensor  sensor   0  dc 0.6 ac 0
 Vfast    fastsrc  0  {vdd}
+Vmid     midsrc   0  0
 
 .control
 set num_threads=1

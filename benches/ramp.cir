@@ -8,6 +8,7 @@
 Vdd      vdd      0  pwl(0 0 10u {vdd})
 Vsensor  sensor   0  0.6625
 Vfast    fastsrc  0  pwl(0 0 10u {vdd*range})
+Vmid     midsrc   0  pwl(0 0 10u {vdd*mid})
 
 .control
 set num_threads=1

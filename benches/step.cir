@@ -8,6 +8,7 @@
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  pwl(0 0.5375 {t_step} 0.5375 {t_step+10n} 0.6625)
 Vfast    fastsrc  0  {vdd*range}
+Vmid     midsrc   0  {vdd*mid}
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ navy_slice range toggle
 Vdd      vdd      0  {vdd}
 Vsensor  sensor   0  0.6625
 Vfast    fastsrc  0  pwl(0 0 10u 0 10.01u {vdd} 160u {vdd} 160.01u 0)
+Vmid     midsrc   0  0
 
 .control
 set num_threads=1

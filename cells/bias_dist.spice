@@ -2,23 +2,39 @@
 * bias_dist.spice    unit-density bias generators and range decode
 * ----------------------------------------------------------------------------
 
-.subckt bias_dist VDD VSS IREF FAST VBP VBN VCP VCN EN ENB
+.subckt bias_dist VDD VSS IREF FAST MID VBP VBN VCP VCN ENM ENMB ENF ENFB
 
 * ----------------------------------------------------------------------------
 * Range decode
 * ----------------------------------------------------------------------------
+* ENF (slices 4 to 7) follows FAST, ENM (slices 1 to 3) is FAST or MID.
+* Static pins, so every gate is minimum size; each enable only charges the
+* switch gates of its group.
 
-xinv1n    ENB    FAST   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv1p    ENB    FAST   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinv2n    EN     ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv2p    EN     ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ENFB, ENF
+xinvfn    ENFB   FAST   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvfp    ENFB   FAST   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbuffn    ENF    ENFB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbuffp    ENF    ENFB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ENMB as NOR of FAST and MID, series PMOS at twice the width
+xnormfn   ENMB   FAST   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnormmn   ENMB   MID    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnormfp   norm   FAST   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97
+xnormmp   ENMB   MID    norm   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97
+xbufmn    ENM    ENMB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbufmp    ENM    ENMB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * VBN from the reference current
 * ----------------------------------------------------------------------------
 
+* Each generator unit carries an always-on twin of the slices' drain
+* switch (name _sw), so the slices copy it at the same bias.
+
 * NMOS unit, half a sink slice
-xnref     IREF   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref     gref   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnref_sw  IREF   VDD    gref   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * IREF and VBN are separate pins, so a short poly link closes the diode
 xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po w=0.69 l=2
@@ -28,16 +44,19 @@ xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po w=0.69 l=2
 * ----------------------------------------------------------------------------
 
 * NMOS unit
-xnbp      VBP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnbp      gnbp   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnbp_sw   VBP    VDD    gnbp   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * PMOS unit, weak inversion so a tail slice saturates at 0.1 V
-xpbp      VBP    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbp      gpbp   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xpbp_sw   VBP    VSS    gpbp   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ----------------------------------------------------------------------------
 * VCN, wide-swing stack
 * ----------------------------------------------------------------------------
 
 * PMOS unit
-xpcn      VCN    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcn      gpcn   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xpcn_sw   VCN    VSS    gpcn   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * half the cascode width, so its density lies between the two ranges
 xncn      VCN    VCN    NSTACK VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak device puts 0.18 V to 0.3 V across the sink slices in both ranges
@@ -48,7 +67,8 @@ xnsn      NSTACK VCN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.218
 * ----------------------------------------------------------------------------
 
 * NMOS unit
-xncp      VCP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncp      gncp   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xncp_sw   VCP    VDD    gncp   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * half the cascode width
 xpcp      VCP    VCP    PSTACK VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak device puts 0.25 V to 0.4 V across the mirror slices

@@ -2,27 +2,16 @@
 * fc_stage.spice    folded-cascode first stage in eight unit slices
 * ----------------------------------------------------------------------------
 
-.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN EN ENB
+.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN ENM ENMB ENF ENFB
 
-* ----------------------------------------------------------------------------
-* Slice gate switches
-* ----------------------------------------------------------------------------
-
-* minimum size, they only charge gates
-* tail line
-xswtn     VBP    EN     TAILG  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswtp     VBP    ENB    TAILG  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswto     TAILG  EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* sink line
-xswsn     VBN    EN     SINKG  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswsp     VBN    ENB    SINKG  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswso     SINKG  ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* mirror line, a full gate because MIRD sits low at ss and 1.62 V
-xswmn     MIRD   EN     MIRG   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswmp     MIRD   ENB    MIRG   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswmo     MIRG   EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Every unit keeps its gate on its bias line in every range and is switched
+* by a series device at its drain, stacked on the unit's diffusion (name
+* _sw). Switched gates shared their charge with the lines and stopped the
+* amplifier for about 10 us after FAST rose, and source switches let the
+* off units' sources drift by 0.3 V to 0.6 V, which kicked the lines by
+* 0.1 V through the gate capacitance. An off unit's drain rests on its
+* rail instead, so only the small drain-end charge moves. Slice 0 carries
+* the same switch, always on. Slices 1 to 3 follow ENM, slices 4 to 7 ENF.
 
 * ----------------------------------------------------------------------------
 * Tail slices
@@ -30,22 +19,38 @@ xswmo     MIRG   EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * two PMOS units a slice, never one double-width device, because the
 * threshold shifts with width and the slice would not copy its generator
-xtail0a   TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail0b   TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail1a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail1b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail4a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail4b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail5a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail5b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail6a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail6b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail7a   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail7b   TAIL   TAILG  VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail0a     t0a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail0a_sw  TAIL   VSS    t0a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail0b     t0b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail0b_sw  TAIL   VSS    t0b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail1a     t1a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail1a_sw  TAIL   ENMB   t1a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail1b     t1b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail1b_sw  TAIL   ENMB   t1b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail2a     t2a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail2a_sw  TAIL   ENMB   t2a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail2b     t2b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail2b_sw  TAIL   ENMB   t2b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail3a     t3a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail3a_sw  TAIL   ENMB   t3a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail3b     t3b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail3b_sw  TAIL   ENMB   t3b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail4a     t4a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail4a_sw  TAIL   ENFB   t4a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail4b     t4b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail4b_sw  TAIL   ENFB   t4b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail5a     t5a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail5a_sw  TAIL   ENFB   t5a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail5b     t5b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail5b_sw  TAIL   ENFB   t5b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail6a     t6a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail6a_sw  TAIL   ENFB   t6a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail6b     t6b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail6b_sw  TAIL   ENFB   t6b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail7a     t7a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail7a_sw  TAIL   ENFB   t7a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail7b     t7b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail7b_sw  TAIL   ENFB   t7b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ----------------------------------------------------------------------------
 * Input pair, four finger groups a side
@@ -92,38 +97,70 @@ xinn3d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09
 * ----------------------------------------------------------------------------
 
 * two NMOS units a slice, large gate area for low 1/f noise
-xsinkp0a  FOLDP  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp0b  FOLDP  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp1a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp1b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp2a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp2b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp3a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp3b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp4a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp4b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp5a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp5b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp6a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp6b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp7a  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkp7b  FOLDP  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn0a  FOLDN  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn0b  FOLDN  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn1a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn1b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn2a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn2b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn3a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn3b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn4a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn4b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn5a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn5b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn6a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn6b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn7a  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkn7b  FOLDN  SINKG  VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsinkp0a    sp0a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp0a_sw FOLDP  VDD    sp0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp0b    sp0b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp0b_sw FOLDP  VDD    sp0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp1a    sp1a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp1a_sw FOLDP  ENM    sp1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp1b    sp1b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp1b_sw FOLDP  ENM    sp1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp2a    sp2a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp2a_sw FOLDP  ENM    sp2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp2b    sp2b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp2b_sw FOLDP  ENM    sp2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp3a    sp3a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp3a_sw FOLDP  ENM    sp3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp3b    sp3b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp3b_sw FOLDP  ENM    sp3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp4a    sp4a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp4a_sw FOLDP  ENF    sp4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp4b    sp4b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp4b_sw FOLDP  ENF    sp4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp5a    sp5a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp5a_sw FOLDP  ENF    sp5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp5b    sp5b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp5b_sw FOLDP  ENF    sp5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp6a    sp6a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp6a_sw FOLDP  ENF    sp6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp6b    sp6b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp6b_sw FOLDP  ENF    sp6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp7a    sp7a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp7a_sw FOLDP  ENF    sp7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp7b    sp7b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkp7b_sw FOLDP  ENF    sp7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn0a    sn0a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn0a_sw FOLDN  VDD    sn0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn0b    sn0b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn0b_sw FOLDN  VDD    sn0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn1a    sn1a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn1a_sw FOLDN  ENM    sn1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn1b    sn1b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn1b_sw FOLDN  ENM    sn1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn2a    sn2a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn2a_sw FOLDN  ENM    sn2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn2b    sn2b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn2b_sw FOLDN  ENM    sn2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn3a    sn3a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn3a_sw FOLDN  ENM    sn3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn3b    sn3b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn3b_sw FOLDN  ENM    sn3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn4a    sn4a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn4a_sw FOLDN  ENF    sn4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn4b    sn4b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn4b_sw FOLDN  ENF    sn4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn5a    sn5a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn5a_sw FOLDN  ENF    sn5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn5b    sn5b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn5b_sw FOLDN  ENF    sn5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn6a    sn6a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn6a_sw FOLDN  ENF    sn6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn6b    sn6b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn6b_sw FOLDN  ENF    sn6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn7a    sn7a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn7a_sw FOLDN  ENF    sn7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn7b    sn7b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsinkn7b_sw FOLDN  ENF    sn7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * ----------------------------------------------------------------------------
 * Shared cascodes
@@ -141,21 +178,37 @@ xcaspn    MIRD   VCP    MIRN   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as
 
 * one unit a slice, long for low 1/f noise, short enough to keep the
 * mirror pole above the fast-range crossover
-xmirp0    MIRP   MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp1    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp2    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp3    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp4    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp5    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp6    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirp7    MIRP   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn0    MIRN   MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn1    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn2    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn3    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn4    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn5    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn6    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirn7    MIRN   MIRG   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp0_sw   MIRP   VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp1_sw   MIRP   ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp2_sw   MIRP   ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp3_sw   MIRP   ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp4_sw   MIRP   ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp5_sw   MIRP   ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp6_sw   MIRP   ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirp7_sw   MIRP   ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn0_sw   MIRN   VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn1_sw   MIRN   ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn2_sw   MIRN   ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn3_sw   MIRN   ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn4_sw   MIRN   ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn5_sw   MIRN   ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn6_sw   MIRN   ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
+xmirn7_sw   MIRN   ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
 
 .ends fc_stage

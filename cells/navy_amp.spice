@@ -2,14 +2,14 @@
 * navy_amp.spice    amplifier with its bias, without the feedback string
 * ----------------------------------------------------------------------------
 
-.subckt navy_amp VDD VSS INP INN OUT FAST
+.subckt navy_amp VDD VSS INP INN OUT FAST MID
 
 * bias
 Xref   VDD VSS IREF bias_ref
-Xdist  VDD VSS IREF FAST VBP VBN VCP VCN EN ENB bias_dist
+Xdist  VDD VSS IREF FAST MID VBP VBN VCP VCN ENM ENMB ENF ENFB bias_dist
 
 * amplifier
-Xcore  VDD VSS INP INN OUT VBP VBN VCP VCN EN ENB ota_core
+Xcore  VDD VSS INP INN OUT VBP VBN VCP VCN ENM ENMB ENF ENFB ota_core
 
 * estimated wire loads
 * The bias lines and enables run across the whole core, about 150 um each
@@ -18,7 +18,9 @@ Cw_vbp  VBP  VSS 15f
 Cw_vbn  VBN  VSS 15f
 Cw_vcp  VCP  VSS 15f
 Cw_vcn  VCN  VSS 15f
-Cw_en   EN   VSS 15f
-Cw_enb  ENB  VSS 15f
+Cw_enm  ENM  VSS 15f
+Cw_enmb ENMB VSS 15f
+Cw_enf  ENF  VSS 15f
+Cw_enfb ENFB VSS 15f
 
 .ends navy_amp

@@ -2,9 +2,9 @@
 * navy_slice.spice    gain-of-4 sensor amplifier, top level
 * ----------------------------------------------------------------------------
 
-.subckt navy_slice VDD VSS INP REF OUT FAST
+.subckt navy_slice VDD VSS INP REF OUT FAST MID
 
-Xamp   VDD VSS INP FB OUT FAST navy_amp
+Xamp   VDD VSS INP FB OUT FAST MID navy_amp
 Xfb    OUT FB REF fb_string
 
 * estimated wire loads

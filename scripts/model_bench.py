@@ -114,7 +114,7 @@ def model_text(params):
     """navy_amp as the compiled model with the given parameters."""
     values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
     return "\n".join([
-        ".subckt navy_amp VDD VSS INP INN OUT FAST",
+        ".subckt navy_amp VDD VSS INP INN OUT FAST MID",
         "Namp VDD VSS INP INN OUT FAST navy_amp_fit",
         ".ends navy_amp",
         f".model navy_amp_fit navy_amp {values}",
@@ -171,13 +171,13 @@ class Bench:
 
 def open_loop_jobs(view, amp_text=None):
     return [(f"{view}/open_loop_{speed}", "benches/model_open_loop.cir", amp_text,
-             {"range": 1.0 if speed == "fast" else 0.0}, f"navy_amp open loop, {speed} range")
+             {"range": 1.0 if speed == "fast" else 0.0, "mid": 0.0}, f"navy_amp open loop, {speed} range")
             for speed in RANGES]
 
 
 def slew_jobs(view, amp_text=None, suffix=""):
     return [(f"{view}/slew_{speed}{suffix}", "benches/model_slew.cir", amp_text,
-             {"range": 1.0 if speed == "fast" else 0.0, **SLEW[speed]},
+             {"range": 1.0 if speed == "fast" else 0.0, "mid": 0.0, **SLEW[speed]},
              f"navy_amp full-range step, {speed} range")
             for speed in RANGES]
 
