@@ -32,9 +32,17 @@ xbufmp    ENM    ENMB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 * Each generator unit carries an always-on twin of the slices' drain
 * switch (name _sw), so the slices copy it at the same bias.
 
-* NMOS unit, half a sink slice
-xnref     gref   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xnref_sw  IREF   VDD    gref   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* Four NMOS units at I_u each. A range change moves the drain-end channel
+* charge of the long sinks, which kicked VBN by about 50 mV with one unit
+* and took about 10 us to recover in the slow range.
+xnref_a   grefa  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnref_a_sw IREF  VDD    grefa  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xnref_b   grefb  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnref_b_sw IREF  VDD    grefb  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xnref_c   grefc  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnref_c_sw IREF  VDD    grefc  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xnref_d   grefd  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnref_d_sw IREF  VDD    grefd  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * IREF and VBN are separate pins, so a short poly link closes the diode
 xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po w=0.69 l=2
@@ -43,12 +51,16 @@ xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po w=0.69 l=2
 * VBP
 * ----------------------------------------------------------------------------
 
-* NMOS unit
-xnbp      gnbp   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xnbp_sw   VBP    VDD    gnbp   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
-* PMOS unit, weak inversion so a tail slice saturates at 0.1 V
-xpbp      gpbp   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xpbp_sw   VBP    VSS    gpbp   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* two NMOS units, twice the line current for a faster recovery
+xnbp_a    gnbpa  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnbp_a_sw VBP    VDD    gnbpa  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xnbp_b    gnbpb  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xnbp_b_sw VBP    VDD    gnbpb  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* two PMOS units, weak inversion so a tail slice saturates at 0.1 V
+xpbp_a    gpbpa  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xpbp_a_sw VBP    VSS    gpbpa  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpbp_b    gpbpb  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xpbp_b_sw VBP    VSS    gpbpb  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ----------------------------------------------------------------------------
 * VCN, wide-swing stack

@@ -11,7 +11,12 @@
 * still leaves 0.39 V across the eight-unit side at 1.62 V.
 xmp_diode  bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for output resistance
 xmp_copy   bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 with xmp_diode
-xmp_out    IREF   bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit current to IREF
+* Four unit copies to IREF: the VBN generator runs four units, so VBN
+* recovers four times faster from a range change.
+xmp_out_a  IREF   bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_out_b  IREF   bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_out_c  IREF   bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_out_d  IREF   bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * NMOS pair, one unit against eight

@@ -17,7 +17,7 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "met3_label": (70, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "diff_label": (65, 6), "met3_label": (70, 5),
 }
 
 layout = db.Layout()
@@ -50,78 +50,94 @@ def label(layer, text, x, y):
 # Every transistor has its gates along x (W along x) and its source and
 # drain strips stacked in y. Each terminal is brought out as a vertical
 # metal-1 riser; the row's metal-2 tracks pick the risers up with vias.
+# A slice unit carries its drain switch on the same diffusion: the unit's
+# gate at the rail side, a bare shared strip, then the switch gate, whose
+# contact sits on the right so that both gate risers stay apart.
 
 CONTACT = 0.17
 STRIP = 0.29            # licon with 0.06 to the gate on both sides
+SHARED = 0.30           # bare strip; keeps the switch pad 0.21 off the unit's poly
+SWITCH = 0.15
 RISER = 0.26
 PAD_TO_DIFF = 0.25      # poly licon to diffusion, and li spacing
 ENDCAP = 0.13
+SIDE = CONTACT + PAD_TO_DIFF + 0.1
 
 
 class Device:
 
-    def __init__(self, name, kind, w, l, nf, drain, gate, source):
+    def __init__(self, name, kind, w, l, nf, drain, gate, source, switch=None, right=None):
         self.name, self.kind = name, kind
         self.w, self.l, self.nf = w, l, nf
-        self.nets = {"d": drain, "g": gate, "s": source}
-        self.height = (nf + 1) * STRIP + nf * l
-        self.narrow = w < 1.2
-        self.left = CONTACT + PAD_TO_DIFF + 0.1
-        self.right = 0.35 + 0.45 + RISER / 2 + 0.02 if self.narrow else ENDCAP
-
-    def risers(self, x0):
-        if self.narrow:
-            xs, xd = x0 + self.w + 0.35, x0 + self.w + 0.8
+        self.nets = {"d": drain, "g": gate, "s": source, "e": switch}
+        if switch:
+            self.height = 2 * STRIP + SHARED + l + SWITCH
         else:
-            xs, xd = x0 + 0.25, x0 + self.w - 0.25
-        xg = x0 - PAD_TO_DIFF - CONTACT / 2
-        return {"g": xg, "s": xs, "d": xd}
+            self.height = (nf + 1) * STRIP + nf * l
+        self.left = SIDE
+        self.right = right or (SIDE if switch else ENDCAP)
+
+    def layers(self, flip):
+        """(terminal, length) from the bottom: strips s, d or None, gates g or e."""
+        if self.nets["e"]:
+            stack = [("s", STRIP), ("g", self.l), (None, SHARED), ("e", SWITCH), ("d", STRIP)]
+            return stack[::-1] if flip else stack
+        stack = []
+        for i in range(self.nf + 1):
+            stack.append(("sd"[(i + (flip and self.nf % 2)) % 2], STRIP))
+            if i < self.nf:
+                stack.append(("g", self.l))
+        return stack
 
     def draw(self, x0, y0, flip=False):
         """Draw at diffusion corner (x0, y0); return [(net, x, y_contact)].
         The top strip is the drain, or with flip the bottom one, which keeps
         the drain riser short on the side of the track zone."""
-        w, l, nf = self.w, self.l, self.nf
+        w = self.w
         x1 = x0 + w
         implant = "nsdm" if self.kind == "n" else "psdm"
         box("diff", x0, y0, x1, y0 + self.height)
         box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + self.height + 0.125)
-        at = self.risers(x0)
-        pins = []
-
-        # source and drain strips
+        at = {"s": x0 + 0.25, "d": x1 - 0.25,
+              "g": x0 - PAD_TO_DIFF - CONTACT / 2, "e": x1 + PAD_TO_DIFF + CONTACT / 2}
         count = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
         span = (count - 1) * 0.34
         first = x0 + w / 2 - span / 2
-        for i in range(nf + 1):
-            yc = y0 + i * (STRIP + l) + STRIP / 2
-            term = "sd"[(i + (flip and nf % 2)) % 2]
-            for k in range(count):
-                square("licon", first + k * 0.34, yc, CONTACT)
-            xr = at[term]
-            left = first - CONTACT / 2 - 0.08
-            right = max(first + span + CONTACT / 2 + 0.08, xr + CONTACT / 2)
-            box("li", left, yc - CONTACT / 2, right, yc + CONTACT / 2)
-            square("mcon", xr, yc, CONTACT)
-            pins.append((self.nets[term], xr, yc))
+        pins, gates = [], []
+        y = y0
+        for term, length in self.layers(flip):
+            yc = y + length / 2
+            y += length
+            if term in ("s", "d"):
+                for k in range(count):
+                    square("licon", first + k * 0.34, yc, CONTACT)
+                xr = at[term]
+                right = max(first + span + CONTACT / 2 + 0.08, xr + CONTACT / 2)
+                box("li", first - CONTACT / 2 - 0.08, yc - CONTACT / 2, right, yc + CONTACT / 2)
+                square("mcon", xr, yc, CONTACT)
+                pins.append((self.nets[term], xr, yc))
+            elif term is None:
+                self.shared = (x0 + w / 2, yc)
+            else:
+                xg = at[term]
+                if term == "g":
+                    box("poly", xg - 0.165, yc - length / 2, x1 + ENDCAP, yc + length / 2)
+                else:
+                    box("poly", x0 - ENDCAP, yc - length / 2, xg + 0.165, yc + length / 2)
+                box("poly", xg - 0.165, yc - 0.165, xg + 0.165, yc + 0.165)
+                square("licon", xg, yc, CONTACT)
+                square("li", xg, yc, 0.33)
+                square("mcon", xg, yc, CONTACT)
+                box("npc", xg - 0.185, yc - 0.185, xg + 0.185, yc + 0.185)
+                pins.append((self.nets[term], xg, yc))
+                if term == "g":
+                    gates.append(yc)
 
-        # gates, joined by a poly spine at the left with one contact each
-        xg = at["g"]
-        for i in range(nf):
-            yb = y0 + (i + 1) * STRIP + i * l
-            yc = yb + l / 2
-            box("poly", xg - 0.165, yb, x1 + ENDCAP, yb + l)
-            box("poly", xg - 0.165, yc - 0.165, xg + 0.165, yc + 0.165)
-            square("licon", xg, yc, CONTACT)
-            square("li", xg, yc, 0.33)
-            square("mcon", xg, yc, CONTACT)
-            box("npc", xg - 0.185, yc - 0.185, xg + 0.185, yc + 0.185)
-            pins.append((self.nets["g"], xg, yc))
-        if nf > 1:
-            ylo = y0 + STRIP + l / 2
-            yhi = y0 + nf * STRIP + (nf - 1) * l + l / 2
-            box("poly", xg - 0.165, ylo, xg + 0.165, yhi)
-            box("npc", xg - 0.185, ylo - 0.185, xg + 0.185, yhi + 0.185)
+        # fingers joined by a poly spine at the left
+        if len(gates) > 1:
+            xg = at["g"]
+            box("poly", xg - 0.165, min(gates), xg + 0.165, max(gates))
+            box("npc", xg - 0.185, min(gates) - 0.185, xg + 0.185, max(gates) + 0.185)
         return pins
 
 
@@ -190,10 +206,10 @@ GAP = 0.4               # between device extents in a row
 PITCH = 0.8             # metal-2 track pitch, spaced for low coupling
 TRUNK = 0.8             # metal-3 trunk pitch
 
-LEFT = ["VSS", "VDD", "EN", "ENB", "VBN", "SINKG", "VBP", "TAILG", "SRCG",
-        "MIRG", "VCN", "VCP", "INP"]
+LEFT = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP", "INP"]
 RIGHT = ["INN", "FOLDP", "FOLDN", "TAIL", "MIRD", "RZG", "OUT1", "OUT"]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN", "EN", "ENB"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN",
+         "ENM", "ENMB", "ENF", "ENFB"]
 
 # INP and INN run as mirror images: each track reaches across to the
 # other's trunk, so both see the same length and the same crossings.
@@ -209,12 +225,15 @@ def row_width(devices):
 
 
 def place(devices, x_center, y0, flip=False):
-    """Draw devices left to right, centred on x_center; return their pins."""
+    """Draw devices left to right, centred on x_center; return their pins.
+    Every device starts at the row's rail side, the bottom or with flip the
+    top, so a dummy's gate lines up with its neighbours' unit gates."""
     x = x_center - row_width(devices) / 2
+    height = max(d.height for d in devices)
     pins = []
     for device in devices:
         x += device.left
-        pins += device.draw(x, y0, flip)
+        pins += device.draw(x, y0 + (height - device.height if flip else 0), flip)
         x += device.w + device.right + GAP
     return pins
 
@@ -275,32 +294,32 @@ def draw_trunks(y_top):
 ORDER = [6, 4, 2, 0, 1, 3, 5, 7]    # slice 0 nearest the middle
 
 
-def dummy(kind, w, l, nf, net):
-    return Device("dummy", kind, w, l, nf, net, net, net)
+def enable(kind, k):
+    """Switch gate of slice k: on for slice 0, then the medium and fast groups."""
+    if k == 0:
+        return "VDD" if kind == "n" else "VSS"
+    group = "ENM" if k <= 3 else "ENF"
+    return group if kind == "n" else group + "B"
 
 
-def unit_gate(k, first, rest):
-    return first if k == 0 else rest
+def dummy(kind, w, l, nf, net, right=None):
+    return Device("dummy", kind, w, l, nf, net, net, net, right=right)
 
 
 def sink_rows():
     def sink(side, k, unit):
         return Device("xsink%s%d%s" % (side, k, unit), "n", 3, 12, 1,
-                      "FOLD" + side.upper(), unit_gate(k, "VBN", "SINKG"), "VSS")
-    lower, upper = [dummy("n", 3, 12, 1, "VSS")], [dummy("n", 3, 12, 1, "VSS")]
+                      "FOLD" + side.upper(), "VBN", "VSS", enable("n", k))
+    edge = dummy("n", 3, 12, 1, "VSS", SIDE)
+    lower, upper = [edge], [edge]
     for k in ORDER:
         lower += [sink("p", k, "a"), sink("n", k, "a")]
         upper += [sink("n", k, "b"), sink("p", k, "b")]
-    return lower + [dummy("n", 3, 12, 1, "VSS")], upper + [dummy("n", 3, 12, 1, "VSS")]
+    return lower + [edge], upper + [edge]
 
 
 def nmos_row():
     return [
-        Device("xswtn", "n", 0.42, 0.15, 1, "VBP", "EN", "TAILG"),
-        Device("xswsn", "n", 0.42, 0.15, 1, "VBN", "EN", "SINKG"),
-        Device("xswso", "n", 0.42, 0.15, 1, "SINKG", "ENB", "VSS"),
-        Device("xswmn", "n", 0.42, 0.15, 1, "MIRD", "EN", "MIRG"),
-        Device("xswn", "n", 0.42, 0.15, 1, "VBP", "EN", "SRCG"),
         Device("xrdrv", "n", 7, 0.5, 1, "RDRV", "RDRV", "VSS"),
         Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
         Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
@@ -321,46 +340,39 @@ def pair_rows():
     return lower, upper
 
 
+def source_unit(name, k, drain):
+    return Device(name, "p", 4, 2, 1, drain, "VBP", "VDD", enable("p", k))
+
+
 def tail_rows():
-    def unit(name, k, drain):
-        return Device("%s%d" % (name, k), "p", 4, 2, 1, drain,
-                      unit_gate(k, "VBP", "SRCG" if name == "xrsrc" else "TAILG"), "VDD")
-    edge = dummy("p", 4, 2, 1, "VDD")
-    lower = [edge, unit("xrsrc", 1, "RZG"), unit("xrsrc", 3, "RZG")]
-    upper = [edge, unit("xrsrc", 2, "RZG"), unit("xrsrc", 4, "RZG")]
-    for k in ORDER:
-        lower.append(unit("xtail", k, "TAIL"))
-        upper.append(unit("xtail", k, "TAIL"))
-    lower += [unit("xrsrc", 5, "RZG"), unit("xrsrc", 7, "RZG"), edge]
-    upper += [unit("xrsrc", 6, "RZG"), unit("xrsrc", 0, "RZG"), edge]
-    return lower, upper
+    def tail(k, unit):
+        return source_unit("xtail%d%s" % (k, unit), k, "TAIL")
+
+    def replica(k):
+        return source_unit("xrsrc%d" % k, k, "RZG")
+    edge = dummy("p", 4, 2, 1, "VDD", SIDE)
+    lower = [edge, replica(1), replica(3)] + [tail(k, "a") for k in ORDER]
+    upper = [edge, replica(2), replica(4)] + [tail(k, "b") for k in ORDER]
+    return (lower + [replica(5), replica(7), edge],
+            upper + [replica(6), replica(0), edge])
 
 
 def source_rows():
     def unit(k):
-        return Device("xsrc%d" % k, "p", 4, 2, 1, "OUT", unit_gate(k, "VBP", "SRCG"), "VDD")
-    edge = dummy("p", 4, 2, 1, "VDD")
+        return source_unit("xsrc%d" % k, k, "OUT")
+    edge = dummy("p", 4, 2, 1, "VDD", SIDE)
     lower = [edge, unit(6), unit(2)] + [unit(k) for k in ORDER] + [unit(3), unit(7), edge]
     upper = [edge, unit(4), unit(0)] + [unit(k) for k in ORDER] + [unit(1), unit(5), edge]
     return lower, upper
 
 
 def pmos_row():
-    row = [
-        Device("xswtp", "p", 0.42, 0.15, 1, "VBP", "ENB", "TAILG"),
-        Device("xswto", "p", 0.42, 0.15, 1, "TAILG", "EN", "VDD"),
-        Device("xswsp", "p", 0.42, 0.15, 1, "VBN", "ENB", "SINKG"),
-        Device("xswmp", "p", 0.42, 0.15, 1, "MIRD", "ENB", "MIRG"),
-        Device("xswmo", "p", 0.42, 0.15, 1, "MIRG", "EN", "VDD"),
-        Device("xswp", "p", 0.42, 0.15, 1, "VBP", "ENB", "SRCG"),
-        Device("xswo", "p", 0.42, 0.15, 1, "SRCG", "EN", "VDD"),
-        dummy("p", 1.5, 6, 1, "VDD"),
-    ]
+    row = [dummy("p", 1.5, 6, 1, "VDD", SIDE)]
     for i, k in enumerate(ORDER):
         pair = [("p", "MIRP"), ("n", "MIRN")]
         for side, drain in (pair if i % 2 == 0 else pair[::-1]):
             row.append(Device("xmir%s%d" % (side, k), "p", 1.5, 6, 1, drain,
-                              unit_gate(k, "MIRD", "MIRG"), "VDD"))
+                              "MIRD", "VDD", enable("p", k)))
     return row + [
         dummy("p", 1.5, 6, 1, "VDD"),
         Device("xcaspp", "p", 8, 0.5, 1, "OUT1", "VCP", "MIRP"),
@@ -373,7 +385,7 @@ def pmos_row():
 # ----------------------------------------------------------------------------
 
 def nets_of(devices):
-    return {net for device in devices for net in device.nets.values()}
+    return {net for device in devices for net in device.nets.values() if net}
 
 
 def double_row(lower, upper, x_center, y):
@@ -403,7 +415,7 @@ def draw():
     for i, net in enumerate(RIGHT):
         trunk_x[net] = x1 + 1.2 + i * TRUNK
 
-    # NMOS: sinks, then cascodes, driver, Rz and switches
+    # NMOS: sinks, then cascodes, driver and Rz
     y = 0.5
     rail("VSS", x0, x1, y)
     y = double_row(*sinks, middle, y + 1.3)
@@ -459,6 +471,11 @@ def draw():
     box("met4", trunk_x["OUT"] - 0.25, y_out - 0.25, x_cc + 1.0, y_out + 0.25)
     square("via3", trunk_x["OUT"], y_out, 0.2)
     trunk_y["OUT"].append(y_out)
+
+    # The gain bench reads tail unit 0a's own Vsd, and that node has no
+    # unique match in LVS, so it is named by a label on its shared strip.
+    probe = next(d for d in tails[0] if d.name == "xtail0a")
+    label("diff", "xfc_t0a", *probe.shared)
 
     draw_tracks()
     draw_trunks(well3 + 0.5)
