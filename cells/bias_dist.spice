@@ -58,9 +58,9 @@ xnbp_b    gnbpb  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as
 xnbp_b_sw VBP    VDD    gnbpb  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * two PMOS units, weak inversion so a tail slice saturates at 0.1 V
 xpbp_a    gpbpa  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xpbp_a_sw VBP    VSS    gpbpa  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpbp_a_sw VBP    VSS    gpbpa  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xpbp_b    gpbpb  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xpbp_b_sw VBP    VSS    gpbpb  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpbp_b_sw VBP    VSS    gpbpb  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ----------------------------------------------------------------------------
 * VCN, wide-swing stack
@@ -68,7 +68,7 @@ xpbp_b_sw VBP    VSS    gpbpb  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 
 * PMOS unit
 xpcn      gpcn   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xpcn_sw   VCN    VSS    gpcn   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xpcn_sw   VCN    VSS    gpcn   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * half the cascode width, so its density lies between the two ranges
 xncn      VCN    VCN    NSTACK VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak device puts 0.18 V to 0.3 V across the sink slices in both ranges

@@ -8,10 +8,15 @@
 * by a series device at its drain, stacked on the unit's diffusion (name
 * _sw). Switched gates shared their charge with the lines and stopped the
 * amplifier for about 10 us after FAST rose, and source switches let the
-* off units' sources drift by 0.3 V to 0.6 V, which kicked the lines by
-* 0.1 V through the gate capacitance. An off unit's drain rests on its
-* rail instead, so only the small drain-end charge moves. Slice 0 carries
-* the same switch, always on. Slices 1 to 3 follow ENM, slices 4 to 7 ENF.
+* off units' sources drift, which kicked the lines by 0.1 V. An off unit's
+* drain rests on its rail instead, so only the drain-end channel charge
+* moves. Slice 0 carries the same switch, always on. Slices 1 to 3 follow
+* ENM, slices 4 to 7 ENF.
+*
+* The PMOS switches are 0.5 um long, because seven off switches of minimum
+* length leak enough at ff and 85 C to cost the slow range 0.1 % of gain.
+* The sink switches stay minimum, because their channels load FOLDP and
+* FOLDN and 0.5 um cost the fast range 2.4 deg of margin.
 
 * ----------------------------------------------------------------------------
 * Tail slices
@@ -20,37 +25,37 @@
 * two PMOS units a slice, never one double-width device, because the
 * threshold shifts with width and the slice would not copy its generator
 xtail0a     t0a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail0a_sw  TAIL   VSS    t0a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail0a_sw  TAIL   VSS    t0a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail0b     t0b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail0b_sw  TAIL   VSS    t0b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail0b_sw  TAIL   VSS    t0b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail1a     t1a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail1a_sw  TAIL   ENMB   t1a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail1a_sw  TAIL   ENMB   t1a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail1b     t1b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail1b_sw  TAIL   ENMB   t1b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail1b_sw  TAIL   ENMB   t1b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail2a     t2a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail2a_sw  TAIL   ENMB   t2a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail2a_sw  TAIL   ENMB   t2a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail2b     t2b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail2b_sw  TAIL   ENMB   t2b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail2b_sw  TAIL   ENMB   t2b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail3a     t3a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail3a_sw  TAIL   ENMB   t3a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail3a_sw  TAIL   ENMB   t3a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail3b     t3b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail3b_sw  TAIL   ENMB   t3b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail3b_sw  TAIL   ENMB   t3b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail4a     t4a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail4a_sw  TAIL   ENFB   t4a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail4a_sw  TAIL   ENFB   t4a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail4b     t4b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail4b_sw  TAIL   ENFB   t4b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail4b_sw  TAIL   ENFB   t4b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail5a     t5a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail5a_sw  TAIL   ENFB   t5a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail5a_sw  TAIL   ENFB   t5a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail5b     t5b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail5b_sw  TAIL   ENFB   t5b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail5b_sw  TAIL   ENFB   t5b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail6a     t6a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail6a_sw  TAIL   ENFB   t6a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail6a_sw  TAIL   ENFB   t6a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail6b     t6b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail6b_sw  TAIL   ENFB   t6b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail6b_sw  TAIL   ENFB   t6b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail7a     t7a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail7a_sw  TAIL   ENFB   t7a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail7a_sw  TAIL   ENFB   t7a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail7b     t7b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail7b_sw  TAIL   ENFB   t7b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail7b_sw  TAIL   ENFB   t7b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ----------------------------------------------------------------------------
 * Input pair, four finger groups a side
@@ -179,36 +184,36 @@ xcaspn    MIRD   VCP    MIRN   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as
 * one unit a slice, long for low 1/f noise, short enough to keep the
 * mirror pole above the fast-range crossover
 xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp0_sw   MIRP   VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp0_sw   MIRP   VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp1_sw   MIRP   ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp1_sw   MIRP   ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp2_sw   MIRP   ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp2_sw   MIRP   ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp3_sw   MIRP   ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp3_sw   MIRP   ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp4_sw   MIRP   ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp4_sw   MIRP   ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp5_sw   MIRP   ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp5_sw   MIRP   ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp6_sw   MIRP   ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp6_sw   MIRP   ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp7_sw   MIRP   ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp7_sw   MIRP   ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn0_sw   MIRN   VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn0_sw   MIRN   VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn1_sw   MIRN   ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn1_sw   MIRN   ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn2_sw   MIRN   ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn2_sw   MIRN   ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn3_sw   MIRN   ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn3_sw   MIRN   ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn4_sw   MIRN   ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn4_sw   MIRN   ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn5_sw   MIRN   ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn5_sw   MIRN   ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn6_sw   MIRN   ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn6_sw   MIRN   ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn7_sw   MIRN   ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn7_sw   MIRN   ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 
 .ends fc_stage

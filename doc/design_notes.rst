@@ -419,3 +419,60 @@ The offset is shared by the input pair and the slice-0 mirror, and both
 cures load the folded cascode's nodes that set the fast range's margin. The
 stretch row is therefore left unmet at 6.58 mV. None of these changes was
 taken into the design or the layout.
+
+7 Range changes and the medium range
+====================================
+
+The slices were first switched at their gates, which stopped the amplifier
+for about 10 us after FAST rose (design note 3.4). Every unit now keeps its
+gate on its line and is switched in series, and a medium range runs slices
+0 to 3. The figures below come from the toggle bench's deck, run with
+``signoff sim ... toggle --schematic`` and then again with plain ngspice in
+a scratch folder with the bias lines saved, on the schematic core unless
+the extracted core is named. The scratch decks are not committed.
+
+7.1 Source switches kicked the bias lines
+-----------------------------------------
+
+The first form put each switch between its unit and the rail. While a
+slice is off its units' sources drift by 0.3 V to 0.6 V towards the drain,
+and when the switches close the sources return and couple through the
+units' gate capacitance into the lines. At tt, VBP rose by 116 mV and VBN
+fell by 115 mV, I(VDD) stayed at 2.5 uA for about 3 us, and ``toggle_up``
+read 6.98 us against the 5 us of the own row ``toggle_up_quick``. The
+switches now sit at the units' drains. An off unit rests in triode with
+its drain on its rail, so only the drain-end channel charge moves. Near
+the bottom of the output range a PMOS drain switch on OUT cannot pass its
+unit's current at a small drop, so it runs as a cascode with its gate at
+0 V, which still leaves the unit 0.6 V or more at 1.62 V.
+
+7.2 Slow recovery after a change to the slow range
+--------------------------------------------------
+
+With drain switches the kicks changed sign and fell to about 45 mV, and
+``toggle_up`` read 3.6 us at tt. After FAST fell, though, OUT dipped to
+0.67 V and took 10.2 us to settle at slow_hot and slow_cold, over the
+10 us of the own row ``toggle_ranges``. VBN carries the gates of 32 sinks
+of 3/12 (about 10 pF), whose drain-end channel charge is large because the
+sinks are long, and one generator unit of 250 nA recharged it with a time
+constant of about 2.3 us while the slow range ran at a third of its
+current. The VBN generator is now four units at I_u each (four copies of
+I_u from bias_ref) and the VBP generator two, which costs 1.0 uA. At
+slow_hot the change to the slow range then settled in 5.6 us and the
+change to the fast range in 2.5 us. Other remedies were tried at slow_hot
+and not taken:
+
+1. 5 pF from VBP to VDD and from VBN to VSS: the dip fell to 0.76 V, but
+   the slower lines stretched the settling to 11.1 us.
+2. 5 pF on VCP and VCN: 2.0 us after FAST rose but still 10.1 us after it
+   fell.
+3. Source switches for the sinks alone: 7.8 us after FAST rose.
+4. Switches of L = 0.5 um instead of 0.15 um: no change in the toggle. The
+   DC loop gain of ``loop_slow`` at fast_hot rose from 72.8 dB to 79.2 dB,
+   but its phase margin fell from 85 deg to 74 deg, so the short switches
+   were kept.
+
+On the extracted core (``signoff sim ... toggle``, every corner), OUT now
+stays between 0.71 V and 0.99 V after FAST rises and settles in 2.2 us to
+3.0 us, and I(VDD) never falls below 3.1 uA. The power rows at tt read
+8.08 uW (slow), 18.78 uW (medium) and 32.98 uW (fast).

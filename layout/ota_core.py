@@ -57,7 +57,7 @@ def label(layer, text, x, y):
 CONTACT = 0.17
 STRIP = 0.29            # licon with 0.06 to the gate on both sides
 SHARED = 0.30           # bare strip; keeps the switch pad 0.21 off the unit's poly
-SWITCH = 0.15
+SWITCH = {"n": 0.15, "p": 0.5}    # PMOS longer against leakage at ff, 85 C
 RISER = 0.26
 PAD_TO_DIFF = 0.25      # poly licon to diffusion, and li spacing
 ENDCAP = 0.13
@@ -71,7 +71,8 @@ class Device:
         self.w, self.l, self.nf = w, l, nf
         self.nets = {"d": drain, "g": gate, "s": source, "e": switch}
         if switch:
-            self.height = 2 * STRIP + SHARED + l + SWITCH
+            self.switch_l = SWITCH[kind]
+            self.height = 2 * STRIP + SHARED + l + self.switch_l
         else:
             self.height = (nf + 1) * STRIP + nf * l
         self.left = SIDE
@@ -80,7 +81,7 @@ class Device:
     def layers(self, flip):
         """(terminal, length) from the bottom: strips s, d or None, gates g or e."""
         if self.nets["e"]:
-            stack = [("s", STRIP), ("g", self.l), (None, SHARED), ("e", SWITCH), ("d", STRIP)]
+            stack = [("s", STRIP), ("g", self.l), (None, SHARED), ("e", self.switch_l), ("d", STRIP)]
             return stack[::-1] if flip else stack
         stack = []
         for i in range(self.nf + 1):

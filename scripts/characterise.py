@@ -189,7 +189,7 @@ def _swing_edge(vin, vout, middle, tolerance, falling):
 # ----------------------------------------------------------------------------
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-SPEEDS = ("fast", "slow")
+SPEEDS = ("fast", "mid", "slow")
 SAMPLES = 30
 VDD_SWEEP = (1.62, 1.8, 1.98)
 TEMP_SWEEP = (0, 27, 85)
@@ -273,7 +273,7 @@ def default_runs():
                 "_temp", ("--at", "temp=" + ",".join(f"{value:g}" for value in TEMP_SWEEP))),
         ]
 
-    # offset.sp prints both ranges from the same samples
+    # offset.sp prints the fast and slow ranges from the same samples, and no medium range
     runs.append(Run("offset", "statistics", {"vos_fast_mv": ("offset", "fast"), "vos_mv": ("offset", "slow")},
                     options=("--samples", str(SAMPLES))))
     return runs
@@ -539,7 +539,7 @@ def rst(results, run_folder, command, commit, changed, corners=CORNERS):
         "",
         *[line.replace(NO_BREAK, " ") for line in textwrap.wrap(intro, 79)],
         "",
-        "The table below gives the figures of both ranges at the four corners.",
+        "The table below gives the figures of the three ranges at the four corners.",
         "",
     ]
     rows = []

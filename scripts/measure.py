@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py    settling, loop margin, noise and gain figures
+# measure.py    settling, supply, loop margin, noise and gain figures
 # ----------------------------------------------------------------------------
 """Figures from ngspice ``wrdata`` files.
 
@@ -175,7 +175,10 @@ def settle(path, signal, start, band, expect=None, expect_tol=0.02,
         time, value = time[kept], value[kept]
         if supply is not None:
             supply = supply[kept]
+    return _settle(time, value, supply, signal, start, band, expect, expect_tol, current, current_min)
 
+
+def _settle(time, value, supply, signal, start, band, expect, expect_tol, current, current_min):
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
 
@@ -219,6 +222,121 @@ def settle(path, signal, start, band, expect=None, expect_tol=0.02,
     fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
     exit_time = t[last] + fraction * (t[last + 1] - t[last])
     figures["settle_us"] = (exit_time - start) * 1e6
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Settling through a sequence of range changes
+# ----------------------------------------------------------------------------
+
+def ranges(path, signal, stretches, band, expect, expect_tol, current):
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    if not stretches:
+        raise MeasureError("no stretch given")
+    names = [name for name, _, _, _ in stretches]
+    if len(set(names)) != len(names):
+        raise MeasureError("stretch names repeat")
+    previous = None
+    for name, start, stop, current_min in stretches:
+        if not start < stop:
+            raise MeasureError(f"stretch {name} ends before it starts")
+        if previous is not None and start < previous:
+            raise MeasureError(f"stretch {name} starts before the one ahead of it ends")
+        if not current_min > 0:
+            raise MeasureError(f"stretch {name} needs a positive supply minimum")
+        previous = stop
+
+    record = read_wrdata(path, min_rows=3)
+    time = record.scale
+    value = record.real(signal)
+    supply = record.real(current)
+    if not (time[0] <= stretches[0][1] and stretches[-1][2] <= time[-1]):
+        raise MeasureError(f"stretches run from {stretches[0][1]:g} to {stretches[-1][2]:g} s, "
+                           f"outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+    # Each stretch is measured as a record of its own, from the last sample
+    # at or before its start to its stop, so its final 5 % is its own.
+    figures = Figures()
+    settled, errors, ratios = [], [], []
+    for name, start, stop, current_min in stretches:
+        first = int(np.searchsorted(time, start, side="right")) - 1
+        end = int(np.searchsorted(time, stop, side="right"))
+        part = slice(first, end)
+        try:
+            result = _settle(time[part], value[part], supply[part], signal, start, band,
+                             expect, expect_tol, current, current_min)
+        except MeasureError as error:
+            raise MeasureError(f"stretch {name}: {error}")
+        figures[f"{name}_final_error_mv"] = result["final_error_mv"]
+        figures[f"{name}_supply_ua"] = result["supply_ua"]
+        errors.append(result["final_error_mv"])
+        ratios.append(result["supply_ua"] * 1e-6 / current_min)
+        figures.withheld += [f"stretch {name}: {reason}" for reason in result.withheld]
+        if "settle_us" in result:
+            figures[f"{name}_us"] = result["settle_us"]
+            settled.append(result["settle_us"])
+
+    figures["worst_final_error_mv"] = max(errors)
+    figures["worst_supply_ratio"] = min(ratios)
+    if not figures.withheld:
+        figures["worst_us"] = max(settled)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Supply current held after a range change
+# ----------------------------------------------------------------------------
+
+# The settled current before the edge may move by this share between its
+# last two windows, or the ratio is undecided.
+BEFORE_DRIFT = 0.02
+
+
+def held(path, current, edge, stop, reference_min, delay=1e-6, window=1e-6):
+    if not (window > 0 and delay >= 0 and reference_min > 0):
+        raise MeasureError("window and the reference minimum must be positive, the delay not negative")
+    record = read_wrdata(path, min_rows=3)
+    time = record.scale
+    supply = np.abs(record.real(current))
+    if not time[0] <= edge - 2 * window:
+        raise MeasureError(f"the record starts at {time[0]:g} s, later than two windows before the edge")
+    if not edge + delay + window <= stop <= time[-1]:
+        raise MeasureError(f"stop {stop:g} s leaves no whole window after the edge, or lies outside "
+                           f"the record ({time[0]:g} to {time[-1]:g} s)")
+
+    # charge by the trapezoid rule, exact for the straight segments between samples
+    steps = np.diff(time)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (supply[1:] + supply[:-1]) * steps)))
+
+    def charge_at(points):
+        i = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+        offset = points - time[i]
+        slope = (supply[i + 1] - supply[i]) / steps[i]
+        return charge[i] + supply[i] * offset + 0.5 * slope * offset ** 2
+
+    def average(starts):
+        starts = np.asarray(starts, float)
+        return (charge_at(starts + window) - charge_at(starts)) / window
+
+    earlier, before = average([edge - 2 * window, edge - window])
+    figures = Figures()
+    figures["before_ua"] = before * 1e6
+    if abs(earlier - before) > BEFORE_DRIFT * max(before, earlier):
+        raise MeasureError(f"|{current}| moves from {earlier:.4g} A to {before:.4g} A in the two windows "
+                           "before the edge, so it has not settled (undecided)")
+
+    # every window start on a grid of a hundredth of the window
+    count = int(math.floor(round((stop - window - edge - delay) / (window / 100), 6))) + 1
+    starts = edge + delay + np.arange(count) * window / 100
+    averages = average(starts)
+    lowest = int(np.argmin(averages))
+    figures["lowest_ua"] = averages[lowest] * 1e6
+    figures["at_us"] = (starts[lowest] - edge) * 1e6
+    if before < reference_min:
+        figures.withheld.append(f"|{current}| before the edge is {before:.4g} A, below {reference_min:g} A")
+    else:
+        figures["ratio"] = averages[lowest] / before
     return figures
 
 
@@ -328,23 +446,23 @@ def noise(path, signal, lo, hi):
 # Gain error per range
 # ----------------------------------------------------------------------------
 
+SPEEDS = ("slow", "mid", "fast")
+
+
 def gainfit(path, ideal):
     if ideal == 0:
         raise MeasureError("ideal gain must not be zero")
     record = read_wrdata(path, monotonic=False)
-    errors = {}
-    for speed in ("slow", "fast"):
+    figures = {}
+    for speed in SPEEDS:
         vin = record.real(f"vin_{speed}")
         vout = record.real(f"vout_{speed}")
         if len(np.unique(vin)) < 2:
             raise MeasureError(f"{path}: vin_{speed} holds fewer than two levels")
         slope = np.polyfit(vin, vout, 1)[0]
-        errors[speed] = (slope / ideal - 1) * 100
-    return {
-        "gain_error_slow_pct": errors["slow"],
-        "gain_error_fast_pct": errors["fast"],
-        "gain_error_pct": max(abs(errors["slow"]), abs(errors["fast"])),
-    }
+        figures[f"gain_error_{speed}_pct"] = (slope / ideal - 1) * 100
+    figures["gain_error_pct"] = max(abs(value) for value in figures.values())
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -373,6 +491,27 @@ def _parser():
     command.add_argument("--current-min", type=float)
     command.add_argument("--name", default="settle_us")
 
+    command = commands.add_parser("ranges")
+    command.add_argument("file")
+    command.add_argument("--signal", required=True)
+    command.add_argument("--stretch", nargs=4, action="append", required=True,
+                         metavar=("NAME", "START", "STOP", "CURRENT_MIN"))
+    command.add_argument("--band", type=float, required=True)
+    command.add_argument("--expect", type=float, required=True)
+    command.add_argument("--expect-tol", type=float, default=0.02)
+    command.add_argument("--current", required=True)
+    command.add_argument("--name", default="worst_us")
+
+    command = commands.add_parser("held")
+    command.add_argument("file")
+    command.add_argument("--current", required=True)
+    command.add_argument("--edge", type=float, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--delay", type=float, default=1e-6)
+    command.add_argument("--window", type=float, default=1e-6)
+    command.add_argument("--reference-min", type=float, required=True)
+    command.add_argument("--name", default="held")
+
     command = commands.add_parser("tian")
     command.add_argument("file1")
     command.add_argument("file2")
@@ -395,6 +534,16 @@ def _parser():
     return parser
 
 
+def _stretches(given):
+    stretches = []
+    for name, start, stop, current_min in given:
+        try:
+            stretches.append((name, float(start), float(stop), float(current_min)))
+        except ValueError:
+            raise MeasureError(f"stretch {name}: start, stop and current minimum must be numbers")
+    return stretches
+
+
 def run(argv):
     args = _parser().parse_args(argv)
     prefix = ""
@@ -405,6 +554,15 @@ def run(argv):
 
         # guard figures take the stem of --name, e.g. up_supply_ua for up_us
         prefix = (args.name[:-3] if args.name.endswith("_us") else args.name) + "_"
+    elif args.command == "ranges":
+        figures = ranges(args.file, args.signal, _stretches(args.stretch), args.band, args.expect,
+                         args.expect_tol, args.current)
+        main_name = "worst_us"
+    elif args.command == "held":
+        figures = held(args.file, args.current, args.edge, args.stop, args.reference_min,
+                       args.delay, args.window)
+        main_name = "ratio"
+        prefix = args.name + "_"
     elif args.command == "tian":
         figures = tian(args.file1, args.file2, amp=args.amp, net=args.net, probe=args.probe)
         main_name = "pm_deg"
@@ -417,6 +575,7 @@ def run(argv):
     named = Figures({(args.name if key == main_name else prefix + key): value
                      for key, value in figures.items()})
     named.withheld = getattr(figures, "withheld", [])
+    named.main = args.name
     return named
 
 
@@ -431,7 +590,7 @@ def main(argv=None):
         return 1
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     for reason in figures.withheld:
-        print(f"measure.py: settling time withheld: {reason}", file=sys.stderr)
+        print(f"measure.py: {figures.main} withheld: {reason}", file=sys.stderr)
     return 0
 
 

@@ -6,6 +6,7 @@ import importlib.util
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -348,7 +349,34 @@ def test_plan_names_every_run_once():
     assert len(names) == len(set(names))
     assert "offset_fast_hot offset --corner fast_hot --samples 30" in lines
     assert "char_supply_slow_tt_temp char_supply_slow --corner tt --at temp=0,27,85" in lines
-    assert len(lines) == 4 * (2 * 10 + 1)
+    assert "char_supply_mid_fast_hot_vdd char_supply_mid --corner fast_hot --at vdd=1.62,1.8,1.98" in lines
+    assert "loop_mid_slow_cold loop_mid --corner slow_cold" in lines
+    assert len(lines) == 4 * (3 * 10 + 1)
+
+
+def test_plan_benches_are_configured():
+    config = tomllib.loads((ROOT / "sweeps" / "characterise.toml").read_text())
+    configured = {bench["name"] for bench in config["bench"]}
+    planned = {line.split()[1] for line in characterise.plan()}
+    assert planned == configured
+    for name in planned - {"offset"}:
+        speed = name.rsplit("_", 1)[1]
+        deck = next(bench["deck"] for bench in config["bench"] if bench["name"] == name)
+        text = (ROOT / deck).read_text()
+        pins = {"fast": "range=1 mid=0", "mid": "range=0 mid=1", "slow": "range=0 mid=0"}[speed]
+        assert f".param {pins}" in text, deck
+
+
+def test_mid_range_has_its_own_rows(tmp_path):
+    runs = [characterise.Run(f"char_open_{speed}", "single", {"a0_db": ("open_loop_gain", speed)})
+            for speed in ("fast", "mid", "slow")]
+    for run, gain in zip(runs, (101.0, 103.0, 107.0)):
+        make_point(make_run(tmp_path, run, "tt") / "tt", "tt", 1.8, 27, {"a0_db": gain})
+    results = characterise.collect(tmp_path, runs, ("tt",))
+    assert {result.speed: result.value for result in results} == {"fast": 101.0, "mid": 103.0, "slow": 107.0}
+    text = characterise.rst(results, "build/char", "make characterise", "0" * 40, False, ("tt",))
+    rows = [line.split() for line in text.splitlines() if line.startswith("Open-loop DC gain")]
+    assert [row[-3:] for row in rows] == [["fast", "dB", "101.0"], ["mid", "dB", "103.0"], ["slow", "dB", "107.0"]]
 
 
 @pytest.mark.parametrize("command", [

@@ -322,44 +322,277 @@ def test_noise_nan_fails(tmp_path):
 # gainfit
 # ----------------------------------------------------------------------------
 
-def gain_record(tmp_path, slow, fast):
-    vin = np.array([0.5375, 0.6, 0.6625])
-    columns = [("vin_slow", vin), ("vout_slow", 0.6 + slow * (vin - 0.6)),
-               ("vin_fast", vin), ("vout_fast", 0.6 + fast * (vin - 0.6))]
+LEVELS = np.array([0.5375, 0.6, 0.6625])
+
+
+def gain_record(tmp_path, errors, speeds=("slow", "mid", "fast")):
+    """Three samples a range on a line of slope 4 (1 + error / 100)."""
+    columns = []
+    for speed, error in zip(speeds, errors):
+        columns += [(f"vin_{speed}", LEVELS), (f"vout_{speed}", 0.6 + 4 * (1 + error / 100) * (LEVELS - 0.6))]
     # a let-vector plot has no scale, so ngspice repeats the first vector as one
-    return write_wrdata(tmp_path / "gain.txt", "vin_slow", vin, columns)
+    return write_wrdata(tmp_path / "gain.txt", "vin_slow", LEVELS, columns)
 
 
-@pytest.mark.parametrize("slow, fast, worst", [
-    (4.02, 3.99, 0.5),
-    (3.99, 4.02, 0.5),
-    (3.96, 4.02, 1.0),
-    (4.02, 3.96, 1.0),
-    (4.04, 3.96, 1.0),
+@pytest.mark.parametrize("slow, mid, fast, worst", [
+    (0.5, -0.25, 0.0, 0.5),
+    (0.0, -0.25, 0.5, 0.5),
+    (-0.25, 1.0, 0.5, 1.0),
+    (0.5, -1.0, -0.25, 1.0),
+    (-1.0, 0.25, 0.5, 1.0),
+    (0.25, 0.5, -1.0, 1.0),
 ])
-def test_gainfit_worst_range(tmp_path, slow, fast, worst):
-    code, stdout, _ = cli("gainfit", gain_record(tmp_path, slow, fast), "--ideal", 4,
+def test_gainfit_worst_range(tmp_path, slow, mid, fast, worst):
+    code, stdout, _ = cli("gainfit", gain_record(tmp_path, (slow, mid, fast)), "--ideal", 4,
                           "--name", "gain_error_pct")
     assert code == 0
     result = figures(stdout)
-    assert result["gain_error_slow_pct"] == pytest.approx((slow / 4 - 1) * 100, abs=1e-6)
-    assert result["gain_error_fast_pct"] == pytest.approx((fast / 4 - 1) * 100, abs=1e-6)
+    assert result["gain_error_slow_pct"] == pytest.approx(slow, abs=1e-6)
+    assert result["gain_error_mid_pct"] == pytest.approx(mid, abs=1e-6)
+    assert result["gain_error_fast_pct"] == pytest.approx(fast, abs=1e-6)
     assert result["gain_error_pct"] == pytest.approx(worst, abs=1e-6)
 
 
 def test_gainfit_least_squares_slope(tmp_path):
     vin = np.array([0.5, 0.6, 0.7, 0.8])
     vout = 4.0 * vin + np.array([0.001, -0.001, -0.001, 0.001])
-    columns = [("vin_slow", vin), ("vout_slow", vout), ("vin_fast", vin), ("vout_fast", 4.0 * vin)]
+    columns = [("vin_slow", vin), ("vout_slow", 4.0 * vin), ("vin_mid", vin), ("vout_mid", vout),
+               ("vin_fast", vin), ("vout_fast", 4.0 * vin)]
     path = write_wrdata(tmp_path / "fit.txt", "vin_slow", vin, columns)
-    assert measure.gainfit(path, 4)["gain_error_slow_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert measure.gainfit(path, 4)["gain_error_mid_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gainfit_two_range_record_fails(tmp_path):
+    path = gain_record(tmp_path, (0.1, 0.1), speeds=("slow", "fast"))
+    assert "vin_mid" in assert_fails("gainfit", path, "--ideal", 4)
 
 
 def test_gainfit_single_level_fails(tmp_path):
     vin = np.array([0.6, 0.6])
-    columns = [("vin_slow", vin), ("vout_slow", vin), ("vin_fast", vin), ("vout_fast", vin)]
+    columns = [(f"{kind}_{speed}", vin) for speed in ("slow", "mid", "fast") for kind in ("vin", "vout")]
     path = write_wrdata(tmp_path / "one.txt", "vin_slow", vin, columns)
     assert_fails("gainfit", path, "--ideal", 4)
+
+
+# ----------------------------------------------------------------------------
+# held
+# ----------------------------------------------------------------------------
+
+EDGE = 10e-6
+HELD_END = 40e-6
+
+
+def supply_record(tmp_path, after, before=3.5e-6, points=40001):
+    """i(vdd) of before until the 10 ns pin edge ends and after(t - EDGE) from there, drawn negative."""
+    time = np.linspace(0, HELD_END, points)
+    current = np.where(time <= EDGE + 10e-9, before, after(np.clip(time - EDGE, 0, None)))
+    return write_wrdata(tmp_path / "toggle.txt", "time", time,
+                        [("v(hold)", 0.85 + 0 * time), ("i(vdd)", -current)])
+
+
+def dip(level, start, width, depth):
+    return lambda t: level - depth * ((t >= start) & (t < start + width))
+
+
+def held_args(path, *extra):
+    return ("held", path, "--current", "i(vdd)", "--edge", EDGE, "--stop", HELD_END,
+            "--reference-min", 1.9e-6, "--name", "up_held", *extra)
+
+
+def test_held_known_ratio(tmp_path):
+    path = supply_record(tmp_path, lambda t: 17.5e-6 + 0 * t)
+    code, stdout, _ = cli(*held_args(path))
+    assert code == 0
+    result = figures(stdout)
+    assert result["up_held"] == pytest.approx(5.0, rel=1e-6)
+    assert result["up_held_before_ua"] == pytest.approx(3.5, rel=1e-6)
+    assert result["up_held_lowest_ua"] == pytest.approx(17.5, rel=1e-6)
+
+
+def test_held_finds_a_dip(tmp_path):
+    # 2 us down to 1 uA from 6 us after the edge
+    path = supply_record(tmp_path, dip(17.5e-6, 6e-6, 2e-6, 16.5e-6))
+    result = measure.held(path, "i(vdd)", EDGE, HELD_END, 1.9e-6)
+    assert result["ratio"] == pytest.approx(1 / 3.5, rel=1e-3)
+    assert 6 <= result["at_us"] <= 7
+
+
+def test_held_averages_a_narrow_dip(tmp_path):
+    # 0.2 us at zero costs a fifth of one window
+    path = supply_record(tmp_path, dip(3.5e-6, 12.3e-6, 0.2e-6, 3.5e-6))
+    assert measure.held(path, "i(vdd)", EDGE, HELD_END, 1.9e-6)["ratio"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_held_skips_the_delay(tmp_path):
+    # a deep dip in the first microsecond is the edge itself, and is not counted
+    early = supply_record(tmp_path, dip(17.5e-6, 0, 0.9e-6, 17e-6))
+    assert measure.held(early, "i(vdd)", EDGE, HELD_END, 1.9e-6)["ratio"] == pytest.approx(5.0, rel=1e-6)
+    assert measure.held(early, "i(vdd)", EDGE, HELD_END, 1.9e-6, delay=0)["ratio"] < 1
+
+
+@pytest.mark.parametrize("first, second, worst", [(14e-6, 2e-6, 2e-6), (2e-6, 14e-6, 2e-6)])
+def test_held_worst_window_either_order(tmp_path, first, second, worst):
+    def after(t):
+        low = dip(17.5e-6, 4e-6, 2e-6, 17.5e-6 - first)(t)
+        return np.minimum(low, dip(17.5e-6, 20e-6, 2e-6, 17.5e-6 - second)(t))
+    result = measure.held(supply_record(tmp_path, after), "i(vdd)", EDGE, HELD_END, 1.9e-6)
+    assert result["ratio"] == pytest.approx(worst / 3.5e-6, rel=1e-3)
+    expected_at = 4 if first == worst else 20
+    assert expected_at <= result["at_us"] <= expected_at + 1
+
+
+def test_held_dip_before_stop_only(tmp_path):
+    # the dip runs from 35 to 37 us, after the falling edge of a record cut at 35 us
+    path = supply_record(tmp_path, dip(17.5e-6, 25e-6, 2e-6, 16e-6))
+    assert measure.held(path, "i(vdd)", EDGE, HELD_END, 1.9e-6)["ratio"] == pytest.approx(1.5 / 3.5, rel=1e-3)
+    assert measure.held(path, "i(vdd)", EDGE, 35e-6, 1.9e-6)["ratio"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_held_dead_reference_withholds_ratio(tmp_path):
+    path = supply_record(tmp_path, lambda t: 1e-9 + 0 * t, before=1e-9)
+    code, stdout, stderr = cli(*held_args(path))
+    assert code == 0
+    assert "up_held" not in figures(stdout)
+    assert figures(stdout)["up_held_before_ua"] == pytest.approx(1e-3)
+    assert "withheld" in stderr
+
+
+def test_held_unsettled_reference_fails(tmp_path):
+    time = np.linspace(0, HELD_END, 40001)
+    current = np.where(time < EDGE, 3.5e-6 * (1 + time / EDGE), 17.5e-6)
+    path = write_wrdata(tmp_path / "drift.txt", "time", time, [("i(vdd)", -current)])
+    assert "undecided" in assert_fails(*held_args(path))
+
+
+@pytest.mark.parametrize("edge, stop", [(1e-6, HELD_END), (EDGE, 11.5e-6), (EDGE, 50e-6)])
+def test_held_outside_record_fails(tmp_path, edge, stop):
+    path = supply_record(tmp_path, lambda t: 17.5e-6 + 0 * t)
+    assert_fails("held", path, "--current", "i(vdd)", "--edge", edge, "--stop", stop,
+                 "--reference-min", 1.9e-6)
+
+
+# ----------------------------------------------------------------------------
+# ranges
+# ----------------------------------------------------------------------------
+
+# name, start, stop, supply, half budget, tau and sign of the recovery
+SEQUENCE = [
+    ("slow_mid",  20e-6,  60e-6,  9.4e-6,  4.7e-6, 0.5e-6,  1),
+    ("mid_fast",  60.1e-6, 100e-6, 17.3e-6, 8.9e-6, 0.8e-6, -1),
+    ("fast_slow", 100e-6, 140e-6, 3.5e-6,  1.9e-6, 1.2e-6,  1),
+    ("slow_fast", 140e-6, 180e-6, 17.3e-6, 8.9e-6, 0.6e-6, -1),
+    ("fast_mid",  180.1e-6, 220e-6, 9.4e-6, 4.7e-6, 0.7e-6, 1),
+    ("mid_slow",  220e-6, 260e-6, 3.5e-6,  1.9e-6, 0.9e-6, -1),
+]
+# a 50 mV disturbance takes ln(100) time constants to come within 0.5 mV
+LN100 = math.log(100)
+
+
+def ranges_record(tmp_path, sequence=SEQUENCE, level=None):
+    time = np.linspace(0, 260e-6, 26001)
+    value = 0.85 + 0 * time
+    supply = 3.5e-6 + 0 * time
+    for index, (_, start, _, current, _, tau, sign) in enumerate(sequence):
+        # the disturbance begins as the 10 ns pin edge ends
+        after = time >= start + 10e-9
+        final = 0.85 if level is None or level[0] != index else level[1]
+        value[after] = final + sign * 0.05 * np.exp(-(time[after] - start) / tau)
+        supply[after] = current
+    return write_wrdata(tmp_path / "ranges.txt", "time", time, [("v(hold)", value), ("i(vdd)", -supply)])
+
+
+def ranges_args(path, sequence=SEQUENCE):
+    args = ["ranges", path, "--signal", "v(hold)", "--band", BAND, "--expect", 0.85,
+            "--current", "i(vdd)"]
+    for name, start, stop, _, minimum, _, _ in sequence:
+        args += ["--stretch", name, start, stop, minimum]
+    return args
+
+
+def test_ranges_known_answers(tmp_path):
+    code, stdout, _ = cli(*ranges_args(ranges_record(tmp_path)))
+    assert code == 0
+    result = figures(stdout)
+    for name, _, _, current, _, tau, _ in SEQUENCE:
+        assert result[f"{name}_us"] == pytest.approx(tau * LN100 * 1e6, rel=1e-3)
+        assert result[f"{name}_supply_ua"] == pytest.approx(current * 1e6)
+        assert result[f"{name}_final_error_mv"] < 0.01
+    assert result["worst_us"] == pytest.approx(1.2 * LN100, rel=1e-3)
+    assert result["worst_supply_ratio"] == pytest.approx(3.5 / 1.9, rel=1e-5)
+
+
+@pytest.mark.parametrize("slowest", [0, 5])
+def test_ranges_worst_either_order(tmp_path, slowest):
+    sequence = [(*entry[:5], 0.4e-6, entry[6]) for entry in SEQUENCE]
+    sequence[slowest] = (*sequence[slowest][:5], 1.5e-6, sequence[slowest][6])
+    sequence[5 - slowest] = (*sequence[5 - slowest][:5], 1.0e-6, sequence[5 - slowest][6])
+    result = measure.ranges(ranges_record(tmp_path, sequence), "v(hold)",
+                            [entry[:3] + (entry[4],) for entry in sequence], BAND, 0.85, 0.02, "i(vdd)")
+    assert result["worst_us"] == pytest.approx(1.5 * LN100, rel=1e-3)
+
+
+@pytest.mark.parametrize("weak", [0, 5])
+def test_ranges_lowest_supply_either_order(tmp_path, weak):
+    sequence = list(SEQUENCE)
+    sequence[weak] = (*SEQUENCE[weak][:3], SEQUENCE[weak][4] * 1.1, *SEQUENCE[weak][4:])
+    sequence[5 - weak] = (*SEQUENCE[5 - weak][:3], SEQUENCE[5 - weak][4] * 1.3, *SEQUENCE[5 - weak][4:])
+    code, stdout, _ = cli(*ranges_args(ranges_record(tmp_path, sequence), sequence))
+    assert code == 0
+    assert figures(stdout)["worst_supply_ratio"] == pytest.approx(1.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("dead", [0, 5])
+def test_ranges_dead_stretch_withholds_worst(tmp_path, dead):
+    # OUT sits at REF through one stretch, 250 mV off, and ends 5 mV off in the other
+    path = ranges_record(tmp_path, level=(dead, 0.6))
+    code, stdout, stderr = cli(*ranges_args(path))
+    assert code == 0
+    result = figures(stdout)
+    assert "worst_us" not in result
+    assert f"{SEQUENCE[dead][0]}_us" not in result
+    assert result[f"{SEQUENCE[5 - dead][0]}_us"] > 0
+    assert result["worst_final_error_mv"] == pytest.approx(250, rel=1e-3)
+    assert SEQUENCE[dead][0] in stderr and "withheld" in stderr
+
+
+def test_ranges_starved_stretch_withholds_worst(tmp_path):
+    sequence = list(SEQUENCE)
+    sequence[2] = (*SEQUENCE[2][:3], 1.0e-6, *SEQUENCE[2][4:])
+    code, stdout, stderr = cli(*ranges_args(ranges_record(tmp_path, sequence), sequence))
+    assert code == 0
+    result = figures(stdout)
+    assert "worst_us" not in result
+    assert result["worst_supply_ratio"] == pytest.approx(1.0 / 1.9, rel=1e-6)
+    assert "fast_slow" in stderr
+
+
+def test_ranges_unsettled_stretch_fails(tmp_path):
+    sequence = list(SEQUENCE)
+    sequence[1] = (*SEQUENCE[1][:5], 15e-6, SEQUENCE[1][6])
+    assert "mid_fast" in assert_fails(*ranges_args(ranges_record(tmp_path, sequence)))
+
+
+@pytest.mark.parametrize("stretch", [
+    ("a", 20e-6, 60e-6, 4.7e-6, "b", 50e-6, 100e-6, 8.9e-6),
+    ("a", 60e-6, 20e-6, 4.7e-6),
+    ("a", 20e-6, 300e-6, 4.7e-6),
+    ("a", 20e-6, 60e-6, 0),
+    ("a", 20e-6, "sixty", 4.7e-6),
+    ("a", 20e-6, 60e-6, 4.7e-6, "a", 60.1e-6, 100e-6, 8.9e-6),
+])
+def test_ranges_bad_stretches_fail(tmp_path, stretch):
+    path = ranges_record(tmp_path)
+    args = ["ranges", path, "--signal", "v(hold)", "--band", BAND, "--expect", 0.85, "--current", "i(vdd)"]
+    for index in range(0, len(stretch), 4):
+        args += ["--stretch", *stretch[index:index + 4]]
+    assert_fails(*args)
+
+
+def test_ranges_needs_its_guards(tmp_path):
+    path = ranges_record(tmp_path)
+    assert_fails("ranges", path, "--signal", "v(hold)", "--band", BAND, "--current", "i(vdd)",
+                 "--stretch", "a", 20e-6, 60e-6, 4.7e-6)
+    assert_fails("ranges", path, "--signal", "v(hold)", "--band", BAND, "--expect", 0.85)
 
 
 # ----------------------------------------------------------------------------
@@ -372,22 +605,25 @@ def commands(path):
         ("tian", path, path),
         ("noise", path, "--signal", "inoise_spectrum"),
         ("gainfit", path, "--ideal", 4),
+        ("held", path, "--current", "i(vdd)", "--edge", 5e-6, "--stop", 15e-6, "--reference-min", 1e-6),
+        ("ranges", path, "--signal", "v(out)", "--current", "i(vdd)", "--band", BAND, "--expect", 0.85,
+         "--stretch", "up", 2e-6, 10e-6, 1e-6),
     ]
 
 
-@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("index", range(6))
 def test_missing_file_fails(tmp_path, index):
     assert "cannot read" in assert_fails(*commands(tmp_path / "absent.txt")[index])
 
 
-@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("index", range(6))
 def test_missing_column_fails(tmp_path, index):
     path = write_wrdata(tmp_path / "other.txt", "time", np.linspace(0, 1, 50),
                         [("v(other)", np.zeros(50))])
     assert "no column" in assert_fails(*commands(path)[index])
 
 
-@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("index", range(6))
 def test_garbled_line_fails(tmp_path, index):
     path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU))
     text = path.read_text().splitlines()
