@@ -467,12 +467,27 @@ and not taken:
 2. 5 pF on VCP and VCN: 2.0 us after FAST rose but still 10.1 us after it
    fell.
 3. Source switches for the sinks alone: 7.8 us after FAST rose.
-4. Switches of L = 0.5 um instead of 0.15 um: no change in the toggle. The
-   DC loop gain of ``loop_slow`` at fast_hot rose from 72.8 dB to 79.2 dB,
-   but its phase margin fell from 85 deg to 74 deg, so the short switches
-   were kept.
+4. Switches of L = 0.5 um instead of 0.15 um: no change in the toggle
+   (design note 7.3 takes them up for another reason).
 
 On the extracted core (``signoff sim ... toggle``, every corner), OUT now
 stays between 0.71 V and 0.99 V after FAST rises and settles in 2.2 us to
 3.0 us, and I(VDD) never falls below 3.1 uA. The power rows at tt read
 8.08 uW (slow), 18.78 uW (medium) and 32.98 uW (fast).
+
+7.3 Leakage of the off switches at fast_hot
+-------------------------------------------
+
+With every switch at the minimum length, the slow range's gain at fast_hot
+read 3.9842 at 3 sigma on the schematic (``signoff sim ... gain_slow
+--corner fast_hot --schematic``, 30 samples, sigma 0.00321), against
+3.9885 before the change and the specification's 3.98. Seven off switches
+a unit array leak at ff and 85 C, and their leakage follows the voltage on
+TAIL, MIRP, MIRN, OUT and RZG, which lowers the output resistances. The
+DC loop gain of ``loop_slow`` fell from 77.2 dB to 72.8 dB. At 0.5 um the
+PMOS switches leak far less, and the gain read 3.9882 (sigma 0.00192). The
+sink switches stay at 0.15 um, because on FOLDP and FOLDN the channels of
+the closed switches add to the folding nodes' capacitance: 0.5 um sinks
+alone cost 2.4 deg of the fast range's margin at fast_hot, while 0.5 um
+PMOS switches alone cost 0.6 deg.
+

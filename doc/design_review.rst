@@ -190,3 +190,68 @@ model files. The findings are listed in the table below.
        the bin of W of 7 um and more; each input-pair group is four
        fingers of 7.5 um, in the same bin as the 30 um device it replaces.
      - ``pm_fast`` and ``pm_slow`` on the extracted core, and the LVS match
+
+4 Review of the landed amplifier and of the range changes
+=========================================================
+
+The landed amplifier was read as netlists and waveforms, in particular the
+toggle records of a sign-off run on the extracted core at every corner,
+and the plan for series-switched slices and a medium range was checked case
+by case. The findings that the range work covers are listed in the table
+below. The findings on the chopped input stage, the output clamp and the
+drawn string belong to later work and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Toggle bench on the extracted core, FAST rising with OUT at 0.85 V.
+       OUT falls to 0.578 V to 0.607 V and I(VDD) to 0.57 uA to 1.04 uA for
+       about 10 us at every corner, because the switched units' gates rest
+       at their off rail and share about 2.4 pC with the bias lines when
+       they close. ``toggle_up`` still met 100 us (19.9 us at worst), but a
+       burst loses the first samples after a toggle.
+     - serious
+     - Every unit keeps its gate on its line and is switched by a series
+       device at its drain (design notes, section 7), slice 0 and the
+       generator units carry the same switch always on, and the VBN and
+       VBP generators run four and two units.
+     - ``toggle_up_quick`` (5 us), ``toggle_up_held`` (0.9) and
+       ``toggle_ranges`` (10 us) at every corner on the extracted core;
+       the transistor excerpt of ``make burst-toggle``
+   * - R16a
+     - Series switches in the slices alone. A 10 mV source drop in a
+       weak-inversion slice that its generator does not share costs 14 %
+       to 19 % of the slice's current.
+     - minor
+     - Every generator unit in bias_dist carries an always-on twin of its
+       slices' switch, and slice 0 carries one too. The switches sit at
+       the drains, so their drop no longer sets the current, and the twins
+       keep every unit's surroundings alike.
+     - ``power_slow``, ``power_mid``, ``power_fast``, ``settle_fast``,
+       ``settle_mid``, ``settle_slow``
+   * - R16b
+     - ``toggle_up_held`` as the lowest instantaneous supply current reads
+       the current that the FAST edge draws into the decode and the switch
+       gates, and the trapezoidal ringing of I(VDD) from one time point to
+       the next.
+     - minor
+     - The figure is the lowest average over any 1 us window from 1 us
+       after the edge, over the slow range's current in the 1 us before
+       it (``measure.py held``).
+     - ``toggle_up_held``
+   * - R16c
+     - Two of the six changes between slow, medium and fast (medium to
+       slow, fast to medium) were covered by no settling row, and a change
+       of two pins was timed from the first edge.
+     - minor
+     - One record runs all six changes, each timed from its last pin
+       edge, and the worst is bounded.
+     - ``toggle_ranges``, with its level and supply guards
+       ``toggle_ranges_level`` and ``toggle_ranges_supply``
