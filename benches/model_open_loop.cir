@@ -48,6 +48,7 @@ Vref_cl  refsrc_cl 0  0.6
 Xfix_cl  vdd_cl 0 sensor_cl inp_cl refsrc_cl ref_cl fastsrc fast_cl midsrc mid_cl clksrc clkbsrc out_cl hold_cl fixture
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

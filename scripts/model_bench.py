@@ -29,19 +29,25 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RANGES = ("slow", "fast")
+RANGES = ("slow", "mid", "fast")
 
-# step timing of the fit and of the comparison, as in the step benches
-SLEW = {
-    "slow": {"t_up": 5e-6, "t_down": 45e-6, "t_stop": 85e-6, "t_print": 10e-9, "t_max": 25e-9},
-    "fast": {"t_up": 2e-6, "t_down": 12e-6, "t_stop": 22e-6, "t_print": 2e-9, "t_max": 5e-9},
+# range pins of each range
+PINS = {
+    "slow": {"range": 0.0, "mid": 0.0},
+    "mid":  {"range": 0.0, "mid": 1.0},
+    "fast": {"range": 1.0, "mid": 0.0},
 }
-TOGGLE = {"t_up": 5e-6, "t_down": 45e-6, "t_stop": 85e-6}
+
+# step benches of the fit and of the comparison
 STEP = {
-    "fast": {"deck": "benches/step_fast.sp", "start": 2e-6},
     "slow": {"deck": "benches/step_slow.sp", "start": 5e-6},
+    "mid":  {"deck": "benches/step_mid.sp",  "start": 2e-6},
+    "fast": {"deck": "benches/step_fast.sp", "start": 2e-6},
 }
 SETTLE_BAND = 5e-4
+
+# MID rises at t_mid, FAST at t_up, and both fall at t_down
+TOGGLE = {"t_mid": 5e-6, "t_up": 25e-6, "t_down": 45e-6, "t_stop": 65e-6}
 
 # A slice draws 2 unit currents in the first stage, 4 in the second and
 # 2 in the tail, so the tail current is a quarter of the supply current
@@ -49,18 +55,19 @@ SETTLE_BAND = 5e-4
 TAIL_SHARE = 0.25
 MIN_TRANGE = 10e-9
 
-# The bias lines sit near 0.5 V and their slices in weak inversion, so the
-# currents fall by e for about 7 % of the line voltage.
-WLINE = 0.07
-
 # the driver's knee width, n kT/q with n = 1.4
 KNEE_N = 1.4
 X_REST = 0.5
 X_HIGH_BELOW_VDD = 0.3
-CALIBRATION_ROUNDS = 5
 
-# fixed model parameters
-FIXED = {"gclamp": 1e-3, "vclamp": 0.01, "vsat": 0.1}
+# X rests at X_REST and not at OUT1's own level, so its fitted lower clamp
+# may lie below ground. Past about -0.2 V the clamp is no longer reached.
+XLOW_FLOOR = -0.3
+CALIBRATION_ROUNDS = 6
+
+# fixed model parameters; the driver sinks exactly isrc at OUT = vrest,
+# which is where the open-loop bench holds OUT, so gm2 is fitted there
+FIXED = {"gclamp": 1e-3, "vclamp": 0.01, "vsat": 0.1, "vrest": 0.6}
 
 
 class BenchError(Exception):
@@ -115,7 +122,7 @@ def model_text(params):
     values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
     return "\n".join([
         ".subckt navy_amp VDD VSS INP INN OUT FAST MID",
-        "Namp VDD VSS INP INN OUT FAST navy_amp_fit",
+        "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit",
         ".ends navy_amp",
         f".model navy_amp_fit navy_amp {values}",
     ])
@@ -171,19 +178,12 @@ class Bench:
 
 def open_loop_jobs(view, amp_text=None):
     return [(f"{view}/open_loop_{speed}", "benches/model_open_loop.cir", amp_text,
-             {"range": 1.0 if speed == "fast" else 0.0, "mid": 0.0}, f"navy_amp open loop, {speed} range")
+             dict(PINS[speed]), f"navy_amp open loop, {speed} range")
             for speed in RANGES]
 
 
-def slew_jobs(view, amp_text=None, suffix=""):
-    return [(f"{view}/slew_{speed}{suffix}", "benches/model_slew.cir", amp_text,
-             {"range": 1.0 if speed == "fast" else 0.0, "mid": 0.0, **SLEW[speed]},
-             f"navy_amp full-range step, {speed} range")
-            for speed in RANGES]
-
-
-def step_jobs(view, amp_text=None):
-    return [(f"{view}/step_{speed}", STEP[speed]["deck"], amp_text, None, None) for speed in RANGES]
+def step_jobs(view, amp_text=None, suffix=""):
+    return [(f"{view}/step_{speed}{suffix}", STEP[speed]["deck"], amp_text, None, None) for speed in RANGES]
 
 
 def toggle_job(view, amp_text=None):
@@ -213,47 +213,76 @@ def read_open_loop(folder):
     }
 
 
-def read_slew(folder, speed):
-    record = measure.read_wrdata(folder / "slew.dat", min_rows=3)
-    timing = SLEW[speed]
-    return model_fit.step_features(record.scale, record.real("v(hold)"), timing["t_up"], timing["t_down"])
+def read_edge(folder, speed):
+    """Slope (V/s) and peak of the rising step."""
+    record = measure.read_wrdata(folder / "step.dat", min_rows=3)
+    slope, peak = model_fit.rising_edge(record.scale, record.real("v(hold)"), STEP[speed]["start"],
+                                        record.scale[-1])
+    return {"slope": slope, "peak": peak}
 
 
 def read_toggle(folder):
+    """Supply current of each range, the state's time constant from the
+    recovery after the fall to the slow range, and OUT's largest excursion
+    after any edge."""
     record = measure.read_wrdata(folder / "toggle.dat", min_rows=3)
     time, supply = record.scale, np.abs(record.real("i(vdd)"))
-    up, down, stop = TOGGLE["t_up"], TOGGLE["t_down"], TOGGLE["t_stop"]
-    figures = {
-        "iq_slow": model_fit.mean_between(time, supply, up - 0.1 * up, up),
+    hold = record.real("v(hold)")
+    middle, up, down, stop = (TOGGLE[key] for key in ("t_mid", "t_up", "t_down", "t_stop"))
+    rest = model_fit.mean_between(time, hold, middle - 0.1 * middle, middle)
+    return {
+        "iq_slow": model_fit.mean_between(time, supply, middle - 0.1 * middle, middle),
+        "iq_mid": model_fit.mean_between(time, supply, up - 0.1 * (up - middle), up),
         "iq_fast": model_fit.mean_between(time, supply, down - 0.1 * (down - up), down),
         "trange": model_fit.recovery_time(time, supply, down, stop),
+        "excursion": model_fit.largest_excursion(time, hold, rest, middle, stop),
     }
-    figures.update(model_fit.bias_dip(time, supply, up, down, figures["iq_fast"], WLINE))
-    return figures
 
 
 def read_step(folder, speed):
-    record = measure.read_wrdata(folder / "step.dat", min_rows=3)
     figures = measure.settle(folder / "step.dat", "v(hold)", STEP[speed]["start"], SETTLE_BAND,
                              expect=0.85, expect_tol=0.02)
     if "settle_us" not in figures:
         raise BenchError(f"{folder}: settling withheld: {'; '.join(figures.withheld)}")
-    slope, peak = model_fit.rising_edge(record.scale, record.real("v(hold)"), STEP[speed]["start"],
-                                        record.scale[-1])
-    return {"settle_us": figures["settle_us"], "slope_vus": slope * 1e-6, "peak_v": peak}
+    edge = read_edge(folder, speed)
+    return {"settle_us": figures["settle_us"], "slope_vus": edge["slope"] * 1e-6, "peak_v": edge["peak"]}
 
 
 # ----------------------------------------------------------------------------
 # Miller capacitor of the drawn core
 # ----------------------------------------------------------------------------
 
+def subcircuits(text):
+    """Device lines of each subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?$(.*?)^\.ends", joined,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        cells[match.group(1).lower()] = [line.strip() for line in match.group(2).splitlines()
+                                         if line.strip() and not line.strip().startswith("*")]
+    return cells
+
+
+def devices_under(cells, name, seen=()):
+    """Device lines of a subcircuit and of every subcircuit below it."""
+    if name in seen:
+        raise BenchError(f"subcircuit {name} instantiates itself")
+    lines = []
+    for line in cells[name]:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if line[0] in "xX" and words[-1] in cells:
+            lines += devices_under(cells, words[-1], seen + (name,))
+        else:
+            lines.append(line)
+    return lines
+
+
 def miller_capacitor(bench):
     """Capacitance of the core's MIM device, simulated alone at the corner."""
-    text = Path(bench.netlist).read_text()
-    core = re.search(r"^\.subckt ota_core .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not core:
+    cells = subcircuits(Path(bench.netlist).read_text())
+    if "ota_core" not in cells:
         raise BenchError("the netlist holds no ota_core")
-    devices = [line for line in core.group(0).splitlines() if "cap_mim_m3_1" in line]
+    devices = [line for line in devices_under(cells, "ota_core") if "cap_mim_m3_1" in line]
     if len(devices) != 1:
         raise BenchError(f"ota_core holds {len(devices)} MIM devices, one Miller capacitor expected")
     width = re.search(r"\bw=(\S+)", devices[0])
@@ -280,23 +309,21 @@ def miller_capacitor(bench):
 # ----------------------------------------------------------------------------
 
 def fit(bench, temperature, vdd):
-    """Parameters of both ranges from the transistor records."""
+    """Parameters of every range from the transistor records."""
     cc = miller_capacitor(bench)
-    records = bench.run_all(open_loop_jobs("transistors") + slew_jobs("transistors")
-                            + [toggle_job("transistors")] + step_jobs("transistors"))
+    records = bench.run_all(open_loop_jobs("transistors") + [toggle_job("transistors")]
+                            + step_jobs("transistors"))
 
     params = dict(FIXED)
     report = {"cc_ff": cc * 1e15}
     toggle = read_toggle(records["transistors/toggle"][0])
     params["trange"] = max(toggle["trange"], MIN_TRANGE)
-    params["cgates"] = toggle["cgates"]
-    params["tline"] = toggle["tline"]
-    params["wline"] = WLINE
-    report["dip_depth"] = toggle["depth"]
-    report["dip_us"] = toggle["dead_time"] * 1e6
-    # supply current with no slice on, from the two ranges; a range's tail
-    # is a quarter of what its slices add to it
-    low, high = sorted((toggle["iq_slow"], toggle["iq_fast"]))
+    report["transistors_toggle_excursion_mv"] = toggle["excursion"] * 1e3
+
+    # supply current with no slice on, from the lowest and highest range
+    # currents; a range's tail is a quarter of what its slices add to it
+    supplies = [toggle[f"iq_{speed}"] for speed in RANGES]
+    low, high = min(supplies), max(supplies)
     unsliced = low - (high - low) / 7
 
     targets = {}
@@ -322,11 +349,10 @@ def fit(bench, temperature, vdd):
 
         # large-signal starting point: source from the rising slope into
         # the load and Cc, first stage from the supply current
-        features = read_slew(records[f"transistors/slew_{speed}"][0], speed)
-        targets[speed] = features
+        targets[speed] = read_edge(records[f"transistors/step_{speed}"][0], speed)
         load = record["y_ext"][0].imag / (2 * math.pi * record["frequency"][0])
         load = max(load, 1e-12)
-        params[f"isrc_{speed}"] = features["rise_slope"] * (load + cc)
+        params[f"isrc_{speed}"] = targets[speed]["slope"] * (load + cc)
         params[f"i1_{speed}"] = TAIL_SHARE * (toggle[f"iq_{speed}"] - unsliced)
         params[f"xlow_{speed}"] = 0.1
         params[f"vk_{speed}"] = knee
@@ -349,22 +375,15 @@ def calibrate(bench, params, targets):
     history = {speed: [] for speed in RANGES}
     for round_ in range(CALIBRATION_ROUNDS):
         amp = model_text(params)
-        records = bench.run_all(slew_jobs("model", amp, suffix=f"_{round_}"))
+        records = bench.run_all(step_jobs("model", amp, suffix=f"_{round_}"))
         for speed in RANGES:
-            got = read_slew(records[f"model/slew_{speed}_{round_}"][0], speed)
+            got = read_edge(records[f"model/step_{speed}_{round_}"][0], speed)
             want = targets[speed]
             history[speed].append((params[f"xlow_{speed}"], got["peak"]))
-            params[f"isrc_{speed}"] *= want["rise_slope"] / got["rise_slope"]
+            params[f"isrc_{speed}"] *= want["slope"] / got["slope"]
 
-            # peak against X's lower clamp: secant once two points exist
-            points = history[speed]
-            if len(points) >= 2 and points[-1][1] != points[-2][1]:
-                (x_a, p_a), (x_b, p_b) = points[-2], points[-1]
-                step = (want["peak"] - p_b) * (x_b - x_a) / (p_b - p_a)
-            else:
-                step = 0.05 if got["peak"] > want["peak"] else -0.05
-            params[f"xlow_{speed}"] = float(np.clip(params[f"xlow_{speed}"] + np.clip(step, -0.1, 0.1),
-                                                    0.0, params[f"x0_{speed}"] - 0.05))
+            params[f"xlow_{speed}"] = model_fit.next_clamp(history[speed], want["peak"], XLOW_FLOOR,
+                                                           params[f"x0_{speed}"] - 0.05)
             _set_knee(params, speed)
     return params
 
@@ -395,8 +414,9 @@ def main():
             f"{os.environ.get('SIGNOFF_CORNER', '?')}\n" + amp + "\n")
         (folder / "navy_amp_params.json").write_text(json.dumps(params, indent=2, sort_keys=True))
 
-        records = bench.run_all(step_jobs("model", amp))
+        records = bench.run_all(step_jobs("model", amp) + [toggle_job("model", amp)])
         model_steps = {speed: read_step(records[f"model/step_{speed}"][0], speed) for speed in RANGES}
+        model_toggle = read_toggle(records["model/toggle"][0])
     except (BenchError, model_fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
@@ -411,6 +431,7 @@ def main():
         figures[f"transistors_slope_{speed}_vus"] = transistors["slope_vus"]
         figures[f"peak_{speed}_v"] = model["peak_v"]
         figures[f"transistors_peak_{speed}_v"] = transistors["peak_v"]
+    figures["toggle_excursion_mv"] = model_toggle["excursion"] * 1e3
     figures.update(report)
     for speed in RANGES:
         figures[f"gm1_{speed}_us"] = params[f"gm1_{speed}"] * 1e6
@@ -419,6 +440,7 @@ def main():
         figures[f"ro_{speed}_mohm"] = params[f"ro_{speed}"] * 1e-6
         figures[f"c1_{speed}_ff"] = params[f"c1_{speed}"] * 1e15
         figures[f"tau1_{speed}_ns"] = params[f"tau1_{speed}"] * 1e9
+        figures[f"tmir_{speed}_ns"] = params[f"tmir_{speed}"] * 1e9
         figures[f"co_{speed}_ff"] = params[f"co_{speed}"] * 1e15
         figures[f"rz_{speed}_kohm"] = params[f"rz_{speed}"] * 1e-3
         figures[f"i1_{speed}_ua"] = params[f"i1_{speed}"] * 1e6

@@ -5,11 +5,16 @@
 """Fits of the Verilog-A amplifier model, one range at a time.
 
 The small-signal part of the model is two nodes. X collects the first-stage
-current, delayed by the folding nodes, and OUT the driver's::
+current, delayed by the folding nodes, half of it through the mirror, and
+OUT the driver's::
 
-    0 = gm1 vd / (1 + s tau1) + vx (1/r1 + s c1) + (vx - vo) Ycc
+    0 = gm1 vd M / (1 + s tau1) + vx (1/r1 + s c1) + (vx - vo) Ycc
     0 = gm2 vx + vo (1/ro + s co + Yext) + (vo - vx) Ycc - i_in
     Ycc = s cc / (1 + s rz cc)
+    M = (1 + 1 / (1 + s tmir)) / 2
+
+Every mirror unit keeps its gate on MIRD in every range, so the mirror
+pole falls with the slice count and reaches the slow range's crossover.
 
 Yext is the load that the open-loop record measured at OUT (string, sampler
 and wiring). The gain A = vo / vd and the output impedance Z = vo / i_in of
@@ -30,7 +35,7 @@ class FitError(Exception):
 # Small-signal model
 # ----------------------------------------------------------------------------
 
-SMALL_SIGNAL = ("gm1", "r1", "c1", "gm2", "ro", "co", "rz", "tau1")
+SMALL_SIGNAL = ("gm1", "r1", "c1", "gm2", "ro", "co", "rz", "tau1", "tmir")
 
 # The terminals see c1 and gm2 almost only through (1 + c1/cc)/gm2, so c1
 # and co are held near the drawn core's gate and drain loads by a prior.
@@ -39,6 +44,9 @@ CO_TYPICAL = 30e-15
 PRIOR = {"c1": 0.5, "co": 0.5}
 PRIOR_WEAK = 1e-3
 RZ_STARTS = (1.0, 3.0, 8.0, 20.0)
+
+# mirror pole as a share of the unity-gain frequency
+MIRROR_STARTS = (0.3, 3.0)
 
 
 def two_stage(frequency, params, cc, y_ext):
@@ -50,7 +58,8 @@ def two_stage(frequency, params, cc, y_ext):
 
     # [y_x, -y_cc; gm2 - y_cc, y_o] [vx; vo] = [-gm1 vd; i_in]
     det = y_x * y_o + y_cc * (params["gm2"] - y_cc)
-    gm1 = params["gm1"] / (1 + s * params["tau1"])
+    mirror = (1 + 1 / (1 + s * params["tmir"])) / 2
+    gm1 = params["gm1"] * mirror / (1 + s * params["tau1"])
     gain = gm1 * (params["gm2"] - y_cc) / det
     impedance = y_x / det
     return gain, impedance
@@ -104,7 +113,8 @@ def _levenberg_marquardt(start, args, iterations):
 
 
 def fit_small_signal(frequency, gain, impedance, y_ext, cc, span=2.0, iterations=60):
-    """Levenberg-Marquardt on log parameters from a few starting points of rz.
+    """Levenberg-Marquardt on log parameters from a few starting points of rz
+    and of the mirror pole.
 
     The fit runs up to span times the unity-gain frequency, which holds the
     loop crossover (near a quarter of it) and the phase that the folding
@@ -142,12 +152,14 @@ def fit_small_signal(frequency, gain, impedance, y_ext, cc, span=2.0, iterations
 
     best = None
     for rz_gm2 in RZ_STARTS:
-        start = {"gm1": gm1, "r1": r1, "c1": C1_TYPICAL, "gm2": gm2,
-                 "ro": r_out, "co": CO_TYPICAL, "rz": rz_gm2 / gm2,
-                 "tau1": 1 / (2 * math.pi * 4 * unity)}
-        log_p, cost = _levenberg_marquardt(start, (f, a, z, cc, y), iterations)
-        if best is None or cost < best[1]:
-            best = (log_p, cost)
+        for share in MIRROR_STARTS:
+            start = {"gm1": gm1, "r1": r1, "c1": C1_TYPICAL, "gm2": gm2,
+                     "ro": r_out, "co": CO_TYPICAL, "rz": rz_gm2 / gm2,
+                     "tau1": 1 / (2 * math.pi * 4 * unity),
+                     "tmir": 1 / (2 * math.pi * share * unity)}
+            log_p, cost = _levenberg_marquardt(start, (f, a, z, cc, y), iterations)
+            if best is None or cost < best[1]:
+                best = (log_p, cost)
 
     params = dict(zip(SMALL_SIGNAL, np.exp(best[0])))
     model_gain, _ = two_stage(f, params, cc, y)
@@ -240,25 +252,6 @@ def fit_noise(frequency, density, lo=1.0, hi=1e5):
 # Large-signal step and range toggle
 # ----------------------------------------------------------------------------
 
-def step_features(time, value, t_up, t_down, low=0.35, high=0.85):
-    """Rising and falling slope (V/s) between 20 % and 80 % of the step, and
-    the peak after the rising edge."""
-    time = np.asarray(time)
-    value = np.asarray(value)
-    if not time[0] <= t_up < t_down <= time[-1]:
-        raise FitError("step edges lie outside the record")
-    rise_slope, peak = rising_edge(time, value, t_up, t_down, low, high)
-    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
-    fall = time >= t_down
-    t_fall_hi = first_crossing(time[fall], value[fall], upper, rising=False)
-    t_fall_lo = first_crossing(time[fall], value[fall], lower, rising=False)
-    return {
-        "rise_slope": rise_slope,
-        "fall_slope": (upper - lower) / (t_fall_lo - t_fall_hi),
-        "peak": peak,
-    }
-
-
 def rising_edge(time, value, t_start, t_stop, low=0.35, high=0.85):
     """Slope (V/s) between 20 % and 80 % of a rising step from low to high
     after t_start, and the peak up to t_stop."""
@@ -314,39 +307,14 @@ def recovery_time(time, current, t_edge, t_end, share=math.exp(-1)):
     return t[last] + fraction * (t[last + 1] - t[last]) - t_edge
 
 
-def bias_dip(time, supply, t_edge, t_end, final, width):
-    """Charge sharing and recharge of the bias lines after slices switch on.
-
-    The supply current falls to its least value within 2 us of the edge and
-    comes back to half its final value after the dead time. With currents
-    exp((line - 1) / width), the line drops to 1 + width ln(least / final),
-    which sets the gates' charge against the line's, cgates = 1/line - 1,
-    and it recharges towards 1 with the time constant tline that brings it
-    to 1 + width ln(0.5) after the dead time. A dip to no less than half the
-    final current is no dip: cgates is 0.
-    """
+def largest_excursion(time, value, rest, t_start, t_stop):
+    """Largest distance of the signal from its rest level between t_start
+    and t_stop."""
     time = np.asarray(time)
-    supply = np.abs(np.asarray(supply))
-    if not final > 0 or not width > 0:
-        raise FitError("final current and line width must be positive")
-    early = (time >= t_edge) & (time <= t_edge + 2e-6)
-    if np.count_nonzero(early) < 2:
-        raise FitError("too few points after the edge")
-    least = float(np.min(supply[early]))
-    depth = least / final
-    if depth >= 0.5:
-        return {"cgates": 0.0, "tline": 1e-8, "depth": depth, "dead_time": 0.0}
-    after = (time > t_edge + 1e-6) & (time <= t_end)
-    back = np.nonzero(supply[after] >= 0.5 * final)[0]
-    if back.size == 0:
-        raise FitError("supply current does not come back after the edge")
-    dead_time = float(time[after][back[0]] - t_edge)
-    drop = -width * math.log(max(depth, 1e-6))
-    if drop >= 1:
-        raise FitError("bias line would fall below zero")
-    half = width * math.log(2)
-    return {"cgates": 1 / (1 - drop) - 1, "tline": dead_time / math.log(drop / half),
-            "depth": depth, "dead_time": dead_time}
+    window = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"fewer than 2 points between {t_start:g} and {t_stop:g} s")
+    return float(np.max(np.abs(np.asarray(value)[window] - rest)))
 
 
 def mean_between(time, value, t_start, t_stop):
@@ -355,6 +323,34 @@ def mean_between(time, value, t_start, t_stop):
     if np.count_nonzero(window) < 2:
         raise FitError(f"fewer than 2 points between {t_start:g} and {t_stop:g} s")
     return float(np.mean(np.asarray(value)[window]))
+
+
+def next_clamp(points, target, low, high, step=0.1):
+    """Next lower clamp of X from the (clamp, peak) points of earlier runs.
+
+    The peak rises as the clamp falls. Once the points bracket the target,
+    the secant between the bracket's ends is taken, kept off its ends;
+    until then the clamp moves by step towards the target. The result lies
+    between low and high.
+    """
+    if not points:
+        raise FitError("no calibration points")
+    over = [(clamp, peak) for clamp, peak in points if peak > target]
+    under = [(clamp, peak) for clamp, peak in points if peak <= target]
+    if over and under:
+        x_a, p_a = max(over)
+        x_b, p_b = min(under)
+        if x_a < x_b and p_a != p_b:
+            clamp = x_a + (target - p_a) * (x_b - x_a) / (p_b - p_a)
+            margin = 0.1 * (x_b - x_a)
+            clamp = min(max(clamp, x_a + margin), x_b - margin)
+        else:
+            clamp = 0.5 * (points[-1][0] + points[-2][0]) if len(points) > 1 else points[-1][0]
+    elif over:
+        clamp = max(point[0] for point in points) + step
+    else:
+        clamp = min(point[0] for point in points) - step
+    return float(min(max(clamp, low), high))
 
 
 # ----------------------------------------------------------------------------

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+RANGES = (("fast", "Fast range"), ("mid", "Medium range"), ("slow", "Slow range"))
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 # (figure stem, label, unit, format)
@@ -29,6 +30,7 @@ ROWS = (
     ("r1_{}_mohm", "R1", "MOhm", "{:.0f}"),
     ("c1_{}_ff", "C1", "fF", "{:.0f}"),
     ("tau1_{}_ns", "folding-node delay", "ns", "{:.0f}"),
+    ("tmir_{}_ns", "mirror pole time constant", "ns", "{:.0f}"),
     ("gm2_{}_us", "gm2", "uS", "{:.1f}"),
     ("ro_{}_mohm", "Ro", "MOhm", "{:.2f}"),
     ("rz_{}_kohm", "Rz", "kOhm", "{:.0f}"),
@@ -75,8 +77,8 @@ def read_log(path):
 def table(run):
     logs = {corner: read_log(Path(run) / "spec" / "model" / corner / "command.log") for corner in CORNERS}
     lines = []
-    for speed in ("fast", "slow"):
-        lines.append(f"{speed.capitalize()} range")
+    for speed, title in RANGES:
+        lines.append(title)
         lines.append("")
         rows = [("quantity", "unit") + CORNERS]
         for stem, label, unit, form in ROWS:

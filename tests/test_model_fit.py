@@ -10,12 +10,19 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 KNOWN = {"gm1": 33e-6, "r1": 60e6, "c1": 80e-15, "gm2": 130e-6, "ro": 0.7e6,
-         "co": 30e-15, "rz": 65e3, "tau1": 27e-9}
+         "co": 30e-15, "rz": 65e3, "tau1": 27e-9, "tmir": 30e-9}
+
+# slow range, mirror pole near the loop crossover
+KNOWN_SLOW = {"gm1": 5.5e-6, "r1": 480e6, "c1": 75e-15, "gm2": 18.5e-6, "ro": 5.4e6,
+              "co": 30e-15, "rz": 420e3, "tau1": 15e-9, "tmir": 350e-9}
 CC = 0.7e-12
 
 
@@ -45,6 +52,23 @@ def test_fit_recovers_known_parameters():
     assert error_db < 0.01
     for name in ("gm1", "r1", "gm2", "ro", "rz", "tau1"):
         assert params[name] == pytest.approx(KNOWN[name], rel=0.05), name
+
+
+def test_fit_recovers_a_mirror_pole_near_the_crossover():
+    frequency, gain, impedance, y_ext = _records(KNOWN_SLOW)
+    params, error_db = model_fit.fit_small_signal(frequency, gain, impedance, y_ext, CC)
+    assert error_db < 0.01
+    for name in ("gm1", "gm2", "rz", "tmir"):
+        assert params[name] == pytest.approx(KNOWN_SLOW[name], rel=0.05), name
+
+
+def test_mirror_pole_lags_half_the_current():
+    # at the mirror pole, (1 + 1/(1 + j)) / 2 = (3 - j) / 4
+    frequency = np.array([1 / (2 * math.pi * KNOWN_SLOW["tmir"])])
+    y_ext = np.array([1 / 2.4e6 + 2j * math.pi * frequency[0] * 3.5e-12])
+    late, _ = model_fit.two_stage(frequency, KNOWN_SLOW, CC, y_ext)
+    early, _ = model_fit.two_stage(frequency, dict(KNOWN_SLOW, tmir=1e-15), CC, y_ext)
+    assert late[0] / early[0] == pytest.approx((3 - 1j) / 4, rel=1e-4)
 
 
 def test_fit_follows_a_doubled_transconductance():
@@ -133,18 +157,24 @@ def _step(rise, fall, peak):
     return time, value, t_up, t_down
 
 
-def test_step_features_read_both_slopes_and_the_peak():
+@pytest.mark.parametrize("rise", [0.6e6, 1.2e6])
+def test_rising_edge_reads_the_slope_and_the_peak(rise):
+    time, value, t_up, t_down = _step(rise, 2.3e6, 1.07)
+    slope, peak = model_fit.rising_edge(time, value, t_up, t_down)
+    assert slope == pytest.approx(rise, rel=0.01)
+    assert peak == pytest.approx(1.07, abs=1e-3)
+
+
+def test_rising_edge_ignores_the_fall():
     time, value, t_up, t_down = _step(1.1e6, 2.3e6, 1.07)
-    features = model_fit.step_features(time, value, t_up, t_down)
-    assert features["rise_slope"] == pytest.approx(1.1e6, rel=0.01)
-    assert features["fall_slope"] == pytest.approx(2.3e6, rel=0.01)
-    assert features["peak"] == pytest.approx(1.07, abs=1e-3)
+    slope, _ = model_fit.rising_edge(time, value, t_up, time[-1])
+    assert slope == pytest.approx(1.1e6, rel=0.01)
 
 
-def test_step_features_refuse_a_step_that_never_rises():
+def test_rising_edge_refuses_a_step_that_never_rises():
     time, value, t_up, t_down = _step(1.1e6, 2.3e6, 1.07)
     with pytest.raises(FitError):
-        model_fit.step_features(time, 1.2 - value, t_up, t_down)
+        model_fit.rising_edge(time, 1.2 - value, t_up, t_down)
 
 
 def test_recovery_time_of_a_first_order_rise_is_its_time_constant():
@@ -167,39 +197,53 @@ def test_recovery_time_refuses_a_record_without_change():
         model_fit.recovery_time(time, np.full_like(time, 5e-6), 10e-6, 80e-6)
 
 
-def _toggle(least, dead_time):
-    time = np.linspace(0, 40e-6, 40001)
-    supply = np.where(time < 5e-6, 3.5e-6, 17e-6)
-    dip = (time >= 5e-6) & (time < 5e-6 + dead_time)
-    supply[dip] = least
-    return time, supply
+def test_largest_excursion_takes_either_sign():
+    time = np.linspace(0, 20e-6, 2001)
+    for sign in (1, -1):
+        value = 0.85 + sign * 0.07 * np.exp(-((time - 8e-6) / 1e-6) ** 2)
+        assert model_fit.largest_excursion(time, value, 0.85, 5e-6, 20e-6) == pytest.approx(0.07, rel=1e-3)
 
 
-def test_bias_dip_reads_depth_and_dead_time():
-    time, supply = _toggle(0.7e-6, 12e-6)
-    dip = model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)
-    assert dip["depth"] == pytest.approx(0.7 / 17, rel=1e-3)
-    assert dip["dead_time"] == pytest.approx(12e-6, rel=1e-3)
-    drop = -0.07 * math.log(0.7 / 17)
-    assert 1 / (1 + dip["cgates"]) == pytest.approx(1 - drop, rel=1e-6)
-    assert dip["tline"] == pytest.approx(12e-6 / math.log(drop / (0.07 * math.log(2))), rel=1e-6)
+def test_largest_excursion_outside_the_window_is_not_seen():
+    time = np.linspace(0, 20e-6, 2001)
+    value = 0.85 + 0.07 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2)
+    assert model_fit.largest_excursion(time, value, 0.85, 5e-6, 20e-6) < 1e-6
 
 
-def test_bias_dip_longer_dead_time_gives_longer_recharge():
-    short = model_fit.bias_dip(*_toggle(0.7e-6, 6e-6), 5e-6, 40e-6, 17e-6, 0.07)
-    long = model_fit.bias_dip(*_toggle(0.7e-6, 12e-6), 5e-6, 40e-6, 17e-6, 0.07)
-    assert long["tline"] == pytest.approx(2 * short["tline"], rel=1e-3)
+def _toggle_record(path, currents, dip=0.0):
+    """Slow, medium, fast and slow again at the bench's edges, each edge
+    followed by a short dip of OUT."""
+    edges = [0.0, model_bench.TOGGLE["t_mid"], model_bench.TOGGLE["t_up"], model_bench.TOGGLE["t_down"]]
+    time = np.linspace(0, model_bench.TOGGLE["t_stop"], 6501)
+    supply = np.zeros_like(time)
+    hold = np.full_like(time, 0.85)
+    for edge, current in zip(edges, currents + (currents[0],)):
+        after = time >= edge
+        supply[after] = current
+        if edge > 0:
+            hold -= dip * np.exp(-np.clip(time - edge, 0, None) / 3e-6) * after
+    return write_wrdata(path / "toggle.dat", "time", time, [("v(hold)", hold), ("i(vdd)", -supply)])
 
 
-def test_bias_dip_without_a_dip_has_no_gate_charge():
-    time, supply = _toggle(12e-6, 1e-6)
-    assert model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)["cgates"] == 0.0
+def test_toggle_reads_each_range_current(tmp_path):
+    _toggle_record(tmp_path, (3.5e-6, 9.5e-6, 17.3e-6), dip=0.02)
+    figures = model_bench.read_toggle(tmp_path)
+    assert figures["iq_slow"] == pytest.approx(3.5e-6, rel=1e-6)
+    assert figures["iq_mid"] == pytest.approx(9.5e-6, rel=1e-6)
+    assert figures["iq_fast"] == pytest.approx(17.3e-6, rel=1e-6)
+    assert figures["excursion"] == pytest.approx(0.02, rel=0.01)
 
 
-def test_bias_dip_that_never_recovers_fails():
-    time, supply = _toggle(0.7e-6, 50e-6)
+def test_toggle_without_a_range_change_fails(tmp_path):
+    _toggle_record(tmp_path, (3.5e-6, 3.5e-6, 3.5e-6))
     with pytest.raises(FitError):
-        model_fit.bias_dip(time, supply, 5e-6, 40e-6, 17e-6, 0.07)
+        model_bench.read_toggle(tmp_path)
+
+
+def test_garbled_toggle_record_fails(tmp_path):
+    (tmp_path / "toggle.dat").write_text(" time            i(vdd)\n 1.0e-9 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.read_toggle(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -242,3 +286,88 @@ def test_inline_keeps_the_transistor_amplifier_without_a_model():
 def test_inline_fails_on_a_missing_file():
     with pytest.raises(OSError):
         model_bench.inline("benches/no_such_bench.sp", None)
+
+
+def test_model_text_wires_mid_to_the_model():
+    text = model_bench.model_text({"gm1_mid": 2e-5})
+    assert ".subckt navy_amp VDD VSS INP INN OUT FAST MID" in text
+    assert "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit" in text
+    assert "gm1_mid=2e-05" in text
+
+
+# ----------------------------------------------------------------------------
+# Miller capacitor in either view
+# ----------------------------------------------------------------------------
+
+SCHEMATIC = """
+.subckt cs_stage VDD VSS OUT1 OUT
+xdrv OUT OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5
+xcc OUT CZ sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+.ends cs_stage
+.subckt ota_core VDD VSS INP INN OUT
+xfc VDD VSS INP INN OUT1 fc_stage
+xcs VDD VSS OUT1 OUT cs_stage
+.ends ota_core
+.subckt fc_stage VDD VSS INP INN OUT1
+xin1 a INP TAIL VDD sky130_fd_pr__pfet_01v8 w=7 l=1
+.ends fc_stage
+.subckt fb_string OUT FB REF
+xcap_top FB OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+.ends fb_string
+"""
+
+EXTRACTED = """
+.subckt ota_core VDD VSS INP INN OUT
+X0 OUT OUT1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1.35 pd=9.7 as=1.35 ps=9.7
++ w=7 l=0.5
+X1 OUT CZ sky130_fd_pr__cap_mim_m3_1
++ l=18.5 w=18.5
+.ends
+"""
+
+
+def test_miller_capacitor_found_below_the_core_in_the_schematic():
+    cells = model_bench.subcircuits(SCHEMATIC)
+    devices = [line for line in model_bench.devices_under(cells, "ota_core") if "cap_mim" in line]
+    assert devices == ["xcc OUT CZ sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5"]
+
+
+def test_miller_capacitor_found_in_the_flat_extraction():
+    cells = model_bench.subcircuits(EXTRACTED)
+    devices = [line for line in model_bench.devices_under(cells, "ota_core") if "cap_mim" in line]
+    assert len(devices) == 1
+    assert "w=18.5" in devices[0] and "l=18.5" in devices[0]
+
+
+def test_subcircuit_that_holds_itself_fails():
+    cells = model_bench.subcircuits(".subckt loop A\nx1 A loop\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.devices_under(cells, "loop")
+
+
+# ----------------------------------------------------------------------------
+# Calibration of X's lower clamp
+# ----------------------------------------------------------------------------
+
+def test_clamp_steps_down_while_the_peak_is_low():
+    assert model_fit.next_clamp([(0.1, 0.98)], 1.05, -0.3, 0.45) == pytest.approx(0.0)
+
+
+def test_clamp_steps_up_while_the_peak_is_high():
+    assert model_fit.next_clamp([(0.1, 1.10)], 1.05, -0.3, 0.45) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("points", [[(0.1, 1.00), (-0.1, 1.08)], [(-0.1, 1.08), (0.1, 1.00)]])
+def test_clamp_takes_the_secant_inside_the_bracket(points):
+    # the peak falls by 0.4 V per volt of clamp, so 1.05 V lies at -0.025 V
+    assert model_fit.next_clamp(points, 1.05, -0.3, 0.45) == pytest.approx(-0.025)
+
+
+def test_clamp_stays_within_its_limits():
+    assert model_fit.next_clamp([(-0.25, 0.98)], 1.05, -0.3, 0.45) == pytest.approx(-0.3)
+    assert model_fit.next_clamp([(0.42, 1.10)], 1.05, -0.3, 0.45) == pytest.approx(0.45)
+
+
+def test_clamp_without_points_fails():
+    with pytest.raises(FitError):
+        model_fit.next_clamp([], 1.05, -0.3, 0.45)
