@@ -62,9 +62,9 @@ plots: layout model
 # ----------------------------------------------------------------------------
 # Characterisation
 # ----------------------------------------------------------------------------
-# Both ranges at the four corners, outside CI. A failed run does not stop the
-# others. Its exit status is kept beside its log and listed in the tables, and
-# the target fails after writing them. Each run takes one core.
+# The three ranges at the four corners, outside CI. A failed run does not
+# stop the others. Its exit status is kept beside its log and listed in the
+# tables, and the target fails after writing them. Each run takes one core.
 CHAR_DIR  := build/char
 CHAR_JOBS ?= 2
 
@@ -82,7 +82,9 @@ characterise: layout
 # ----------------------------------------------------------------------------
 # ADC bursts on the Verilog-A model, outside CI, each after a fit of the model
 # at CORNER. burst-fast also runs its first 20 samples on the extracted core
-# and draws the datasheet's error histogram, which needs matplotlib. Every
+# and draws the datasheet's error histogram, which needs matplotlib.
+# burst-toggle also runs samples 496 to 515 on the extracted core, with the
+# toggle and against FAST held high, and counts the samples lost there. Every
 # target writes its own RESULTS.txt; build/burst/RESULTS.txt gathers them, and
 # the datasheet's table of the long records is made from it.
 BURST      := sweeps/burst.toml
@@ -114,10 +116,17 @@ burst-fast: burst-fit
 	    --target burst-fast --command "make burst-fast CORNER=$(CORNER)" --out $(BURST_DIR)/fast/RESULTS.txt
 	$(burst_table)
 
-burst-slow burst-toggle: burst-%: burst-fit
+burst-slow: burst-%: burst-fit
 	signoff sim $(BURST) burst_$* --corner $(CORNER) -j 1 --out $(BURST_DIR)/$*
 	$(PYTHON) scripts/burst.py results $(call burst_run,$*) \
 	    --target $@ --command "make $@ CORNER=$(CORNER)" --out $(BURST_DIR)/$*/RESULTS.txt
+	$(burst_table)
+
+burst-toggle: burst-fit
+	signoff sim $(BURST) burst_toggle --corner $(CORNER) -j 1 --out $(BURST_DIR)/toggle
+	signoff sim $(BURST) burst_toggle_excerpt --corner $(CORNER) -j 1 --out $(BURST_DIR)/toggle_excerpt
+	$(PYTHON) scripts/burst.py results $(call burst_run,toggle) $(call burst_run,toggle_excerpt) \
+	    --target $@ --command "make $@ CORNER=$(CORNER)" --out $(BURST_DIR)/toggle/RESULTS.txt
 	$(burst_table)
 
 clean:

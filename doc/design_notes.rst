@@ -308,32 +308,39 @@ last of which meets it.
 
 The transistors overshoot to 1.07 V on the fast rising step at tt (1.04 V
 slow), because OUT1 sits at ground while OUT rises and the driver turns on
-late. The model peaks at 1.00 V (0.93 V to 1.03 V over the corners, fast
-range). Lowering X's clamp below 0 V matched the peak (1.076 V, with the
-model of attempt 2) but made the model's tail shorter (1.5 us against
-2.2 us at tt), so the clamp is held at 0 V or above, where OUT1 can go. The
+late. The two-range model peaked at 1.00 V (0.93 V to 1.03 V over the
+corners, fast range). Lowering X's clamp below 0 V matched the peak
+(1.076 V, with the model of attempt 2) but made that model's tail shorter
+(1.5 us against 2.2 us at tt), so the clamp was held at 0 V or above. The
 settling time, which the specification compares, is not set by the peak.
+
+With the medium range the clamp held at 0 V left the medium range 42 % off
+at slow_hot, and a secant search on the peak 26 % off at fast_hot. The
+clamp may now go down to -0.3 V, and a bracketing search sets it from the
+peak, which brought every range within 8.1 % at every corner (design note
+3.6).
 
 3.4 Range toggle
 ----------------
 
-After FAST rises, the transistors' supply current falls from 3.5 uA to
-0.76 uA for about 12 us (tt) and OUT drifts to REF before the amplifier
-comes back. The sink and mirror slices' gates, which sat at their off
-rail, share their charge with VBN and VCP when their switches close, and
-the reference recharges the lines slowly. A first-order range state with
-the supply current's time constant (15.8 us) missed the dip. The model now
-has a bias-line node that shares its charge with a node of switched gates
-and recharges with its own time constant, and every current follows its
-level. Fitted to the dip's depth and length, it reproduces the fall of the
-supply current and its return, but the model's amplifier, with every
-current at about 5 %, still holds OUT within about 2 mV, where the
-transistors' lets it fall to REF. The model therefore understates the
-samples lost after a toggle to the fast range; ``toggle_up`` (14 us to
-20 us on the transistors) is the figure to design with. A first form
-that drove the line from ``ddt`` of the range target inside ``max`` also
-dipped on the falling edge, because OpenVAF takes such a term as a charge;
-the switched gates are now a node of their own.
+With the slices switched at their gates, the transistors' supply current
+fell from 3.5 uA to 0.76 uA for about 12 us (tt) after FAST rose and OUT
+drifted to REF. The model then carried a bias-line node that shared its
+charge with a node of switched gates and every current followed it, which
+reproduced the supply current's dip but kept OUT within about 2 mV.
+
+The slices are now switched at their drains (design notes, section 7), the
+supply current no longer collapses, and the bias-line node is gone. The
+model's range state follows FAST and MID at once, with the time constant
+fitted from a slow, medium, fast, slow record of the supply current, which
+comes out near its 10 ns floor. The model does not follow the transistors
+through a change: when FAST falls, the transistors' OUT moves by 137 mV to
+175 mV, because OUT1 must move to the slow range's driver Vgs through the
+slow first stage, and recovers in about 8 us, where the model's driver
+current scales with the range at once and its OUT moves by 5 mV to 12 mV.
+The bench prints both excursions (``toggle_excursion_mv`` and
+``transistors_toggle_excursion_mv``), and the toggle rows are judged on the
+transistors only.
 
 3.5 Negative tail current on a miswired range
 ---------------------------------------------
@@ -345,6 +352,20 @@ swapped (the planted fault ``range_enables_swapped``) that difference is
 negative, so OpenVAF refused the parameter and the bench stopped instead of
 failing its row. The unsliced current is now found from the lower and the
 higher of the two supply currents, whichever range they belong to.
+
+3.6 Medium range and the mirror pole
+------------------------------------
+
+A medium parameter set alone left the slow range 14.6 % off at tt and its
+open-loop gain fit 0.14 dB off. Every mirror unit now keeps its gate on
+MIRD in every range, so the mirror's pole sits near the slow range's
+crossover (about 350 ns at tt). The model has that pole (``tmir``), and its
+output resistance is now referred to 0.6 V instead of VDD/2, which had made
+the driver sink about 8 % more current in the open-loop fit. The fit error
+fell to 0.02 dB, and on the extracted core the model's settling differs
+from the transistors' by at most 2.4 % (fast), 8.1 % (slow, slow_cold) and
+6.0 % (medium, fast_hot) (``signoff sim signoff/navy_slice.toml model`` at
+each corner).
 
 4 Crossed corners
 =================

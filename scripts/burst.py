@@ -405,6 +405,39 @@ def lost_samples(held, reference, first, bound=LOST_BOUND):
     return [int(index) for index in np.nonzero(np.abs(difference[first:]) > bound)[0] + first], difference
 
 
+def count_lost(held, reference, toggle, stop, remedy):
+    """Lost samples from the toggle up to stop, and the differences. A
+    sample still lost in the second half of that stretch leaves the count
+    undecided, because the recovery may run on past stop."""
+    held = np.asarray(held, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if min(held.shape[0], reference.shape[0]) < stop or not toggle < stop:
+        raise BurstError(f"the records do not reach from sample {toggle} to sample {stop - 1}")
+    lost, difference = lost_samples(held[:stop], reference[:stop], toggle)
+    missing = ~np.isfinite(difference[toggle:stop])
+    if np.any(missing):
+        raise BurstError(f"sample {toggle + int(np.argmax(missing))} after the toggle has no value in both records")
+    if lost and lost[-1] >= toggle + (stop - toggle) // 2:
+        raise BurstError(f"sample {lost[-1]} is still lost in the second half of samples {toggle} to "
+                         f"{stop - 1}, so the count is undecided and {remedy}")
+    return lost, difference
+
+
+def toggle_figures(held, reference, toggle, stop, remedy):
+    """Lost samples, the differences and their named figures."""
+    lost, difference = count_lost(held, reference, toggle, stop, remedy)
+    after = difference[toggle:stop]
+    worst = int(np.argmax(np.abs(after)))
+    named = {
+        "samples_lost": len(lost),
+        "fast_first_sample": (lost[-1] + 1) if lost else toggle,
+        "toggle_first_mv": float(after[0]) * 1e3,
+        "toggle_worst_mv": float(abs(after[worst])) * 1e3,
+        "toggle_worst_sample": toggle + worst,
+    }
+    return lost, difference, named
+
+
 def noise_estimate(transfer_path, en, fcorner, lo, hi, scratch):
     """rms at HOLD of the input density en^2 (1 + fcorner / f) through the
     bench's own transfer, integrated from lo to hi."""
@@ -660,10 +693,8 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
         ref_held = np.full(plan.count, np.nan)
         ref_held[reference.first:reference.stop] = reference.held
 
-        lost, difference = lost_samples(held[:reference.stop], ref_held[:reference.stop], TOGGLE_SAMPLE)
-        if lost and lost[-1] >= (reference.first + reference.stop) // 2:
-            raise BurstError(f"sample {lost[-1]} is still lost, too close to the end of the chunk "
-                             f"that starts at the toggle, so CHUNK_AFTER_CHANGE must grow")
+        lost, difference = count_lost(held, ref_held, TOGGLE_SAMPLE, reference.stop,
+                                      "CHUNK_AFTER_CHANGE must grow")
         settled = (lost[-1] + 1) if lost else TOGGLE_SAMPLE
         slow = error_figures(plan.levels[:TOGGLE_SAMPLE], held[:TOGGLE_SAMPLE])
         fast = error_figures(plan.levels[settled:], held[settled:])
@@ -744,6 +775,62 @@ def run_excerpt(env, fit, seed, samples):
     return named, summary
 
 
+def excerpt_stop(first, samples):
+    """End of an excerpt across the toggle, which must hold at least one
+    sample on either side of it."""
+    if not 3 <= samples <= CHUNK_AFTER_CHANGE:
+        raise BurstError(f"an excerpt holds 3 to {CHUNK_AFTER_CHANGE} samples")
+    stop = first + samples
+    if not 0 < first < TOGGLE_SAMPLE < stop <= SAMPLES:
+        raise BurstError(f"samples {first} to {stop - 1} do not hold the toggle at sample {TOGGLE_SAMPLE}")
+    return stop
+
+
+def run_toggle_excerpt(env, fit, seed, first, samples):
+    stop = excerpt_stop(first, samples)
+    fit_folder = Path(fit) / "spec" / "model" / env.corner
+    _, params = read_fit(fit_folder, env.corner)
+
+    # same draws, in the same order, as run_burst's toggle record
+    rng = np.random.default_rng(seed)
+    plan = Plan("toggle", SAMPLES, rng)
+    noise_times, noise_values, stretches = plan_noise(plan, params, rng)
+    sources = sources_of(plan, env.vdd)
+    steady = dict(sources, fast=(np.array([0], dtype=np.int64), np.array([env.vdd])))
+    noise = (noise_times, noise_values)
+
+    runs = {}
+    for name, deck, stimulus, label in (("toggle", DECK["toggle"], sources, "burst toggle excerpt"),
+                                        ("reference", DECK["fast"], steady, "toggle excerpt reference")):
+        runs[name] = record_runs(env, name, deck, None, label, seed, plan, stimulus, noise, stretches,
+                                 [(first, stop)])[0]
+    simulate_all(list(runs.values()))
+
+    held = np.full(stop, np.nan)
+    ref_held = np.full(stop, np.nan)
+    held[first:] = runs["toggle"].held
+    ref_held[first:] = runs["reference"].held
+    lost, difference, named = toggle_figures(held, ref_held, TOGGLE_SAMPLE, stop,
+                                             "the excerpt must run further past the toggle")
+    named["toggle_supply_ua"] = runs["toggle"].supply * 1e6
+    named["reference_supply_ua"] = runs["reference"].supply * 1e6
+
+    levels = plan.levels[first:stop]
+    header = (f"generated by scripts/burst.py, samples {first} to {stop - 1} of burst toggle, seed {seed}, "
+              f"corner {env.corner}, extracted ota_core with the toggle and with FAST high from the start")
+    write_samples(env.folder / "samples.csv", header, {
+        "sample": list(range(first, stop)), "time_s": plan.read_ns[first:stop] * NS,
+        "range": plan.ranges[first:stop], "inp_v": levels, "expected_v": expected(levels),
+        "hold_v": held[first:], "reference_v": ref_held[first:], "toggle_mv": difference[first:] * 1e3})
+    summary = {"kind": "toggle_excerpt", "seed": seed, "corner": env.corner, "view": "extracted transistors",
+               "first": first, "samples": samples,
+               "fit": str(Path(fit) / "spec" / "model" / env.corner), "folder": str(env.folder),
+               "noise": stretches, "figures": named, "lost": lost,
+               "toggle_mv": {str(index): difference[index] * 1e3 for index in range(TOGGLE_SAMPLE, stop)},
+               "runs": {name: run_time([run]) for name, run in runs.items()}}
+    return named, summary
+
+
 # ----------------------------------------------------------------------------
 # Results file
 # ----------------------------------------------------------------------------
@@ -753,7 +840,16 @@ VIEW_NOTE = {
              "sampler as schematics",
     "extracted transistors and model": "ota_core extracted by Magic (capacitance only), bias cells and string "
                                        "as schematics, against the same deck on the model",
+    "extracted transistors": "ota_core extracted by Magic (capacitance only), bias cells and string as "
+                             "schematics, input noise from the model's fit",
 }
+
+
+def difference_lines(differences, per_line=4):
+    """Rows of 'sample  difference' pairs, in mV."""
+    pairs = [f"{int(sample):<4}{float(value):+11.4g}" for sample, value in differences.items()]
+    return [f"{'toggle_mv' if start == 0 else '':<10}" + "    ".join(pairs[start:start + per_line])
+            for start in range(0, len(pairs), per_line)]
 
 
 def results(target, command, folders, config="sweeps/burst.toml"):
@@ -761,6 +857,7 @@ def results(target, command, folders, config="sweeps/burst.toml"):
     lines = [f"{target}    generated by scripts/burst.py results from the runs below", "",
              f"{'target':<10}{command}"]
     blocks = []
+    kinds = set()
     for folder in folders:
         folder = Path(folder)
         path = folder / "summary.json"
@@ -790,7 +887,10 @@ def results(target, command, folders, config="sweeps/burst.toml"):
                              f"1/f corner {stretch['fcorner']:.4g} Hz, PWL step {stretch['step_s'] * 1e9:.4g} ns")
             if "lost" in summary:
                 block.append(f"{'lost':<10}" + (" ".join(str(index) for index in summary["lost"]) or "none"))
-        except (KeyError, TypeError, IndexError) as error:
+            if "toggle_mv" in summary:
+                block += difference_lines(summary["toggle_mv"])
+            kinds.add(summary["kind"])
+        except (KeyError, TypeError, IndexError, ValueError, AttributeError) as error:
             raise BurstError(f"{path}: incomplete summary ({error})")
         width = max(len(name) for name in figures)
         block += [""] + [f"{name:<{width}}  {value:.4g}" for name, value in figures.items()]
@@ -806,7 +906,7 @@ def results(target, command, folders, config="sweeps/burst.toml"):
         "Only the amplifier's share is in the transient, as a seeded PWL source, so noise_mv is",
         "compared with noise_estimate.",
     ]
-    if any("lost" in json.loads((Path(folder) / "summary.json").read_text()) for folder in folders):
+    if "toggle" in kinds:
         lines += [
             "",
             "A sample after the toggle is lost while it differs by more than "
@@ -814,6 +914,15 @@ def results(target, command, folders, config="sweeps/burst.toml"):
             "the chunk that starts at the toggle, with the same input and noise but FAST high from its",
             "operating point on, so the noise cancels in the difference. Later chunks start in the fast",
             "range, so a recovery longer than half that chunk stops the run.",
+        ]
+    if "toggle_excerpt" in kinds:
+        lines += [
+            "",
+            "The excerpt on the extracted transistors runs samples of the same plan, seed, input and noise",
+            "as the record on the model, once with the toggle and once with FAST high from the excerpt's",
+            "operating point on, and counts lost samples by the same bound. toggle_mv is the difference",
+            "toggle minus reference at each sample from the toggle on. A sample still lost in the second",
+            "half of the excerpt after the toggle stops the run, because the count would be undecided.",
         ]
     return "\n".join(lines) + "\n"
 
@@ -837,6 +946,12 @@ def parse(argv):
     command.add_argument("--seed", type=int, required=True)
     command.add_argument("--samples", type=int, default=20)
 
+    command = commands.add_parser("toggle-excerpt")
+    command.add_argument("--fit", required=True)
+    command.add_argument("--seed", type=int, required=True)
+    command.add_argument("--first", type=int, required=True)
+    command.add_argument("--samples", type=int, default=20)
+
     command = commands.add_parser("results")
     command.add_argument("folders", nargs="+")
     command.add_argument("--target", required=True)
@@ -857,6 +972,8 @@ def main(argv=None):
         env = Environment()
         if args.action == "run":
             named, summary = run_burst(env, args.kind, args.fit, args.seed, args.samples)
+        elif args.action == "toggle-excerpt":
+            named, summary = run_toggle_excerpt(env, args.fit, args.seed, args.first, args.samples)
         else:
             named, summary = run_excerpt(env, args.fit, args.seed, args.samples)
         for name, value in named.items():

@@ -7,6 +7,7 @@ import json
 import math
 import os
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -97,6 +98,70 @@ def test_lost_samples_after_the_toggle(sign):
     lost, difference = burst.lost_samples(held, reference, 500)
     assert lost == [500, 501, 600]
     assert difference[500] == pytest.approx(sign * 2e-3, rel=1e-6)
+
+
+def toggle_records(bumps, stop=516):
+    reference = np.random.default_rng(2).uniform(0.35, 0.85, stop)
+    held = reference.copy()
+    for index, value in bumps.items():
+        held[index] += value
+    return held, reference
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_toggle_losses_counted(sign):
+    held, reference = toggle_records({498: sign * 5e-3, 500: sign * 2e-3, 501: sign * 0.6e-3,
+                                      502: sign * 0.2e-3, 505: -sign * 0.7e-3})
+    lost, difference, named = burst.toggle_figures(held, reference, 500, 516, "")
+    assert lost == [500, 501, 505]
+    assert named["samples_lost"] == 3
+    assert named["fast_first_sample"] == 506
+    assert named["toggle_first_mv"] == pytest.approx(sign * 2.0, rel=1e-6)
+    assert named["toggle_worst_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert difference[505] == pytest.approx(-sign * 0.7e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, index", [(1.5e-3, -1e-3, 501), (1e-3, -1.5e-3, 503)])
+def test_toggle_worst_in_either_order(first, second, index):
+    held, reference = toggle_records({501: first, 503: second})
+    _, _, named = burst.toggle_figures(held, reference, 500, 516, "")
+    assert named["toggle_worst_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert named["toggle_worst_sample"] == index
+    assert named["toggle_first_mv"] == pytest.approx(0, abs=1e-9)
+    assert named["samples_lost"] == 2
+
+
+def test_no_loss_starts_the_fast_range_at_the_toggle():
+    held, reference = toggle_records({499: 3e-3, 500: 0.4e-3})
+    lost, _, named = burst.toggle_figures(held, reference, 500, 516, "")
+    assert lost == []
+    assert named["fast_first_sample"] == 500
+
+
+def test_loss_in_the_second_half_is_undecided():
+    held, reference = toggle_records({507: 0.6e-3})
+    assert burst.count_lost(held, reference, 500, 516, "")[0] == [507]
+    held, reference = toggle_records({508: 0.6e-3})
+    with pytest.raises(burst.BurstError, match="undecided"):
+        burst.count_lost(held, reference, 500, 516, "")
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_garbled_toggle_records_fail(garble):
+    held, reference = toggle_records({})
+    if garble == "nan":
+        reference[510] = np.nan
+    else:
+        held = held[:512]
+    with pytest.raises(burst.BurstError):
+        burst.count_lost(held, reference, 500, 516, "")
+
+
+@pytest.mark.parametrize("first, samples", [(500, 20), (480, 20), (490, 10), (496, 40), (980, 30)])
+def test_excerpt_must_hold_the_toggle(first, samples):
+    with pytest.raises(burst.BurstError):
+        burst.excerpt_stop(first, samples)
+    assert burst.excerpt_stop(496, 20) == 516
 
 
 # ----------------------------------------------------------------------------
@@ -290,7 +355,8 @@ def test_noise_estimate_through_a_flat_gain(tmp_path, fcorner):
 
 def test_fit_noise_parameters():
     amp_text, noise = burst.read_fit(CASES / "burst_fit", "tt")
-    assert noise == {"en_slow": 1.6e-07, "en_fast": 7e-08, "fcorner_slow": 1400.0, "fcorner_fast": 2500.0}
+    assert noise == pytest.approx({"en_slow": 1.66406975e-07, "en_fast": 6.97576089e-08,
+                                   "fcorner_slow": 1370.48317, "fcorner_fast": 2595.88123}, rel=1e-8)
     assert ".subckt navy_amp" in amp_text
 
 
@@ -361,3 +427,93 @@ def test_model_compiled_after_the_fit_fails(tmp_path):
 def test_results_without_a_summary_fail(tmp_path):
     with pytest.raises(burst.BurstError):
         burst.results("burst-fast", "make burst-fast", [tmp_path])
+
+
+# ----------------------------------------------------------------------------
+# Toggle excerpt on a stand-in simulator
+# ----------------------------------------------------------------------------
+# The stand-in writes HOLD at 0.6 V, plus 3 mV that decays in 15 us after
+# FAST rises when the stimulus raises it, and prints the supply current.
+
+FAKE_NGSPICE = """\
+import math, os, re, sys
+from pathlib import Path
+
+deck = Path("run.sp").read_text()
+params = dict(re.findall(r"(\\w+)=(\\S+)", re.search(r"^\\.param .*$", deck, re.MULTILINE).group(0)))
+grid, stop = float(params["t_grid"]), float(params["t_stop"])
+body = Path("stimulus.spice").read_text().split("Vfast", 1)[1].split("pwl(", 1)[1].split(")", 1)[0]
+numbers = [float(word) for word in body.replace("+", " ").split()]
+times, levels = numbers[0::2], numbers[1::2]
+rise = None if levels[0] > 0.9 else next(t for t, v in zip(times, levels) if v > 0.9)
+
+rows = [" time v(hold)"]
+for step in range(round(stop / grid) + 1):
+    t = step * grid
+    bump = 3e-3 * math.exp(-(t - rise) / 15e-6) if rise is not None and t >= rise else 0.0
+    rows.append(f" {t:.12e} {0.6 + bump:.12e}")
+Path("burst.dat").write_text("\\n".join(rows) + "\\n")
+print(f"supply_end = {-float(os.environ.get('FAKE_SUPPLY', '1.5e-5'))}")
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
+    fake.chmod(0o755)
+    shutil.copytree(CASES / "burst_fit", tmp_path / "fit" / "spec" / "model" / "tt")
+    folder = tmp_path / "run" / "spec" / "burst_toggle_excerpt" / "tt"
+    folder.mkdir(parents=True)
+    for name, value in (("DIR", str(folder)), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"),
+                        ("CORNER", "tt"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path, folder
+
+
+def excerpt_args(tmp_path, fit="fit"):
+    return ["toggle-excerpt", "--fit", str(tmp_path / fit), "--seed", "1", "--first", "496", "--samples", "20"]
+
+
+def test_toggle_excerpt_counts_lost_samples(stand_in, capsys):
+    tmp_path, folder = stand_in
+    assert burst.main(excerpt_args(tmp_path)) == 0
+    summary = json.loads((folder / "summary.json").read_text())
+    figures = summary["figures"]
+
+    # FAST rises 8.99 us before the read of sample 500
+    assert summary["lost"] == [500, 501]
+    assert figures["toggle_first_mv"] == pytest.approx(3 * math.exp(-8.99 / 15), rel=1e-6)
+    assert figures["toggle_worst_sample"] == 500
+    assert figures["reference_supply_ua"] == pytest.approx(15, rel=1e-9)
+    assert summary["toggle_mv"]["502"] == pytest.approx(3 * math.exp(-28.99 / 15), rel=1e-6)
+
+    # the input levels of the model record
+    plan = burst.Plan("toggle", 1000, np.random.default_rng(1))
+    assert burst.read_samples(folder / "samples.csv", "inp_v") == pytest.approx(plan.levels[496:516])
+
+    text = burst.results("burst-toggle", "make burst-toggle", [folder])
+    assert "lost      500 501" in text
+    assert "toggle_mv 500      +1.648" in text
+
+
+@pytest.mark.parametrize("variable, value, message", [
+    ("FAKE_EXIT", "1", "ngspice failed"),
+    ("FAKE_SUPPLY", "8e-6", "supply current"),
+])
+def test_toggle_excerpt_fails_with_its_simulation(stand_in, monkeypatch, capsys, variable, value, message):
+    tmp_path, folder = stand_in
+    monkeypatch.setenv(variable, value)
+    assert burst.main(excerpt_args(tmp_path)) == 1
+    assert message in capsys.readouterr().err
+    assert not (folder / "summary.json").exists()
+
+
+def test_toggle_excerpt_without_a_fit_fails(stand_in, capsys):
+    tmp_path, _ = stand_in
+    assert burst.main(excerpt_args(tmp_path, fit="none")) == 1
+    assert "model bench must run first" in capsys.readouterr().err
