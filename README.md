@@ -3,12 +3,15 @@
 navy-slice is a micropower non-inverting amplifier with a gain of 4 for
 SKY130. It carries a resistive gas or humidity sensor (20 kOhm) into the
 sampling switch and 2 pF capacitor of a SAR ADC, at 1.62 V to 1.98 V and
-0 C to 85 C. Its two speed ranges share one technique: every current source
-of both stages is split into 8 equal unit slices of 250 nA. The slow range
-runs on slice 0 alone, and the fast range, eight times quicker, on all eight.
-Each transconductance scales with the slices while the compensation and
-feedback capacitors stay fixed, so the phase margin and the operating points
-hold in both ranges.
+0 C to 85 C. Its three speed ranges share one technique: every current
+source of both stages is split into 8 equal unit slices of 250 nA. The slow
+range runs on slice 0 alone, the medium range on slices 0 to 3, and the fast
+range, eight times quicker than the slow one, on all eight. Each
+transconductance scales with the slices while the compensation and feedback
+capacitors stay fixed, so the phase margin and the operating points hold in
+every range. Every unit keeps its gate on its bias line and is switched by a
+series device at its drain, so the amplifier keeps running through a range
+change.
 
     OUT = REF + 4 (INP - REF),   REF = 0.6 V,   OUT from 0.35 V to 0.85 V
 
@@ -20,11 +23,11 @@ file in `cells/`.
 ```
                          VDD
                           |
-      +-----------+  IREF  +--------------------------+   FAST (static CMOS)
-      | bias_ref  |------->| bias_dist                |<--------------------
+      +-----------+  IREF  +--------------------------+   FAST, MID (static CMOS)
+      | bias_ref  |------->| bias_dist                |<-----------------------
       | beta mult.|        | unit generators, decode  |
       +-----------+        +--------------------------+
-                              | VBP VBN VCP VCN EN ENB
+                              | VBP VBN VCP VCN ENM ENMB ENF ENFB
                               v
              +-----------------------------------------------+
   INP ------>| ota_core                                       |
@@ -43,10 +46,10 @@ file in `cells/`.
 
 | cell | contents |
 |---|---|
-| `bias_ref` | beta-multiplier constant-gm reference (K = 8, res_high_po R_S), start-up latch, one PMOS copy of 250 nA |
-| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, and the two inverters that decode FAST into EN and ENB |
-| `fc_stage` | PMOS-input folded cascode, four finger groups a side, tail, sinks and mirror in 8 gate-switched slices |
-| `cs_stage` | NMOS common-source driver, sliced PMOS source, 0.7 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
+| `bias_ref` | beta-multiplier constant-gm reference (K = 8, res_high_po R_S), start-up latch, four PMOS copies of 250 nA |
+| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, and the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB) |
+| `fc_stage` | PMOS-input folded cascode, four finger groups a side, tail, sinks and mirror in 8 slices, each unit with a drain switch |
+| `cs_stage` | NMOS common-source driver, sliced PMOS source with drain switches, 0.7 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
 | `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs |
 | `ota_core` | `fc_stage` and `cs_stage`, drawn by `layout/ota_core.py` |
 | `navy_slice` | top level |
@@ -62,7 +65,8 @@ The pins of `navy_slice` are listed in the table below.
 | INP | input | 0.5375 V to 0.6625 V | sensor, through 20 kOhm |
 | REF | input | 0.6 V | reference, through 1 kOhm, bottom of the feedback string |
 | OUT | output | 0.35 V to 0.85 V | to the ADC sampling switch and 2 pF |
-| FAST | input | CMOS, static | 0 selects the slow range (1 slice), 1 the fast range (8 slices) |
+| FAST | input | CMOS, static | 1 selects the fast range (8 slices) |
+| MID | input | CMOS, static | with FAST = 0, 1 selects the medium range (4 slices); both low select the slow range (1 slice) |
 
 ## 3 Results
 
