@@ -441,6 +441,14 @@ cures load the folded cascode's nodes that set the fast range's margin. The
 stretch row is therefore left unmet at 6.58 mV. None of these changes was
 taken into the design or the layout.
 
+After the slices were given drain switches (section 7) the row reads
+7.28 mV in the clean-clone CI run at commit f461b95 (30 samples at tt,
+slow range). The stacked switches sit in series with units whose current
+they do not set, and they also change the order of the devices in the
+netlist, which decides which mismatch value each device draws with a fixed
+seed. Which of the two moved the figure was not traced, and no fourth
+attempt was made.
+
 7 Range changes and the medium range
 ====================================
 
@@ -491,10 +499,12 @@ and not taken:
 4. Switches of L = 0.5 um instead of 0.15 um: no change in the toggle
    (design note 7.3 takes them up for another reason).
 
-On the extracted core (``signoff sim ... toggle``, every corner), OUT now
-stays between 0.71 V and 0.99 V after FAST rises and settles in 2.2 us to
-3.0 us, and I(VDD) never falls below 3.1 uA. The power rows at tt read
-8.08 uW (slow), 18.78 uW (medium) and 32.98 uW (fast).
+In the clean-clone CI run at commit f461b95 (extracted core, every
+corner), OUT stays between 0.68 V and 0.99 V after FAST rises and settles
+in 2.2 us to 3.0 us, the supply current averaged over 1 us never falls
+below 14.8 uA, and the six changes of ``toggle_ranges`` settle in 7.0 us
+at worst (fast to slow at slow_cold). The power rows at tt read 8.08 uW
+(slow), 18.78 uW (medium) and 32.99 uW (fast).
 
 7.3 Leakage of the off switches at fast_hot
 -------------------------------------------

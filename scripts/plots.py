@@ -32,8 +32,8 @@ def run_file(bench, name):
 
 
 def step_plot():
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for axis, (speed, start, span) in zip(axes, (("fast", 2e-6, 5), ("slow", 5e-6, 30))):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
+    for axis, (speed, start, span) in zip(axes, (("fast", 2e-6, 5), ("mid", 2e-6, 8), ("slow", 5e-6, 30))):
         for view, color, label in (("transistors", "tab:blue", "transistors"),
                                    ("model", "tab:orange", "Verilog-A model")):
             record = measure.read_wrdata(run_file("model", f"{view}/step_{speed}/step.dat"))
@@ -41,7 +41,7 @@ def step_plot():
             axis.plot(time_us, record.real("v(hold)"), color=color, label=label,
                       linestyle="-" if view == "transistors" else "--")
         axis.set_xlim(-0.1 * span, span)
-        axis.set_title(f"{speed} range")
+        axis.set_title("medium range" if speed == "mid" else f"{speed} range")
         axis.set_xlabel("time from input step (us)")
         axis.set_ylabel("V(HOLD) (V)")
         axis.grid(True, alpha=0.3)
@@ -53,11 +53,11 @@ def step_plot():
 
 def loop_plot():
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for bench, color in (("loop_fast", "tab:red"), ("loop_slow", "tab:blue")):
+    for bench, color in (("loop_fast", "tab:red"), ("loop_mid", "tab:green"), ("loop_slow", "tab:blue")):
         frequency, gain = measure.loop_gain(run_file(bench, "loop_voltage.dat"),
                                             run_file(bench, "loop_current.dat"),
                                             amp="v(drive)", net="v(out)", probe="i(vprobe)")
-        label = bench.split("_")[1] + " range"
+        label = {"fast": "fast", "mid": "medium", "slow": "slow"}[bench.split("_")[1]] + " range"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=color, label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=color)
     magnitude.set_ylabel("|T| (dB)")

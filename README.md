@@ -70,85 +70,112 @@ The pins of `navy_slice` are listed in the table below.
 
 ## 3 Results
 
-Every figure in the table below comes from the sign-off run,
+Every figure in the tables below comes from the sign-off run,
 `signoff run signoff/navy_slice.toml` as `make test` starts it, in the
-clean-clone run of `bash .ci/run` at commit af2371f. In every
-bench ota_core is Magic's extraction of the drawn core (capacitance only),
-and the bias cells, the feedback string and the fixture are schematics with
-junction areas and estimated wire loads. The run folder of each bench shows
-this: `build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the
-core "extracted by Magic". signoff labels the figures "on the schematic",
+clean-clone run of `bash .ci/run` at commit f461b95. In every bench ota_core
+is Magic's extraction of the drawn core (capacitance only), and the bias
+cells, the feedback string and the fixture are schematics with junction
+areas and estimated wire loads. The run folder of each bench shows this:
+`build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the core
+"extracted by Magic". signoff labels the figures "on the schematic",
 because not every cell is drawn. The model rows compare the Verilog-A
 model, fitted in the same run, with those transistors. Each figure is the
 worst over the four corners (tt, slow_cold, slow_hot and fast_hot), and the
 gain and offset rows are the mean and 3 sigma of 30 fixed-seed mismatch
 samples at each corner.
 
-The schematic column gives the same configuration run once on the core's
-schematic (fingers as drawn, no wire loads inside the core) before the
-layout existed. That run is not repeated by CI.
+The last column gives the same row in the clean-clone CI run of commit
+af2371f, the design with two ranges and gate-switched slices, also on the
+extracted core.
 
-| row | limit | extracted core | corner | schematic core |
+| row | limit | figure | corner | af2371f |
 |---|---|---|---|---|
-| gain_fast | 3.98 to 4.02 V/V | 3.9890 | fast_hot, 3 sigma | 3.9876 |
-| gain_slow | 3.98 to 4.02 V/V | 3.9885 | fast_hot, 3 sigma | 3.9875 |
-| pm_fast | 55 deg min | 63.0 deg | fast_hot | 65.2 deg |
-| pm_slow | 55 deg min | 84.8 deg | fast_hot | 89.2 deg |
-| settle_fast | 5 us max | 2.98 us | slow_hot | 2.88 us |
-| settle_slow | 40 us max | 11.5 us | slow_cold | 11.1 us |
-| noise_slow | 40 uVrms max | 28.4 uVrms | slow_hot | 28.4 uVrms |
-| power_fast | 40 uW max | 31.2 uW | tt only | 31.2 uW |
-| power_slow | 10 uW max | 6.28 uW | tt only | 6.28 uW |
-| ramp_fast | 100 us max | 23.0 us | slow_cold | 21.9 us |
-| ramp_slow | 100 us max | 11.0 us | slow_cold | 10.3 us |
-| toggle_up | 100 us max | 19.9 us | slow_cold | 18.6 us |
-| toggle_down | 100 us max | 5.35 us | slow_hot | 5.07 us |
+| gain_fast | 3.98 to 4.02 V/V | 3.9869 | fast_hot, 3 sigma | 3.9890 |
+| gain_slow | 3.98 to 4.02 V/V | 3.9865 | fast_hot, 3 sigma | 3.9885 |
+| pm_fast | 55 deg min | 60.3 deg | fast_hot | 63.0 deg |
+| pm_slow | 55 deg min | 71.6 deg | fast_hot | 84.8 deg |
+| settle_fast | 5 us max | 2.78 us | slow_hot | 2.98 us |
+| settle_slow | 40 us max | 10.5 us | slow_cold | 11.5 us |
+| noise_slow | 40 uVrms max | 28.2 uVrms | slow_hot | 28.4 uVrms |
+| power_fast | 40 uW max | 33.0 uW | tt only | 31.2 uW |
+| power_slow | 10 uW max | 8.08 uW | tt only | 6.28 uW |
+| ramp_fast | 100 us max | 9.59 us | slow_cold | 23.0 us |
+| ramp_slow | 100 us max | 15.4 us | slow_cold | 11.0 us |
+| toggle_up | 100 us max | 2.98 us | slow_cold | 19.9 us |
+| toggle_down | 100 us max | 7.01 us | slow_cold | 5.35 us |
 | function_tt | 0.5 % max | 0.166 % | tt | 0.166 % |
-| function | 0.5 % max | 0.213 % | fast_hot | 0.212 % |
-| model_fast | 15 % max | 9.70 % | fast_hot | not run |
-| model_slow | 15 % max | 6.93 % | fast_hot | not run |
-| offset (stretch) | 4.5 mV max | 6.58 mV, missed | tt, 3 sigma, slow range | 5.70 mV, missed |
-| psrr_fast (stretch) | 40 dB min | 64.1 dB | slow_cold | 64.4 dB |
+| function | 0.5 % max | 0.212 % | fast_hot | 0.213 % |
+| model_fast | 15 % max | 2.45 % | fast_hot | 9.70 % |
+| model_slow | 15 % max | 8.11 % | slow_cold | 6.93 % |
+| offset (stretch) | 4.5 mV max | 7.28 mV, missed | tt, 3 sigma, slow range | 6.58 mV, missed |
+| psrr_fast (stretch) | 40 dB min | 64.3 dB | slow_cold | 64.1 dB |
 
-Extraction costs phase margin, because the folding nodes, the mirror, OUT1
-and TAIL carry wiring and well capacitance that the schematic's wire loads
-left out. Section 2.5 of the design notes gives the share of each node and
-the layout changes made against it.
+The function rows now take the worst of the three ranges, sampled one
+after the other from power-up (slow, then medium, then fast). Every binding
+row is still met. The power rows rose by 1.8 uW, because the VBN generator
+now runs four unit currents and the VBP generator two, so that the bias
+lines recover quickly from a range change (design notes, section 7). The
+slow range's phase margin fell by 13 deg at fast_hot, because every mirror
+unit now keeps its gate on MIRD and the mirror's pole moved down towards
+the slow range's crossover (design notes, section 3.6).
 
 The same run also judges the project's own rows, which guard the findings
-of the project's design review. They are listed in the table below, on the
-extracted core. The level and supply rows belong to the ramp and toggle
-records: when either trips, the settling time is withheld, so a dead or
-unstarted circuit fails on a measured figure instead of settling at REF.
+of the project's design review and bound the medium range and the range
+changes. They are listed in the table below, on the extracted core. The
+level and supply rows belong to the ramp, toggle and toggle_ranges records:
+when either trips, the settling time is withheld, so a dead or unstarted
+circuit fails on a measured figure instead of settling at REF.
 
 | row | bound | worst figure | corner |
 |---|---|---|---|
-| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.205 V | slow_cold |
-| loop_gain_fast | 68 dB min | 89.5 dB | fast_hot |
-| loop_gain_slow | 68 dB min | 77.2 dB | fast_hot |
+| pm_mid (loop_mid.pm_deg) | 55 deg min | 67.5 deg | fast_hot |
+| settle_mid (step_mid.settle_us) | 10 us max | 4.02 us | slow_cold |
+| power_mid (power_mid.p_uw) | 20 uW max | 18.8 uW | tt only |
+| model_mid (model.error_mid_pct) | 15 % max | 6.05 % | fast_hot |
+| toggle_up_quick (toggle.up_us) | 5 us max | 2.98 us | slow_cold |
+| toggle_up_held (toggle.up_held) | 0.9 min | 4.06 | fast_hot |
+| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 7.01 us (fast to slow) | slow_cold |
+| toggle_ranges_level, toggle_ranges_supply | 20 mV max, 1 min | 1.19 mV, 1.21 | fast_hot, slow_cold |
+| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.203 V | slow_cold |
+| loop_gain_fast | 68 dB min | 90.1 dB | fast_hot |
+| loop_gain_slow | 68 dB min | 77.3 dB | fast_hot |
 | sampler_track_fast, sampler_track_slow | 1 | 1 | every corner |
 | beta_flat (fb_beta.beta_flat_pct) | 25 % max | 18.3 % | slow_cold |
-| function_slow_signed | -0.5 % to 0.5 % | -0.213 % | fast_hot |
+| function_slow_signed | -0.5 % to 0.5 % | -0.212 % | fast_hot |
+| function_mid_signed | -0.5 % to 0.5 % | -0.206 % | fast_hot |
 | function_fast_signed | -0.5 % to 0.5 % | -0.207 % | fast_hot |
-| ramp_fast_level, ramp_slow_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
-| toggle_up_level, toggle_down_level | 20 mV max | 0.860 mV, 0.513 mV | fast_hot, tt |
-| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 13.9 uA, 13.9 uA | slow_cold |
-| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 2.81 uA, 3.00 uA | slow_cold |
-| model_settle_fast (model.settle_fast_us) | 5 us max | 2.97 us | slow_cold |
-| model_settle_slow (model.settle_slow_us) | 40 us max | 11.9 us | slow_cold |
+| ramp_fast_level, ramp_slow_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot |
+| toggle_up_level, toggle_down_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot |
+| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.5 uA, 10.8 uA | slow_cold |
+| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.62 uA, 2.67 uA | slow_cold |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 2.79 us | slow_hot |
+| model_settle_slow (model.settle_slow_us) | 40 us max | 11.3 us | slow_cold |
+
+The supply rows read I(VDD) at the last time point of a record, where the
+trapezoidal integration of the supply's capacitance makes the current ring
+by up to about 2 uA from one point to the next, so they scatter more than the
+settled current does.
+
+After FAST rises, OUT now stays between 0.68 V and 0.99 V and the supply
+current, averaged over 1 us, never falls below 14.8 uA at any corner,
+where the gate-switched design let OUT fall to 0.58 V and the supply to
+0.57 uA for about 10 us.
 
 The verdict of that run is SIGNOFF PASS, the only verdict that is signed
 off. The offset stretch row is missed; a stretch row gates nothing, and it
 stands with its reason in `signoff/pending`, which `make test` prints after
-the verdicts, after three recorded attempts (design notes, section 6). Two planted circuit faults run
-in the same sign-off: `start_up_sense_gate` (the gate of the start-up sense
-PMOS on VSS) is caught by `ramp_slow_supply`, and `range_enables_swapped`
-(the slice enables of ota_core wired in the wrong order in navy_amp) by
-`model_settle_fast`, the model's own settling time after it is fitted to the
-faulted circuit.
+the verdicts, after three recorded attempts (design notes, section 6).
+Three planted circuit faults run in the same sign-off:
+`start_up_sense_gate` (the gate of the start-up sense PMOS on VSS) is
+caught by `ramp_slow_supply`, `range_enables_swapped` (each enable group's
+true and complement lines exchanged between bias_dist and ota_core in
+navy_amp) by `model_settle_fast`, the model's own settling time after it is
+fitted to the faulted circuit, and `enable_groups_swapped` (the decode
+drives the two enable groups the wrong way round, so the medium range runs
+five slices) by `power_mid`.
 
 The product datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds
-the electrical characteristics by corner, the characterisation of both
+the electrical characteristics by corner, the characterisation of the three
 ranges (`make characterise`), the model's parameters and agreement at every
 corner, and the long records on the model (`make burst-fast`,
 `make burst-slow`, `make burst-toggle`), each table naming the run that made
@@ -157,7 +184,7 @@ it.
 The curves below are from the typical corner (extracted core, tt, 1.8 V,
 27 C), drawn by `make plots` from the runs of `model` (the step of the
 transistors and of the fitted model in one fixture), `loop_fast`,
-`loop_slow` and `noise_slow`.
+`loop_mid`, `loop_slow` and `noise_slow`.
 
 ![step](doc/img/step.png)
 
@@ -165,17 +192,24 @@ transistors and of the fitted model in one fixture), `loop_fast`,
 
 ![noise](doc/img/noise.png)
 
-A rising full-scale step is slewed by the class-A output source (1.14 V/us
-from 20 % to 80 % in the fast range at tt, about 1.7 V/us near the top), which is slower than the first stage can pull
-OUT1 down. The driver is cut off, and OUT overshoots to 1.07 V in the fast
-range and 1.04 V in the slow range (tt) before it settles. Settling to 0.5 mV still meets its limit at every corner.
+A rising full-scale step is slewed by the class-A output source (1.19 V/us
+from 20 % to 80 % in the fast range at tt, `make characterise`), which is
+slower than the first stage can pull OUT1 down. The driver is cut off, and
+OUT overshoots to 1.06 V in the fast range, 1.09 V in the medium range and
+1.07 V in the slow range (tt, model bench of the CI run) before it settles.
+Settling to 0.5 mV still meets its limit at every corner.
 
 ## 4 Layout
 
-The core (fc_stage and cs_stage with their slices, gate switches, Rz
-replica and Cc) is drawn by `layout/ota_core.py`, a klayout.db script that
-writes `build/gds/ota_core.gds` and the picture below (`make layout`). Every
+The core (fc_stage and cs_stage with their slices, Rz replica and Cc) is
+drawn by `layout/ota_core.py`, a klayout.db script that writes
+`build/gds/ota_core.gds` and the picture below (`make layout`). Every
 transistor has W along its row and one metal-1 riser for each terminal.
+Each slice unit and its drain switch share one diffusion: the unit's gate
+at the rail side, a bare shared strip, then the switch gate (0.15 um NMOS,
+0.5 um PMOS), whose contact sits on the other side of the diffusion. The
+switch gates of slice 0 are tied on (VDD or VSS), and the others run on
+the enable tracks ENM, ENMB, ENF and ENFB.
 Each row has a zone of metal-2 tracks, one a net, which run to vertical
 metal-3 trunks at the left (supplies, bias and gate lines, INP) and at the
 right (INN, the folding nodes, TAIL, MIRD, RZG, OUT1, OUT). The rows are
@@ -184,9 +218,9 @@ listed in the table below, from the bottom.
 | row | contents | matching |
 |---|---|---|
 | 1 | NMOS sinks, 32 of 3/12, two half-rows facing each other | P and N units of each slice cross-coupled between the half-rows, slice 0 near the middle, a dummy at each end |
-| 2 | NMOS cascodes, driver (3 fingers of 7 um), Rz replica, Rz, NMOS gate switches | cascodes side by side, Rz next to Cc |
+| 2 | NMOS cascodes, driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, Rz next to Cc |
 | 3 | input pair, 8 groups of 4 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
-| 4 | PMOS mirror, 16 of 1.5/6, PMOS cascodes, PMOS gate switches | P and N units interleaved, a dummy at each end |
+| 4 | PMOS mirror, 16 of 1.5/6, PMOS cascodes | P and N units interleaved, a dummy at each end |
 | 5 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | 6 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | beside | Cc, one cap_mim_m3_1 of 18.5 um by 18.5 um, bottom plate on CZ | |
@@ -198,16 +232,16 @@ it, and the PMOS rows share one n-well with n-taps on VDD between rows.
 ![layout](doc/img/layout.png)
 
 `signoff run signoff/ota_core.toml` (part of `make test`) judges the drawn
-core alone at tt, slow_cold and fast_hot. Its last run gave the results in
-the table below.
+core alone at tt, slow_cold and fast_hot. Its run in the clean-clone CI run
+at commit f461b95 gave the results in the table below.
 
 | check | result |
 |---|---|
 | DRC, KLayout deck of the kit and Magic's full rules | 0 errors |
 | LVS, Magic and Netgen | match |
-| extraction, capacitance only | 1384 fF of wiring |
-| area | 15153 um2 (120 um by 126 um) |
-| core_gain_slow, open-loop DC gain of the extracted core in unity feedback, slow range | 98.8 dB at fast_hot (80 dB min) |
+| extraction, capacitance only | 1498 fF of wiring (1384 fF at af2371f) |
+| area | 15232 um2 (118 um by 129 um) |
+| core_gain_slow, open-loop DC gain of the extracted core in unity feedback, slow range | 99.3 dB at fast_hot (80 dB min) |
 | planted fault `pair_group_wrong_input` (an INN finger group drawn on INP) | caught by LVS |
 
 The verdict of that run is SIGNOFF PASS.
@@ -219,7 +253,7 @@ Two commands do the whole set-up on a fresh machine of this kind.
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages it uses, then runs `make test`: the tests of the scripts and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; it fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make` | the main job: draws the core and compiles the model, then runs the `function` bench at tt, which samples the whole amplifier from power-up through a range toggle and prints its gain error |
+| `make` | the main job: draws the core and compiles the model, then runs the `function` bench at tt, which samples the whole amplifier from power-up through the slow, medium and fast ranges and prints its gain error |
 
 One bench at one corner is run with `make bench BENCH=step_fast CORNER=slow_hot`.
 `make layout` draws the core alone into `build/gds/ota_core.gds` and
@@ -227,8 +261,10 @@ redraws `doc/img/layout.png`; every target that simulates makes it first.
 `make plots` redraws the curves above and needs matplotlib, which CI does not
 install. `make model` compiles the Verilog-A model. `make characterise`
 and `make burst-fast`, `make burst-slow` and `make burst-toggle` run the
-characterisation and the long records outside CI (about 14, 7, 15 and 10
-minutes); the datasheet records their results.
+characterisation and the long records outside CI; the datasheet records
+their results. The three long records share one fit when they are started
+together (`make burst-fast burst-slow burst-toggle -j3`), which took 24
+minutes on 8 cores; `make characterise CHAR_JOBS=7` took 10 minutes.
 
 ## 6 Tools
 
@@ -249,7 +285,7 @@ installs these three from PyPI.
 | `model/` | `navy_amp.va`, the Verilog-A model |
 | `layout/` | `ota_core.py`, the klayout.db script that draws the core |
 | `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`); `model_*.cir` for the model fit, `char_*` for characterisation, `burst*` for the long records |
-| `scripts/` | `measure.py` (settling, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), `burst.py`, `characterise.py`, the table generators and `plots.py` |
+| `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), `burst.py`, `characterise.py`, the table generators and `plots.py` |
 | `sweeps/` | configurations of the make targets outside CI (characterisation and bursts) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`navy_slice.toml` for the amplifier, `ota_core.toml` for the drawn core), the copy of the locked limits, and `pending` |
