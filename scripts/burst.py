@@ -693,17 +693,14 @@ def run_burst(env, kind, fit, seed, samples=SAMPLES):
         ref_held = np.full(plan.count, np.nan)
         ref_held[reference.first:reference.stop] = reference.held
 
-        lost, difference = count_lost(held, ref_held, TOGGLE_SAMPLE, reference.stop,
-                                      "CHUNK_AFTER_CHANGE must grow")
-        settled = (lost[-1] + 1) if lost else TOGGLE_SAMPLE
+        lost, _, toggle = toggle_figures(held, ref_held, TOGGLE_SAMPLE, reference.stop,
+                                         "CHUNK_AFTER_CHANGE must grow")
+        settled = toggle["fast_first_sample"]
         slow = error_figures(plan.levels[:TOGGLE_SAMPLE], held[:TOGGLE_SAMPLE])
         fast = error_figures(plan.levels[settled:], held[settled:])
         named = figure_block("slow_", slow, runs[0].estimates(stretches[0]))
         named.update(figure_block("fast_", fast, reference.estimates(stretches[1])))
-        named["fast_first_sample"] = settled
-        named["samples_lost"] = len(lost)
-        named["toggle_first_mv"] = difference[TOGGLE_SAMPLE] * 1e3
-        named["toggle_worst_mv"] = float(np.max(np.abs(difference[TOGGLE_SAMPLE:]))) * 1e3
+        named.update(toggle)
         raw = np.abs(held[TOGGLE_SAMPLE:] - expected(plan.levels[TOGGLE_SAMPLE:]))
         named["raw_over_bound"] = int(np.count_nonzero(raw > LOST_BOUND))
         columns["error_mv"] = (held - expected(plan.levels)) * 1e3
