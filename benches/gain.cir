@@ -17,7 +17,7 @@ dc vsensor 0.5375 0.6625 0.125
 let gain     = (v(hold)[1] - v(hold)[0]) / 0.125
 let supply   = -i(vdd)
 * the tail unit itself, without its drain switch (labelled in the layout)
-let tail_vsd = v(vdd)[1] - v(xdut.xamp.xcore.xfc_t0a)[1]
+let tail_vsd = v(vdd)[1] - v(xdut.xamp.xcore.tail_unit)[1]
 
 * A reference that never started still gives OUT = REF, so no figure is
 * printed unless both points draw at least half the planned current.

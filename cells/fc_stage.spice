@@ -2,7 +2,7 @@
 * fc_stage.spice    folded-cascode first stage in eight unit slices
 * ----------------------------------------------------------------------------
 
-.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN ENM ENMB ENF ENFB
+.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN ENM ENMB ENF ENFB TAIL_UNIT
 
 * Every unit keeps its gate on its bias line in every range and is switched
 * by a series device at its drain, stacked on the unit's diffusion (name
@@ -24,8 +24,8 @@
 
 * two PMOS units a slice, never one double-width device, because the
 * threshold shifts with width and the slice would not copy its generator
-xtail0a     t0a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xtail0a_sw  TAIL   VSS    t0a    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xtail0a     TAIL_UNIT VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xtail0a_sw  TAIL   VSS    TAIL_UNIT VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail0b     t0b    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xtail0b_sw  TAIL   VSS    t0b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xtail1a     t1a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58

@@ -197,9 +197,10 @@ def draw():
     routing.trunk_y["OUT"].append(y_out)
 
     # The gain bench reads tail unit 0a's own Vsd, and that node has no
-    # unique match in LVS, so it is named by a label on its shared strip.
+    # unique match in LVS, so it is named by a label on its shared strip,
+    # with the schematic's name.
     probe = next(d for d in tails[0] if d.name == "xtail0a")
-    label("diff", "xfc_t0a", *probe.shared)
+    label("diff", "TAIL_UNIT", *probe.shared)
 
     routing.draw_tracks()
     routing.draw_trunks(well3 + 0.5)
