@@ -156,6 +156,28 @@ class Figures(dict):
         self.withheld = []
 
 
+# The supply guard averages over the end of a record, because the
+# trapezoidal integration of the supply's capacitance makes I(VDD) ring by
+# about 2 uA from one time point to the next.
+SUPPLY_WINDOW = 1e-6
+
+
+def window_means(time, value, starts, window):
+    """Mean of value over [start, start + window] for each start, by the
+    trapezoid rule, which is exact for the straight segments between samples."""
+    steps = np.diff(time)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * steps)))
+
+    def area_at(points):
+        i = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+        offset = points - time[i]
+        slope = (value[i + 1] - value[i]) / steps[i]
+        return area[i] + value[i] * offset + 0.5 * slope * offset ** 2
+
+    starts = np.asarray(starts, float)
+    return (area_at(starts + window) - area_at(starts)) / window
+
+
 def settle(path, signal, start, band, expect=None, expect_tol=0.02,
            current=None, current_min=None, stop=None):
     if not band > 0:
@@ -201,10 +223,13 @@ def _settle(time, value, supply, signal, start, band, expect, expect_tol, curren
         if abs(final - expect) > expect_tol:
             figures.withheld.append(f"final value {final:.6g} is not within {expect_tol:g} of {expect:g}")
     if current is not None:
-        last = abs(float(supply[-1]))
+        if time[-1] - time[0] < SUPPLY_WINDOW:
+            raise MeasureError(f"the record is shorter than the supply window of {SUPPLY_WINDOW:g} s")
+        last = float(window_means(time, np.abs(supply), [time[-1] - SUPPLY_WINDOW], SUPPLY_WINDOW)[0])
         figures["supply_ua"] = last * 1e6
         if last < current_min:
-            figures.withheld.append(f"|{current}| at the end is {last:.4g} A, below {current_min:g} A")
+            figures.withheld.append(f"|{current}| over the last {SUPPLY_WINDOW:g} s is {last:.4g} A, "
+                                    f"below {current_min:g} A")
     if figures.withheld:
         return figures
 
@@ -305,19 +330,8 @@ def held(path, current, edge, stop, reference_min, delay=1e-6, window=1e-6):
         raise MeasureError(f"stop {stop:g} s leaves no whole window after the edge, or lies outside "
                            f"the record ({time[0]:g} to {time[-1]:g} s)")
 
-    # charge by the trapezoid rule, exact for the straight segments between samples
-    steps = np.diff(time)
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (supply[1:] + supply[:-1]) * steps)))
-
-    def charge_at(points):
-        i = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
-        offset = points - time[i]
-        slope = (supply[i + 1] - supply[i]) / steps[i]
-        return charge[i] + supply[i] * offset + 0.5 * slope * offset ** 2
-
     def average(starts):
-        starts = np.asarray(starts, float)
-        return (charge_at(starts + window) - charge_at(starts)) / window
+        return window_means(time, supply, starts, window)
 
     earlier, before = average([edge - 2 * window, edge - window])
     figures = Figures()

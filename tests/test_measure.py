@@ -139,6 +139,37 @@ def test_settle_current_guard(tmp_path):
     assert_fails(*args)
 
 
+def test_settle_current_guard_averages_the_last_microsecond(tmp_path):
+    # 10 uA ringing by 2 uA point to point, its last point low, and a dip to
+    # 4 uA that ends 1.5 us before the end: only the mean of the last
+    # microsecond is the settled current
+    time = np.linspace(0, 20e-6, 20001)
+    supply = 10e-6 + 2e-6 * np.where(np.arange(time.size) % 2, 1.0, -1.0)
+    supply[(time > 15e-6) & (time < 18.5e-6)] = 4e-6
+    path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU), extra=[("i(vdd)", -supply)])
+    args = ("settle", path, "--signal", "v(out)", "--start", 2e-6, "--band", BAND, "--current", "i(vdd)")
+    code, stdout, _ = cli(*args, "--current-min", 9e-6)
+    assert code == 0
+    assert figures(stdout)["settle_supply_ua"] == pytest.approx(10.0, abs=0.01)
+    assert "settle_us" in figures(stdout)
+
+    # the dip moved into the last microsecond trips the guard
+    supply[time > 19.5e-6] = 4e-6
+    path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU), extra=[("i(vdd)", -supply)])
+    code, stdout, stderr = cli(*args, "--current-min", 9e-6)
+    assert code == 0
+    assert figures(stdout)["settle_supply_ua"] == pytest.approx(7.0, abs=0.05)
+    assert "withheld" in stderr
+
+
+def test_settle_current_guard_needs_a_whole_window(tmp_path):
+    time = np.linspace(0, 0.9e-6, 901)
+    path = write_wrdata(tmp_path / "short.txt", "time", time,
+                        [("v(out)", 0.85 + 0 * time), ("i(vdd)", -2e-6 + 0 * time)])
+    assert_fails("settle", path, "--signal", "v(out)", "--start", 0.1e-6, "--band", BAND,
+                 "--current", "i(vdd)", "--current-min", 1e-6)
+
+
 def test_settle_stop_separates_two_events(tmp_path):
     # up at 2 us with tau / 2, down at 12 us with tau / 3; the supply dies after 12 us
     time = np.linspace(0, 24e-6, 24001)
