@@ -10,7 +10,7 @@
 * navy_slice as in its own netlist, except that INN is fed from FB through
 * a low-pass filter
 Xamp     vdd 0 inp inn out fast mid navy_amp
-Xfb      out fb ref fb_string
+Xfb      out fb ref 0 fb_string
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
 

@@ -10,7 +10,7 @@
 * navy_slice as in its own netlist, with the probe between the amplifier
 * output (drive) and everything it drives (out)
 Xamp     vdd 0 inp fb drive fast mid navy_amp
-Xfb      out fb ref fb_string
+Xfb      out fb ref 0 fb_string
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
 

@@ -25,7 +25,7 @@ Xol      vdd 0 inp_ol inn_ol out_ol fast mid navy_amp
 Vin      inp_ol   0  dc 0.6 ac 1
 Iout     0 out_ol    dc 0 ac 0
 Vload    out_ol   load_ol  0
-Xfb_ol   load_ol  fb_ol  ref_ol  fb_string
+Xfb_ol   load_ol  fb_ol  ref_ol  0  fb_string
 Cwfb_ol  fb_ol    0  5f
 Cwout_ol out_ol   0  20f
 Lservo   fb_ol    inn_ol  1g
@@ -40,7 +40,7 @@ Xsam_ol  load_ol hold_ol clk clkb vdd 0 adc_sampler
 Vdd_cl   vdd_cl   0  {vdd}
 Xcl      vdd_cl 0 inp_cl inn_cl out_cl fast_cl mid_cl navy_amp
 Vcin     fb_cl    inn_cl  0
-Xfb_cl   out_cl   fb_cl  ref_cl  fb_string
+Xfb_cl   out_cl   fb_cl  ref_cl  0  fb_string
 Cwfb_cl  fb_cl    0  5f
 Cwout_cl out_cl   0  20f
 Vsensor  sensor_cl 0  dc 0.6 ac 0

@@ -251,6 +251,25 @@ def place(devices, x_center, y0, flip=False):
     return pins
 
 
+def tie(pins, net, rail_y):
+    """Risers from the pins of net straight down to the tap rail at rail_y.
+    Each stops 0.115 above its contact, so that it keeps clear of the other
+    strip's riser on a short, narrow device."""
+    rest = []
+    for pin in pins:
+        name, x, y = pin
+        if name == net:
+            box("met1", x - 0.145, rail_y + 0.08, x + 0.145, y + 0.115)
+        else:
+            rest.append(pin)
+    return rest
+
+
+def place_from(devices, x_left, y0):
+    """place() with the row's left end at x_left."""
+    return place(devices, x_left + row_width(devices) / 2, y0)
+
+
 def nets_of(devices):
     return {net for device in devices for net in device.nets.values() if net}
 
@@ -356,3 +375,79 @@ def main(name, draw, script):
     layout.write(args.gds)
     if args.png:
         write_png(args.gds, args.png, script)
+
+
+# ----------------------------------------------------------------------------
+# Precision resistors
+# ----------------------------------------------------------------------------
+# A res_high_po strip is poly 0.69 um wide whose body carries poly.res,
+# with a head at each end: one 0.19 um x 2 um licon slot, local
+# interconnect, two columns of mcon and a metal-1 pad. rpm, psdm and npc
+# cover the whole unit. Magic extracts each strip as
+# sky130_fd_pr__res_high_po_0p69 with l equal to the drawn poly.res length,
+# and its third terminal is the well or substrate under it. Two units side
+# by side keep 1.42 um between their poly, so that their rpm keeps 0.84 um.
+
+LAYERS.update({"polyres": (66, 13), "rpm": (86, 20)})
+
+RES_WIDTH   = 0.69
+RES_HEAD    = 2.08      # poly beyond the body at each end
+RES_SPACE   = 0.48      # strip to strip, and to unrelated poly or diffusion
+RES_PITCH   = RES_WIDTH + RES_SPACE
+WELL_MARGIN = 0.5       # n-well beyond the poly
+TAP_GAP     = 0.6       # poly end to the well's n-tap
+
+
+def res_size(length, strips=1):
+    """Width and height of a unit's poly."""
+    return (strips - 1) * RES_PITCH + RES_WIDTH, length + 2 * RES_HEAD
+
+
+def res_unit(x0, y0, length, strips=1):
+    """res_high_po_0p69 unit with the lower-left corner of its poly at
+    (x0, y0): strips side by side, each with a body of length um, joined in
+    series by metal at alternate ends. Returns the two terminal pads (x, y)
+    on metal 1: the top of the first strip, and the free end of the last
+    (its bottom for an odd count, its top for an even one). Each pad is
+    0.59 um x 2.1 um, so vias may land up to 0.8 um above or below (x, y)."""
+    width, height = res_size(length, strips)
+    x1 = x0 + width
+    box("rpm", x0 - 0.29, y0 - 0.2, x1 + 0.29, y0 + height + 0.2)
+    box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + height + 0.11)
+    box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + height + 0.095)
+    heads = []
+    for i in range(strips):
+        xs = x0 + i * RES_PITCH
+        xc = xs + RES_WIDTH / 2
+        box("poly", xs, y0, xs + RES_WIDTH, y0 + height)
+        box("polyres", xs, y0 + RES_HEAD, xs + RES_WIDTH, y0 + height - RES_HEAD)
+        ends = []
+        for outer, step in ((y0, 1), (y0 + height, -1)):
+            box("licon", xc - 0.095, outer + step * 0.08, xc + 0.095, outer + step * 2.08)
+            box("li", xs, outer, xs + RES_WIDTH, outer + step * 2.16)
+            for k in range(6):
+                for dx in (-0.18, 0.18):
+                    square("mcon", xc + dx, outer + step * (0.185 + k * 0.36), CONTACT)
+            box("met1", xs + 0.05, outer + step * 0.03, xs + RES_WIDTH - 0.05, outer + step * 2.135)
+            ends.append((xc, outer + step * 1.08))
+        heads.append(ends)
+
+    # joints at the bottom, then the top, then the bottom again
+    for i in range(strips - 1):
+        end = i % 2
+        (xa, ya), (xb, _) = heads[i][end], heads[i + 1][end]
+        box("li", xa, ya - 1.0, xb, ya + 1.0)
+        box("met1", xa, ya - 1.0, xb, ya + 1.0)
+    return heads[0][1], heads[-1][0 if strips % 2 else 1]
+
+
+def res_island(x0, y0, length, strips=1):
+    """res_unit over an n-well of its own, with an n-tap strip across the
+    well below the poly. Returns the unit's two terminal pads and the
+    centre of the tap's metal 1."""
+    width, height = res_size(length, strips)
+    x1 = x0 + width
+    tap_top = y0 - TAP_GAP
+    tap_strip("n", x0 - 0.2, tap_top - 0.5, x1 + 0.2, tap_top)
+    box("nwell", x0 - WELL_MARGIN, tap_top - 0.5 - 0.2, x1 + WELL_MARGIN, y0 + height + WELL_MARGIN)
+    return res_unit(x0, y0, length, strips) + ((x0 + width / 2, tap_top - 0.25),)

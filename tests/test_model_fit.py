@@ -311,7 +311,7 @@ xcs VDD VSS OUT1 OUT cs_stage
 .subckt fc_stage VDD VSS INP INN OUT1
 xin1 a INP TAIL VDD sky130_fd_pr__pfet_01v8 w=7 l=1
 .ends fc_stage
-.subckt fb_string OUT FB REF
+.subckt fb_string OUT FB REF VSS
 xcap_top FB OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends fb_string
 """
