@@ -45,7 +45,7 @@ xnref_d   grefd  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as
 xnref_d_sw IREF  VDD    grefd  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * IREF and VBN are separate pins, so a short poly link closes the diode
-xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po w=0.69 l=2
+xrlink    IREF   VBN    VSS  sky130_fd_pr__res_high_po_0p69 l=2
 
 * ----------------------------------------------------------------------------
 * VBP

@@ -36,11 +36,53 @@ xmn_unit_8 bias_p bias_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.
 * ----------------------------------------------------------------------------
 * Degeneration resistor
 * ----------------------------------------------------------------------------
-xres_1 degen  res_1 VSS sky130_fd_pr__res_high_po w=0.69 l=147  $ 4 x 54 kOhm for 250 nA at tt
-xres_2 res_1  res_2 VSS sky130_fd_pr__res_high_po w=0.69 l=147
-xres_3 res_2  res_3 VSS sky130_fd_pr__res_high_po w=0.69 l=147
-xres_4 res_3  VSS   VSS sky130_fd_pr__res_high_po w=0.69 l=147
+* 4 x 70 kOhm for 250 nA at tt. Each unit is drawn as ten strips of
+* w = 0.69 um, l = 13.695 um joined in metal, written here strip by strip
+* (a to j), so that every head's resistance and mismatch draw is simulated.
 
+xres_1a degen   res_1a  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1b res_1a  res_1b  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1c res_1b  res_1c  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1d res_1c  res_1d  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1e res_1d  res_1e  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1f res_1e  res_1f  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1g res_1f  res_1g  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1h res_1g  res_1h  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1i res_1h  res_1i  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_1j res_1i  res_1   VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+
+xres_2a res_1   res_2a  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2b res_2a  res_2b  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2c res_2b  res_2c  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2d res_2c  res_2d  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2e res_2d  res_2e  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2f res_2e  res_2f  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2g res_2f  res_2g  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2h res_2g  res_2h  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2i res_2h  res_2i  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_2j res_2i  res_2   VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+
+xres_3a res_2   res_3a  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3b res_3a  res_3b  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3c res_3b  res_3c  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3d res_3c  res_3d  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3e res_3d  res_3e  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3f res_3e  res_3f  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3g res_3f  res_3g  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3h res_3g  res_3h  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3i res_3h  res_3i  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_3j res_3i  res_3   VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+
+xres_4a res_3   res_4a  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4b res_4a  res_4b  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4c res_4b  res_4c  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4d res_4c  res_4d  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4e res_4d  res_4e  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4f res_4e  res_4f  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4g res_4f  res_4g  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4h res_4g  res_4h  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4i res_4h  res_4i  VSS sky130_fd_pr__res_high_po_0p69 l=13.695
+xres_4j res_4i  VSS     VSS sky130_fd_pr__res_high_po_0p69 l=13.695
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bias_dist.py    layout of the bias generators and range decode
+# ----------------------------------------------------------------------------
+
+import kit
+from kit import (SHARED, SIDE, STRIP, Device, box, dummy, label, place_from,
+                 res_unit, row_width, tie, Tracks)
+
+
+# The lines leave on the bottom edge at the x of ota_core's left trunks, so
+# each strap is one straight metal-3 segment, and x = 8.2 to 9.2 stays free
+# of metal 3 for INP. IREF, VSS and VDD reach the top edge at the x of
+# bias_ref's ports, FAST and MID at the right end, clear of bias_ref.
+BOTTOM = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP"]
+TOP = ["VSS", "VDD", "IREF", "FAST", "MID"]
+
+# the link carries no current, so its length matters little
+LINK_LENGTH = 2.0
+
+routing = Tracks()
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+def nmos_units():
+    def unit(name, drain):
+        return Device(name, "n", 3, 12, 1, drain, "VBN", "VSS", "VDD")
+    edge = dummy("n", 3, 12, 1, "VSS", SIDE)
+    return [edge, unit("xnref_a", "IREF"), unit("xnbp_a", "VBP"),
+            unit("xnref_b", "IREF"), unit("xncp", "VCP"), unit("xnref_c", "IREF"),
+            unit("xnbp_b", "VBP"), unit("xnref_d", "IREF"), edge]
+
+
+def pmos_units():
+    def unit(name, drain):
+        return Device(name, "p", 4, 2, 1, drain, "VBP", "VDD", "VSS")
+    edge = dummy("p", 4, 2, 1, "VDD", SIDE)
+    return [edge, unit("xpbp_a", "VBP"), unit("xpcn", "VCN"), unit("xpbp_b", "VBP"), edge]
+
+
+def nmos_stack():
+    return [Device("xncn", "n", 4, 0.5, 1, "VCN", "VCN", "NSTACK"),
+            Device("xnsn", "n", 0.75, 20, 1, "NSTACK", "VCN", "VSS")]
+
+
+def pmos_stack():
+    return [Device("xpcp", "p", 4, 0.5, 1, "VCP", "VCP", "PSTACK"),
+            Device("xpsp", "p", 1, 16, 1, "PSTACK", "VCP", "VDD")]
+
+
+def nmos_decode():
+    def gate(name, drain, gate):
+        return Device(name, "n", 0.42, 0.15, 1, drain, gate, "VSS")
+    return [gate("xinvfn", "ENFB", "FAST"), gate("xbuffn", "ENF", "ENFB"),
+            gate("xnormfn", "ENMB", "FAST"), gate("xnormmn", "ENMB", "MID"),
+            gate("xbufmn", "ENM", "ENMB")]
+
+
+class Stack(Device):
+    """The NOR's series PMOS pair on one diffusion, xnormfp at VDD and
+    xnormmp at ENMB; norm is the bare strip between the gates."""
+
+    def __init__(self):
+        super().__init__("xnorm", "p", 1.68, 0.15, 1, "ENMB", "FAST", "VDD", "MID")
+        self.switch_l = 0.15
+        self.height = 2 * STRIP + SHARED + 2 * 0.15
+
+    def draw(self, x0, y0, flip=False):
+        # Five contacts put the strips' li 0.005 past a 1.68 um diffusion,
+        # 0.165 from the gate pads, so the pads move out by 0.01 here.
+        spacing = kit.PAD_TO_DIFF
+        kit.PAD_TO_DIFF = spacing + 0.01
+        try:
+            return super().draw(x0, y0, flip)
+        finally:
+            kit.PAD_TO_DIFF = spacing
+
+
+def pmos_decode():
+    return [Device("xinvfp", "p", 0.84, 0.15, 1, "ENFB", "FAST", "VDD"),
+            Device("xbuffp", "p", 0.84, 0.15, 1, "ENF", "ENFB", "VDD"),
+            Stack(),
+            Device("xbufmp", "p", 0.84, 0.15, 1, "ENM", "ENMB", "VDD")]
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+def draw_link(x, y):
+    """The IREF to VBN link, each head on a track to its own trunk."""
+    vbn, iref = res_unit(x, y, LINK_LENGTH)
+    routing.zone([("VBN", *vbn)], vbn[1], +1)
+    routing.zone([("IREF", *iref)], iref[1], +1)
+
+
+def band(groups, y, net, rail):
+    """Place groups of devices from (x, y), tie the pins of net to the rail
+    below and run the rest to one zone of tracks just above the generator
+    units. The tall stack devices reach up through the zone, and their
+    upper pins come down to it. Returns the top of the band."""
+    pins = []
+    for devices, x in groups:
+        pins += place_from(devices, x, y)
+    units = groups[0][0]
+    unit_height = max(d.height for d in units)
+    last = routing.zone(tie(pins, net, rail), y + unit_height + 0.6, +1)
+    tallest = max(d.height for devices, _ in groups for d in devices)
+    return max(last, y + tallest) + 0.8
+
+
+def draw():
+    routing.trunks(BOTTOM, 0.7)
+    routing.trunks(["IREF"], 9.5)
+
+    units_n, stack_n, decode_n = nmos_units(), nmos_stack(), nmos_decode()
+    units_p, stack_p, decode_p = pmos_units(), pmos_stack(), pmos_decode()
+    x0 = 11.9
+    x_stack = x0 + max(row_width(units_n), row_width(units_p)) + 1.0
+    x_decode = x_stack + max(row_width(stack_n), row_width(stack_p)) + 2.0
+    x1 = x_decode + max(row_width(decode_n), row_width(decode_p)) + 0.3
+    routing.trunks(["FAST", "MID"], x1 + 1.2)
+
+    # NMOS: link, generator units, VCN stack, decode
+    y = 0.5
+    routing.rail("VSS", x0, x1, y)
+    draw_link(10.4, y + 2.0)
+    groups = [(units_n, x0), (stack_n, x_stack), (decode_n, x_decode)]
+    y = band(groups, y + 1.3, "VSS", y)
+    routing.rail("VSS", x0, x1, y)
+
+    # PMOS in one well: generator units, VCP stack, decode
+    well0 = y + 0.8
+    y = well0 + 0.3
+    routing.rail("VDD", x0, x1, y)
+    groups = [(units_p, x0), (stack_p, x_stack), (decode_p, x_decode)]
+    y = band(groups, y + 1.3, "VDD", y)
+    routing.rail("VDD", x0, x1, y)
+    well1 = y + 0.8
+    box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
+
+    routing.draw_tracks()
+    draw_trunks(well1 + 0.5)
+
+
+def draw_trunks(y_top):
+    """Bottom ports from y = 0, top ports up to y_top, the rest between
+    their own tracks."""
+    for net, ys in routing.trunk_y.items():
+        if not ys:
+            continue
+        x = routing.trunk_x[net]
+        lo = 0 if net in BOTTOM else min(ys) - 0.25
+        hi = y_top if net in TOP else max(ys) + 0.25
+        box("met3", x - 0.2, lo, x + 0.2, hi)
+        if net in BOTTOM:
+            label("met3", net, x, 0.3)
+        elif net in TOP:
+            label("met3", net, x, y_top - 0.3)
+
+
+def main():
+    kit.start("bias_dist")
+    kit.main("bias_dist", draw, "layout/bias_dist.py")
+
+
+if __name__ == "__main__":
+    main()
