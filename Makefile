@@ -8,10 +8,13 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SHELL   := bash
 
-LAYOUT  := build/gds/ota_core.gds
+BLOCKS  := ota_core fb_string bias_ref bias_dist
 OSDI    := build/model/navy_amp.osdi
+LEF     := build/lef/navy_slice.lef
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all function bench test pytest signoff plots layout model clean
+.PHONY: all function bench test pytest signoff plots layout views model clean
 
 # main job: the whole amplifier sampled through power-up and a range toggle
 all: function
@@ -25,9 +28,20 @@ bench: layout model
 
 test: pytest signoff
 
-# drawn core and its picture; the GDS is never committed
+# every block, then the macro that places them, each with its picture; the
+# GDS is never committed
 layout:
-	$(PYTHON) layout/ota_core.py $(LAYOUT) --png doc/img/layout.png
+	for cell in $(BLOCKS) navy_slice; do \
+	    $(PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/$$cell.png || exit 1; \
+	done
+
+# LEF abstract of the macro, by Magic from its GDS; Magic exits 0 on most
+# errors, so the target checks that the file was written
+views: layout
+	@mkdir -p $(dir $(LEF)); rm -f $(LEF)
+	magic -dnull -noconsole -rcfile $(MAGICRC) views/lef.tcl > build/lef/magic.log 2>&1 \
+	    || { cat build/lef/magic.log; exit 1; }
+	@grep -q "^END navy_slice" $(LEF) || { cat build/lef/magic.log; echo "error: no LEF written" >&2; exit 1; }
 
 # behavioural model of navy_amp
 model: $(OSDI)
@@ -41,7 +55,7 @@ pytest:
 
 # Every configuration is run whole. The open items are printed after the
 # verdict, and the target fails on any verdict but SIGNOFF PASS or OPEN.
-signoff: layout model
+signoff: layout views model
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config 2>&1 | tee build/signoff.log; \

@@ -5,11 +5,6 @@
 .subckt navy_slice VDD VSS INP REF OUT FAST MID
 
 Xamp   VDD VSS INP FB OUT FAST MID navy_amp
-Xfb    OUT FB REF fb_string
-
-* estimated wire loads
-* FB is a short, shielded route.
-Cw_fb   FB   VSS 5f
-Cw_out  OUT  VSS 20f
+Xfb    OUT FB REF VSS fb_string
 
 .ends navy_slice

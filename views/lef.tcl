@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------------
+# lef.tcl    LEF abstract of the navy_slice macro, run by Magic
+# ----------------------------------------------------------------------------
+
+gds read build/gds/navy_slice.gds
+load navy_slice
+
+# top-level labels become the pins
+select top cell
+port makeall
+port VDD use power
+port VSS use ground
+
+lef write build/lef/navy_slice.lef -hide
+quit -noprompt
