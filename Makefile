@@ -50,7 +50,7 @@ $(OSDI): model/navy_amp.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-pytest:
+pytest: views
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. The open items are printed after the

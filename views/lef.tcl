@@ -10,6 +10,9 @@ select top cell
 port makeall
 port VDD use power
 port VSS use ground
+foreach {pin direction} {VDD inout VSS inout INP input REF input OUT output FAST input MID input} {
+    port $pin class $direction
+}
 
 lef write build/lef/navy_slice.lef -hide
 quit -noprompt
