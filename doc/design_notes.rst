@@ -522,3 +522,109 @@ the closed switches add to the folding nodes' capacitance: 0.5 um sinks
 alone cost 2.4 deg of the fast range's margin at fast_hot, while 0.5 um
 PMOS switches alone cost 0.6 deg.
 
+
+8 The whole IP drawn
+====================
+
+fb_string, bias_ref and bias_dist are drawn by their own klayout.db scripts,
+and ``layout/navy_slice.py`` places them with ota_core and draws the straps.
+The device functions of ``layout/ota_core.py`` moved into ``layout/kit.py``
+first, and ota_core's GDS stayed the same (an XOR of the two files, layer by
+layer, was empty). Each block was brought clean in DRC and LVS in its own
+configuration with ``signoff run signoff/BLOCK.toml --only drc,lvs`` before
+its row was run. The figures below come from those runs and from
+``signoff sim`` of single benches at commit d6e1fbc, on the four extracted
+blocks, unless a note names another run.
+
+8.1 res_high_po in Magic and netgen
+-----------------------------------
+
+A 0.69 um body extracts as ``sky130_fd_pr__res_high_po_0p69`` with ``l``
+equal to the drawn poly.res (66/13) length. Magic's own resistor region
+stops 0.08 um short of each contact slot, which is where a figure of the
+drawn length plus 0.16 um comes from, but the netlist carries the poly.res
+length. Netgen equates no two resistor types, so every schematic names the
+0p69 type. In the kit's model set the 0p69 type is the generic
+res_high_po at w = 0.69 um with a head resistance of its own, so a unit
+folded into strips reads higher than one strip of the same total length.
+The string and R_S are therefore written strip by strip, one instance a
+drawn strip, which also gives each strip its own mismatch draw.
+
+8.2 fb_string
+-------------
+
+- The first head was drawn the wrong way round at the top end of a strip:
+  its contact slot touched the poly end, and DRC reported ct.4, m1.4 and
+  Magic's met1.4. Each head is now mirrored about its own poly end.
+- With an odd strip count the unit's last terminal came back at the joint
+  end, and LVS found an extra resistor end. The function now returns the
+  bottom end for an odd count and the top end for an even one.
+- Two units side by side need 1.42 um between their poly (rpm.2), and a
+  bus that ended too close to its last via2 failed via2.4a. The unit pitch
+  is 5.3 um, so that the wells stand 1.27 um apart, and every bus runs
+  0.6 um past its last via.
+- A 0.5 um pad on the 0.3 um FB line left a 0.05 um notch (met3.2), so the
+  connection is 0.5 um wide throughout.
+- Three strips of 105.05 um keep each unit at 150 kOhm at tt (rtop 1800.06
+  kOhm and rbot 600.02 kOhm on the extraction, 1800.2 and 600.05 kOhm with
+  the former one-piece units). The heads add poly, so beta_flat on the
+  schematic rose from 16.3 % to 17.2 % at tt (18.3 % to 20.3 % at
+  slow_cold). The extraction reads 14.9 % at tt and 17.7 % at slow_cold.
+- The folded units sit over much smaller wells than the estimate assumed.
+  The string puts 0.668 pF from OUT to VSS at every corner (``fb_beta``,
+  ``out_vss_pf``), where the schematic estimated 1.4 pF on OUT and 0.85 pF
+  on REF. The lighter load raised the fast range's phase margin at
+  fast_hot from 60.3 deg to 65.3 deg (``loop_fast``).
+
+8.3 bias_ref and bias_dist
+--------------------------
+
+- A device of W = 1.68 um with five contacts put the strips' local
+  interconnect 0.005 um past the diffusion and 0.165 um from the gate pads
+  (li.3). The NOR's two series PMOS are drawn on one diffusion with a bare
+  strip between the gates, and their gate pads move out by 0.01 um.
+- On devices under 1 um wide the source and drain risers fell on one x.
+  Strips on a rail net are tied straight down to the tap rail, and the
+  start-up devices take their other lower pins to tracks below their row.
+- R_S sized strip by strip from the 0p69 model's sheet resistance raised
+  IREF by 4.5 % (1.0445 uA at tt), because of the heads. Ten strips of
+  13.695 um a unit give 69.8 kOhm a unit, and IREF is 0.9993 uA at tt on
+  the extraction (``bias_ref``).
+- ``$&const.vdd`` is not defined inside a control block, so the bias_dist
+  bench takes the supply through ``.csparam``.
+
+8.4 Planted faults on the drawn blocks
+--------------------------------------
+
+Once bias_ref and bias_dist were listed with their layouts, a patch of
+their schematics no longer reached any bench, because every bench
+simulates the extraction. ``start_up_sense_gate`` and
+``enable_groups_swapped`` now patch the schematic and the block script
+alike, as a slip made in both would be, and rebuild the GDS. Both faulted
+blocks still pass DRC and LVS in their own configurations, and on scratch
+copies ``ramp_slow`` read 0.0007 uA of supply and ``power_mid`` 22.3 uW at
+tt, so both rows still catch them.
+
+8.5 Straps
+----------
+
+The blocks abut across gaps of 0.8 um to 3.3 um, and every strap is a few
+straight metal-2 and metal-3 segments. The lines and enables run straight
+up from the core's trunks into bias_dist's stubs at the same x, and IREF,
+VDD and VSS straight on into bias_ref. FB and OUT cross the top corner
+between the core and the string with a VSS track between them. On the
+whole extraction of the macro, ``step_fast`` at tt settles in 2.144 us,
+against 2.130 us with the four blocks extracted one by one
+(``signoff sim`` of both configurations at commit d6e1fbc).
+
+8.6 Probe and supply guards
+---------------------------
+
+The gain benches read tail unit 0a's own drain through a label that only
+the extraction carried (``xfc_t0a``), so ``--schematic`` runs of
+``gain_fast`` failed. The node is now the net TAIL_UNIT of ota_core,
+labelled with that name in the layout. The supply guards read I(VDD) at
+the last time point of a record, where the trapezoidal integration of the
+supply's capacitance scatters it by about 2 uA. They now take its mean
+over the last microsecond (``measure.py``, ``SUPPLY_WINDOW``), which moved
+``toggle_down_supply`` at slow_cold from 2.67 uA to 3.63 uA.

@@ -198,8 +198,9 @@ The landed amplifier was read as netlists and waveforms, in particular the
 toggle records of a sign-off run on the extracted core at every corner,
 and the plan for series-switched slices and a medium range was checked case
 by case. The findings that the range work covers are listed in the table
-below. The findings on the chopped input stage, the output clamp and the
-drawn string belong to later work and are not listed yet.
+below. The findings on the drawn string and the macro are in section 5.
+Those on the chopped input stage and the output clamp belong to later work
+and are not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +256,66 @@ drawn string belong to later work and are not listed yet.
        edge, and the worst is bounded.
      - ``toggle_ranges``, with its level and supply guards
        ``toggle_ranges_level`` and ``toggle_ranges_supply``
+
+5 Review of the plan for the whole IP drawn
+===========================================
+
+The plan to draw fb_string, bias_ref and bias_dist and to sign off the
+macro was checked case by case against the landed netlists and the kit's
+Magic and netgen set-up. The findings that this work covers are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - The macro's LVS schematic is navy_slice with navy_amp, and both held
+       estimated wire capacitors for the straps. An ideal element fails
+       LVS, so the macro configuration would fail in CI.
+     - serious
+     - navy_amp and navy_slice lose every capacitor. The blocks abut, so
+       each strap is a few straight segments, and the fast step runs on
+       the whole extraction with the straps.
+     - LVS of ``signoff/navy_slice_macro.toml`` and its own row
+       ``macro_settle_fast`` at tt, slow_cold and fast_hot
+   * - R15
+     - fb_string had the ports OUT, FB and REF alone. Magic gives a cell
+       with no substrate tap a floating substrate node, so the wells on OUT
+       and REF would sit in series between them instead of loading each
+       to ground, and the loop benches would see too light a load.
+     - serious
+     - A VSS port and a p-tap ring on VSS around the string, in the
+       schematic and the layout. The string's configuration prints the
+       extracted capacitance from OUT to VSS (0.668 pF).
+     - ``beta_flat`` and ``out_vss_pf`` in ``signoff/fb_string.toml``;
+       ``pm_fast`` on the extracted string
+   * - R16d
+     - The string's A and B units in shared well islands would give the B
+       units other surroundings than most A units.
+     - minor
+     - One well a unit at one pitch, every unit folded alike, a dummy unit
+       at each end.
+     - LVS of ``signoff/fb_string.toml``, ``beta_flat``; the planted fault
+       ``string_unit_wrong_leg`` is refused by LVS
+   * - R18a
+     - The gain benches probed the tail unit by its extracted name
+       (``xfc_t0a``), so ``signoff sim ... gain_fast --schematic`` failed.
+     - minor
+     - The probed node is the net TAIL_UNIT of ota_core, and the layout
+       labels it with that name.
+     - ``signoff sim signoff/navy_slice.toml gain_fast --corner tt
+       --schematic``, and ``tail_headroom`` on the extraction
+   * - R18b
+     - The supply guards read I(VDD) at the last time point of a record,
+       where the supply's ringing scatters it by about 2 uA.
+     - minor
+     - The guards take the mean of I(VDD) over the last microsecond of
+       their record, with their bounds unchanged.
+     - the supply rows of ``ramp``, ``toggle`` and ``toggle_ranges``, and
+       the tests of ``measure.py settle``
