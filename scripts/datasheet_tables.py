@@ -245,9 +245,10 @@ def rst(rows, run, command, commit, changed, kinds, specification_only):
     netlists = sorted({netlist for row in rows for netlist in row["netlists"]})
     which = ("the electrical characteristics that the specification bounds" if specification_only
              else "every row of the sign-off configuration")
+    labels = (f"signoff labels the figures '{', '.join(netlists) or 'none'}' in its netlist column"
+              + (", because not every cell is drawn. " if schematic or mixed else ". "))
     intro = (f"The table below gives {which} at the four corners, from the sign-off run in ``{run}``. "
-             f"In its bench runs {', while '.join(parts)}. signoff labels the figures "
-             f"'{', '.join(netlists) or 'none'}' in its netlist column, because not every cell is drawn. "
+             f"In its bench runs {', while '.join(parts)}. {labels}"
              "Mismatch rows give the 3-sigma bounds about the mean of their samples, and a row that the "
              "run did not measure says so.")
     header = ["Parameter", "Limit", "Unit", *CORNERS, "Worst", "Status"]

@@ -281,11 +281,20 @@ def first_crossing(time, value, level, rising):
     return time[i - 1] + fraction * (time[i] - time[i - 1])
 
 
+def step_means(time, value):
+    """Mid-point times and mean values of the steps between samples."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    return 0.5 * (time[1:] + time[:-1]), 0.5 * (value[1:] + value[:-1])
+
+
 def recovery_time(time, current, t_edge, t_end, share=math.exp(-1)):
     """Time from t_edge until |current| stays within share of its change
     from the final value (one time constant for a first-order recovery)."""
-    time = np.asarray(time)
-    current = np.abs(np.asarray(current))
+    # The trapezoidal rule leaves an undamped point-to-point ringing on the
+    # current of a capacitor across the supply. The mean of each step is
+    # its exact charge over its length, and free of that ringing.
+    time, current = step_means(time, np.abs(np.asarray(current)))
     span = t_end - t_edge
     before = (time < t_edge) & (time >= t_edge - 0.05 * span)
     after = (time > t_end - 0.05 * span) & (time <= t_end)

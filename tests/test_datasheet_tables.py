@@ -72,6 +72,25 @@ def test_case_table(tmp_path):
     assert "| 0 " not in text
 
 
+def test_intro_of_a_run_with_every_cell_drawn(tmp_path):
+    folder = copy_case(tmp_path)
+    for bench in ("beta", "pm_fast"):
+        edit(folder / "spec" / bench / "tt" / "cells.spice", "* bias_ref\n", "* bias_ref, extracted by Magic\n")
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",configured"))
+    code, _, stderr = run(folder, tmp_path / "electrical.rst")
+    assert code == 0, stderr
+    text = " ".join((tmp_path / "electrical.rst").read_text().split())
+    assert "bias_ref and ota_core are extracted by Magic" in text
+    assert "labels the figures 'configured' in its netlist column." in text
+    assert "not every cell is drawn" not in text
+    assert "schematic" not in text.split("+===")[0]
+
+    # the case as it stands keeps its schematic cell and says why
+    code, _, _ = run(CASE, tmp_path / "case.rst")
+    assert "because not every cell is drawn" in " ".join((tmp_path / "case.rst").read_text().split())
+
+
 @pytest.mark.parametrize("name", ["values.csv", "table.md"])
 def test_missing_file_fails(tmp_path, name):
     folder = copy_case(tmp_path)

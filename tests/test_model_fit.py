@@ -191,6 +191,16 @@ def test_recovery_time_of_a_fall_with_a_dip():
     assert model_fit.recovery_time(time, current, 10e-6, 80e-6) < 2e-6
 
 
+def test_recovery_time_ignores_trapezoidal_ringing():
+    # an undamped +-5.5 uA alternation about a 3 uA to 14.8 uA recovery, as
+    # the supply's capacitance leaves it, larger than the band of the fit
+    time = np.linspace(0, 80e-6, 801)
+    tau = 2e-6
+    current = np.where(time < 10e-6, 3e-6, 14.8e-6 - 11.8e-6 * np.exp(-(time - 10e-6) / tau))
+    ringing = 5.5e-6 * np.where(np.arange(time.size) % 2, 1.0, -1.0) * (time > 10e-6)
+    assert model_fit.recovery_time(time, current + ringing, 10e-6, 80e-6) == pytest.approx(tau, rel=0.06)
+
+
 def test_recovery_time_refuses_a_record_without_change():
     time = np.linspace(0, 80e-6, 8001)
     with pytest.raises(FitError):
