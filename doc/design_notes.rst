@@ -449,6 +449,11 @@ netlist, which decides which mismatch value each device draws with a fixed
 seed. Which of the two moved the figure was not traced, and no fourth
 attempt was made.
 
+With every block drawn and extracted (section 8) the row reads 6.22 mV in
+the clean-clone CI run at commit 06d5554. The first stage is unchanged, so
+the move follows the netlist's device order and the extracted bias lines,
+not a change of the pair or the mirror.
+
 7 Range changes and the medium range
 ====================================
 

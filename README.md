@@ -50,9 +50,13 @@ file in `cells/`.
 | `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, and the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB) |
 | `fc_stage` | PMOS-input folded cascode, four finger groups a side, tail, sinks and mirror in 8 slices, each unit with a drain switch |
 | `cs_stage` | NMOS common-source driver, sliced PMOS source with drain switches, 0.7 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
-| `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs |
-| `ota_core` | `fc_stage` and `cs_stage`, drawn by `layout/ota_core.py` |
-| `navy_slice` | top level |
+| `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs, a p-tap ring on VSS |
+| `ota_core` | `fc_stage` and `cs_stage` |
+| `navy_amp` | bias_ref, bias_dist and ota_core, the amplifier that the model stands for |
+| `navy_slice` | top level, navy_amp and fb_string |
+
+ota_core, fb_string, bias_ref and bias_dist are drawn, each by its own
+script in `layout/`, and the macro places them (section 4).
 
 ## 2 Pins
 
@@ -72,107 +76,108 @@ The pins of `navy_slice` are listed in the table below.
 
 Every figure in the tables below comes from the sign-off run,
 `signoff run signoff/navy_slice.toml` as `make test` starts it, in the
-clean-clone run of `bash .ci/run` at commit f461b95. In every bench ota_core
-is Magic's extraction of the drawn core (capacitance only), and the bias
-cells, the feedback string and the fixture are schematics with junction
-areas and estimated wire loads. The run folder of each bench shows this:
-`build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the core
-"extracted by Magic". signoff labels the figures "on the schematic",
-because not every cell is drawn. The model rows compare the Verilog-A
-model, fitted in the same run, with those transistors. Each figure is the
-worst over the four corners (tt, slow_cold, slow_hot and fast_hot), and the
-gain and offset rows are the mean and 3 sigma of 30 fixed-seed mismatch
-samples at each corner.
+clean-clone run of `bash .ci/run` at commit 06d5554. In every bench the
+four blocks (ota_core, fb_string, bias_ref and bias_dist) are Magic's
+extractions of their layouts (capacitance only), and only the fixture and
+the two levels that join the blocks (navy_amp and navy_slice, which hold no
+device) are netlists of their own. The run folder of each bench shows this:
+`build/signoff/navy_slice/spec/BENCH/CORNER/cells.spice` holds the four
+blocks, each "extracted by Magic", and signoff labels the figures
+"configured". The model rows compare the Verilog-A model, fitted in the
+same run, with those transistors. Each figure is the worst over the four
+corners (tt, slow_cold, slow_hot and fast_hot), and the gain and offset
+rows are the mean and 3 sigma of 30 fixed-seed mismatch samples at each
+corner.
 
 The last column gives the same row in the clean-clone CI run of commit
-af2371f, the design with two ranges and gate-switched slices, also on the
-extracted core.
+f461b95, where ota_core alone was extracted and the bias cells and the
+string were schematics with estimated wire loads.
 
-| row | limit | figure | corner | af2371f |
+| row | limit | figure | corner | f461b95 |
 |---|---|---|---|---|
-| gain_fast | 3.98 to 4.02 V/V | 3.9869 | fast_hot, 3 sigma | 3.9890 |
-| gain_slow | 3.98 to 4.02 V/V | 3.9865 | fast_hot, 3 sigma | 3.9885 |
-| pm_fast | 55 deg min | 60.3 deg | fast_hot | 63.0 deg |
-| pm_slow | 55 deg min | 71.6 deg | fast_hot | 84.8 deg |
-| settle_fast | 5 us max | 2.78 us | slow_hot | 2.98 us |
-| settle_slow | 40 us max | 10.5 us | slow_cold | 11.5 us |
-| noise_slow | 40 uVrms max | 28.2 uVrms | slow_hot | 28.4 uVrms |
-| power_fast | 40 uW max | 33.0 uW | tt only | 31.2 uW |
-| power_slow | 10 uW max | 8.08 uW | tt only | 6.28 uW |
-| ramp_fast | 100 us max | 9.59 us | slow_cold | 23.0 us |
-| ramp_slow | 100 us max | 15.4 us | slow_cold | 11.0 us |
-| toggle_up | 100 us max | 2.98 us | slow_cold | 19.9 us |
-| toggle_down | 100 us max | 7.01 us | slow_cold | 5.35 us |
-| function_tt | 0.5 % max | 0.166 % | tt | 0.166 % |
-| function | 0.5 % max | 0.212 % | fast_hot | 0.213 % |
-| model_fast | 15 % max | 2.45 % | fast_hot | 9.70 % |
-| model_slow | 15 % max | 8.11 % | slow_cold | 6.93 % |
-| offset (stretch) | 4.5 mV max | 7.28 mV, missed | tt, 3 sigma, slow range | 6.58 mV, missed |
-| psrr_fast (stretch) | 40 dB min | 64.3 dB | slow_cold | 64.1 dB |
+| gain_fast | 3.98 to 4.02 V/V | 3.9889 | fast_hot, 3 sigma | 3.9869 |
+| gain_slow | 3.98 to 4.02 V/V | 3.9887 | fast_hot, 3 sigma | 3.9865 |
+| pm_fast | 55 deg min | 65.3 deg | fast_hot | 60.3 deg |
+| pm_slow | 55 deg min | 76.0 deg | fast_hot | 71.6 deg |
+| settle_fast | 5 us max | 3.03 us | slow_cold | 2.78 us |
+| settle_slow | 40 us max | 9.94 us | slow_cold | 10.5 us |
+| noise_slow | 40 uVrms max | 28.2 uVrms | slow_hot | 28.2 uVrms |
+| power_fast | 40 uW max | 33.0 uW | tt only | 33.0 uW |
+| power_slow | 10 uW max | 8.08 uW | tt only | 8.08 uW |
+| ramp_fast | 100 us max | 9.68 us | slow_cold | 9.59 us |
+| ramp_slow | 100 us max | 15.3 us | slow_cold | 15.4 us |
+| toggle_up | 100 us max | 3.00 us | slow_cold | 2.98 us |
+| toggle_down | 100 us max | 6.60 us | slow_cold | 7.01 us |
+| function_tt | 0.5 % max | 0.156 % | tt | 0.166 % |
+| function | 0.5 % max | 0.187 % | fast_hot | 0.212 % |
+| model_fast | 15 % max | 0.52 % | fast_hot | 2.45 % |
+| model_slow | 15 % max | 7.48 % | slow_cold | 8.11 % |
+| offset (stretch) | 4.5 mV max | 6.22 mV, missed | tt, 3 sigma, slow range | 7.28 mV, missed |
+| psrr_fast (stretch) | 40 dB min | 64.3 dB | slow_cold | 64.3 dB |
 
-The function rows now take the worst of the three ranges, sampled one
-after the other from power-up (slow, then medium, then fast). Every binding
-row is still met. The power rows rose by 1.8 uW, because the VBN generator
-now runs four unit currents and the VBP generator two, so that the bias
-lines recover quickly from a range change (design notes, section 7). The
-slow range's phase margin fell by 13 deg at fast_hot, because every mirror
-unit now keeps its gate on MIRD and the mirror's pole moved down towards
-the slow range's crossover (design notes, section 3.6).
+The function rows take the worst of the three ranges, sampled one after
+the other from power-up (slow, then medium, then fast). Every binding row
+is met. The phase margins rose by 4 deg to 5 deg at fast_hot, because the
+drawn string loads OUT with 0.668 pF where the schematic estimated 1.4 pF
+of well capacitance (design notes, section 8.2). The fast step at
+slow_cold settles 0.25 us later than the slowest corner did before, and
+stays within its limit with 2 us to spare.
 
 The same run also judges the project's own rows, which guard the findings
 of the project's design review and bound the medium range and the range
-changes. They are listed in the table below, on the extracted core. The
-level and supply rows belong to the ramp, toggle and toggle_ranges records:
-when either trips, the settling time is withheld, so a dead or unstarted
-circuit fails on a measured figure instead of settling at REF.
+changes. They are listed in the table below, with the same run in the last
+column. The level and supply rows belong to the ramp, toggle and
+toggle_ranges records: when either trips, the settling time is withheld, so
+a dead or unstarted circuit fails on a measured figure instead of settling
+at REF. The supply rows now take the mean of I(VDD) over the last
+microsecond of their record, where they read its last time point before.
 
-| row | bound | worst figure | corner |
-|---|---|---|---|
-| pm_mid (loop_mid.pm_deg) | 55 deg min | 67.5 deg | fast_hot |
-| settle_mid (step_mid.settle_us) | 10 us max | 4.02 us | slow_cold |
-| power_mid (power_mid.p_uw) | 20 uW max | 18.8 uW | tt only |
-| model_mid (model.error_mid_pct) | 15 % max | 6.05 % | fast_hot |
-| toggle_up_quick (toggle.up_us) | 5 us max | 2.98 us | slow_cold |
-| toggle_up_held (toggle.up_held) | 0.9 min | 4.06 | fast_hot |
-| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 7.01 us (fast to slow) | slow_cold |
-| toggle_ranges_level, toggle_ranges_supply | 20 mV max, 1 min | 1.19 mV, 1.21 | fast_hot, slow_cold |
-| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.203 V | slow_cold |
-| loop_gain_fast | 68 dB min | 90.1 dB | fast_hot |
-| loop_gain_slow | 68 dB min | 77.3 dB | fast_hot |
-| sampler_track_fast, sampler_track_slow | 1 | 1 | every corner |
-| beta_flat (fb_beta.beta_flat_pct) | 25 % max | 18.3 % | slow_cold |
-| function_slow_signed | -0.5 % to 0.5 % | -0.212 % | fast_hot |
-| function_mid_signed | -0.5 % to 0.5 % | -0.206 % | fast_hot |
-| function_fast_signed | -0.5 % to 0.5 % | -0.207 % | fast_hot |
-| ramp_fast_level, ramp_slow_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot |
-| toggle_up_level, toggle_down_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot |
-| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.5 uA, 10.8 uA | slow_cold |
-| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.62 uA, 2.67 uA | slow_cold |
-| model_settle_fast (model.settle_fast_us) | 5 us max | 2.79 us | slow_hot |
-| model_settle_slow (model.settle_slow_us) | 40 us max | 11.3 us | slow_cold |
+| row | bound | worst figure | corner | f461b95 |
+|---|---|---|---|---|
+| pm_mid (loop_mid.pm_deg) | 55 deg min | 71.9 deg | fast_hot | 67.5 deg |
+| settle_mid (step_mid.settle_us) | 10 us max | 3.16 us | slow_cold | 4.02 us |
+| power_mid (power_mid.p_uw) | 20 uW max | 18.8 uW | tt only | 18.8 uW |
+| model_mid (model.error_mid_pct) | 15 % max | 12.1 % | tt | 6.05 % |
+| toggle_up_quick (toggle.up_us) | 5 us max | 3.00 us | slow_cold | 2.98 us |
+| toggle_up_held (toggle.up_held) | 0.9 min | 4.06 | fast_hot | 4.06 |
+| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 6.60 us (fast to slow) | slow_cold | 7.01 us |
+| toggle_ranges_level | 20 mV max | 1.19 mV | fast_hot | 1.19 mV |
+| toggle_ranges_supply | 1 min | 1.66 | slow_cold | 1.21 |
+| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.203 V | slow_cold | 0.203 V |
+| loop_gain_fast | 68 dB min | 90.1 dB | fast_hot | 90.1 dB |
+| loop_gain_slow | 68 dB min | 77.3 dB | fast_hot | 77.3 dB |
+| sampler_track_fast, sampler_track_slow | 1 | 1 | every corner | 1 |
+| beta_flat (fb_beta.beta_flat_pct) | 25 % max | 17.7 % | slow_cold | 18.3 % |
+| function_slow_signed | -0.5 % to 0.5 % | -0.187 % | fast_hot | -0.212 % |
+| function_mid_signed | -0.5 % to 0.5 % | -0.181 % | fast_hot | -0.206 % |
+| function_fast_signed | -0.5 % to 0.5 % | -0.183 % | fast_hot | -0.207 % |
+| ramp_fast_level, ramp_slow_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot | 1.00 mV, 1.19 mV |
+| toggle_up_level, toggle_down_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot | 1.00 mV, 1.19 mV |
+| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.8 uA, 14.8 uA | slow_cold | 14.5 uA, 10.8 uA |
+| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.63 uA, 3.63 uA | slow_cold | 3.62 uA, 2.67 uA |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 3.02 us | slow_cold | 2.79 us |
+| model_settle_slow (model.settle_slow_us) | 40 us max | 10.7 us | slow_cold | 11.3 us |
 
-The supply rows read I(VDD) at the last time point of a record, where the
-trapezoidal integration of the supply's capacitance makes the current ring
-by up to about 2 uA from one point to the next, so they scatter more than the
-settled current does.
-
-After FAST rises, OUT now stays between 0.68 V and 0.99 V and the supply
-current, averaged over 1 us, never falls below 14.8 uA at any corner,
-where the gate-switched design let OUT fall to 0.58 V and the supply to
-0.57 uA for about 10 us.
+The medium range's model error rose from 6.1 % to 12.1 % at tt, within
+its 15 %. After FAST rises, OUT stays between 0.69 V and 1.01 V at every
+corner, and the supply current, averaged over 1 us, never falls below
+14.8 uA.
 
 The verdict of that run is SIGNOFF PASS, the only verdict that is signed
-off. The offset stretch row is missed; a stretch row gates nothing, and it
-stands with its reason in `signoff/pending`, which `make test` prints after
-the verdicts, after three recorded attempts (design notes, section 6).
-Three planted circuit faults run in the same sign-off:
-`start_up_sense_gate` (the gate of the start-up sense PMOS on VSS) is
-caught by `ramp_slow_supply`, `range_enables_swapped` (each enable group's
-true and complement lines exchanged between bias_dist and ota_core in
-navy_amp) by `model_settle_fast`, the model's own settling time after it is
-fitted to the faulted circuit, and `enable_groups_swapped` (the decode
-drives the two enable groups the wrong way round, so the medium range runs
-five slices) by `power_mid`.
+off, for navy_slice and for the five configurations of the drawn blocks
+and the macro (section 4). The offset stretch row is missed; a stretch row
+gates nothing, and it stands with its reason in `signoff/pending`, which
+`make test` prints after the verdicts, after three recorded attempts
+(design notes, section 6). Three planted circuit faults run in the same
+sign-off. `start_up_sense_gate` (the gate of the start-up sense PMOS on
+VSS, in bias_ref's schematic and layout alike) is caught by
+`ramp_slow_supply`. `range_enables_swapped` (each enable group's true and
+complement lines exchanged between bias_dist and ota_core in navy_amp) is
+caught by `model_settle_fast`, the model's own settling time after it is
+fitted to the faulted circuit. `enable_groups_swapped` (the decode drives
+the two enable groups the wrong way round, in bias_dist's schematic and
+layout alike, so the medium range runs five slices) is caught by
+`power_mid`.
 
 The product datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds
 the electrical characteristics by corner, the characterisation of the three
@@ -181,9 +186,9 @@ corner, and the long records on the model (`make burst-fast`,
 `make burst-slow`, `make burst-toggle`), each table naming the run that made
 it.
 
-The curves below are from the typical corner (extracted core, tt, 1.8 V,
-27 C), drawn by `make plots` from the runs of `model` (the step of the
-transistors and of the fitted model in one fixture), `loop_fast`,
+The curves below are from the typical corner (every block extracted, tt,
+1.8 V, 27 C), drawn by `make plots` from the runs of `model` (the step of
+the transistors and of the fitted model in one fixture), `loop_fast`,
 `loop_mid`, `loop_slow` and `noise_slow`.
 
 ![step](doc/img/step.png)
@@ -192,24 +197,89 @@ transistors and of the fitted model in one fixture), `loop_fast`,
 
 ![noise](doc/img/noise.png)
 
-A rising full-scale step is slewed by the class-A output source (1.19 V/us
-from 20 % to 80 % in the fast range at tt, `make characterise`), which is
+A rising full-scale step is slewed by the class-A output source, which is
 slower than the first stage can pull OUT1 down. The driver is cut off, and
-OUT overshoots to 1.06 V in the fast range, 1.09 V in the medium range and
-1.07 V in the slow range (tt, model bench of the CI run) before it settles.
-Settling to 0.5 mV still meets its limit at every corner.
+OUT overshoots to 0.99 V in the fast range, 1.05 V in the medium range and
+1.08 V in the slow range (tt, transistors in the model bench of the CI run)
+before it settles. Settling to 0.5 mV still meets its limit at every
+corner.
 
 ## 4 Layout
 
-The core (fc_stage and cs_stage with their slices, Rz replica and Cc) is
-drawn by `layout/ota_core.py`, a klayout.db script that writes
-`build/gds/ota_core.gds` and the picture below (`make layout`). Every
-transistor has W along its row and one metal-1 riser for each terminal.
-Each slice unit and its drain switch share one diffusion: the unit's gate
-at the rail side, a bare shared strip, then the switch gate (0.15 um NMOS,
-0.5 um PMOS), whose contact sits on the other side of the diffusion. The
-switch gates of slice 0 are tied on (VDD or VSS), and the others run on
-the enable tracks ENM, ENMB, ENF and ENFB.
+Every block is drawn by a short klayout.db script in `layout/`, and
+`layout/navy_slice.py` places the four blocks and draws the straps between
+them. The scripts share the device functions of `layout/kit.py` (MOS with
+or without a stacked drain switch, taps, MIM units, res_high_po units and
+the metal-2 tracks and metal-3 trunks of a row). `make layout` writes the
+GDS of each block and of the macro into `build/gds/` and redraws the
+pictures in `doc/img/`. No GDS is committed.
+
+### 4.1 Macro
+
+The core sits at the lower left with the string beside it, mirrored so that
+its FB and OUT ports face the core's INN and OUT trunks. bias_dist sits
+above the core with its line stubs on the core's trunks, and bias_ref above
+bias_dist with IREF, VDD and VSS on its trunks. Those straps are straight
+metal-3 segments. The others meet in a channel of six metal-2 tracks
+between the core and the bias blocks, with VSS between FB and OUT. The
+macro is 218.6 um by 246.0 um (53788 um2). Its pins are
+labelled on metal at its edge, as listed in the table below.
+
+| pin | layer | edge |
+|---|---|---|
+| VDD, VSS, INP | metal 2 | left, in the channel |
+| OUT, REF | metal 2 | right, in the channel |
+| FAST, MID | metal 3 | top, beside bias_ref |
+
+![macro](doc/img/navy_slice.png)
+
+`make views` writes the LEF abstract `build/lef/navy_slice.lef` with Magic
+from the macro's GDS (`views/lef.tcl`, every pin with its direction, the
+rest as obstruction), and `views/navy_slice.v` is the macro's Verilog
+module, a black box with the same ports, for a digital top level. The
+tests hold both views to the ports of `cells/navy_slice.spice`.
+
+### 4.2 Blocks
+
+The blocks and their matching are listed in the table below.
+
+| block | script | size | matching |
+|---|---|---|---|
+| ota_core | `ota_core.py` | 118.2 um by 128.9 um | section 4.3 |
+| fb_string | `fb_string.py` | 96.7 um by 122.8 um | 16 units of 150 kOhm in one row in the order A A A B B A A A A A A B B A A A, each folded into three strips of 105 um over a well of its own on its leg's far end (OUT or REF), one pitch for all, a dummy at each end; the four MIM units in one row (REF, OUT, REF, REF); a p-tap ring on VSS |
+| bias_ref | `bias_ref.py` | 60.3 um by 63.3 um | the 1 : 8 NMOS pair as a 3 by 3 array with the unit in the middle; the PMOS mirror devices side by side with a dummy at each end; R_S as 40 strips in one row with a dummy strip at each end; the start-up devices and their MIM apart |
+| bias_dist | `bias_dist.py` | 71.6 um by 46.9 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates apart; the lines leave on the bottom edge at the core's trunks |
+
+Each block has its own configuration of kind analog, which `make test`
+runs at tt, slow_cold and fast_hot: DRC (the kit's KLayout deck and
+Magic's full rules), LVS (Magic and Netgen), extraction (capacitance only)
+and one row on the block alone. The macro's configuration runs the same
+checks on the whole macro against the schematic of navy_slice, checks the
+LEF, and runs the fast step on the whole extraction with its straps. Their
+results in the clean-clone CI run at commit 06d5554 are given in the
+table below. Every verdict of that run is SIGNOFF PASS.
+
+| configuration | DRC, LVS | wiring | own row | worst figure |
+|---|---|---|---|---|
+| `ota_core.toml` | 0 errors, match | 1498 fF | core_gain_slow, 80 dB min | 99.3 dB (fast_hot) |
+| `fb_string.toml` | 0 errors, match | 969 fF | beta_flat, 25 % max | 17.7 % (slow_cold); 0.668 pF from OUT to VSS at every corner, against the 3 pF output load of the loop budget |
+| `bias_ref.toml` | 0 errors, match | 285 fF | iref, 0.7 uA to 1.45 uA | 0.813 uA (slow_cold) to 1.342 uA (fast_hot) |
+| `bias_dist.toml` | 0 errors, match | 334 fF | line_move, 2 mV max | 0.0003 mV (slow_cold) |
+| `navy_slice_macro.toml` | 0 errors, match, LEF accepted | 3127 fF | macro_settle_fast, 5 us max | 3.05 us (slow_cold); 0.013 us to 0.015 us more than with the four blocks extracted apart |
+
+The planted layout faults `pair_group_wrong_input` (an INN finger group of
+the input pair drawn on INP) and `string_unit_wrong_leg` (a bottom-leg unit
+of the string wired into the top leg) are both caught by LVS in that run.
+
+### 4.3 ota_core
+
+The core (fc_stage and cs_stage with their slices, Rz replica and Cc) is a
+stack of rows. Every transistor has W along its row and one metal-1 riser
+for each terminal. Each slice unit and its drain switch share one
+diffusion: the unit's gate at the rail side, a bare shared strip, then the
+switch gate (0.15 um NMOS, 0.5 um PMOS), whose contact sits on the other
+side of the diffusion. The switch gates of slice 0 are tied on (VDD or
+VSS), and the others run on the enable tracks ENM, ENMB, ENF and ENFB.
 Each row has a zone of metal-2 tracks, one a net, which run to vertical
 metal-3 trunks at the left (supplies, bias and gate lines, INP) and at the
 right (INN, the folding nodes, TAIL, MIRD, RZG, OUT1, OUT). The rows are
@@ -228,23 +298,11 @@ listed in the table below, from the bottom.
 INP and INN reach the pair by tracks of equal length that run from trunk
 to trunk as mirror images. Each NMOS row has p-taps on VSS above and below
 it, and the PMOS rows share one n-well with n-taps on VDD between rows.
+The drain of tail unit 0a is labelled TAIL_UNIT, its net name in the
+schematic, so that the gain benches read the unit's own Vsd on the
+schematic and on every extraction.
 
-![layout](doc/img/layout.png)
-
-`signoff run signoff/ota_core.toml` (part of `make test`) judges the drawn
-core alone at tt, slow_cold and fast_hot. Its run in the clean-clone CI run
-at commit f461b95 gave the results in the table below.
-
-| check | result |
-|---|---|
-| DRC, KLayout deck of the kit and Magic's full rules | 0 errors |
-| LVS, Magic and Netgen | match |
-| extraction, capacitance only | 1498 fF of wiring (1384 fF at af2371f) |
-| area | 15232 um2 (118 um by 129 um) |
-| core_gain_slow, open-loop DC gain of the extracted core in unity feedback, slow range | 99.3 dB at fast_hot (80 dB min) |
-| planted fault `pair_group_wrong_input` (an INN finger group drawn on INP) | caught by LVS |
-
-The verdict of that run is SIGNOFF PASS.
+![ota_core](doc/img/ota_core.png)
 
 ## 5 Use
 
@@ -253,29 +311,31 @@ Two commands do the whole set-up on a fresh machine of this kind.
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages it uses, then runs `make test`: the tests of the scripts and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; it fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make` | the main job: draws the core and compiles the model, then runs the `function` bench at tt, which samples the whole amplifier from power-up through the slow, medium and fast ranges and prints its gain error |
+| `make` | the main job: draws every block and the macro and compiles the model, then runs the `function` bench at tt, which samples the whole amplifier from power-up through the slow, medium and fast ranges and prints its gain error |
 
 One bench at one corner is run with `make bench BENCH=step_fast CORNER=slow_hot`.
-`make layout` draws the core alone into `build/gds/ota_core.gds` and
-redraws `doc/img/layout.png`; every target that simulates makes it first.
-`make plots` redraws the curves above and needs matplotlib, which CI does not
+`make layout` draws the four blocks and the macro into `build/gds/` and
+redraws their pictures in `doc/img/`; every target that simulates makes it
+first. `make views` writes the macro's LEF into `build/lef/`. `make plots`
+redraws the curves above and needs matplotlib, which CI does not
 install. `make model` compiles the Verilog-A model. `make characterise`
 and `make burst-fast`, `make burst-slow` and `make burst-toggle` run the
 characterisation and the long records outside CI; the datasheet records
 their results. The three long records share one fit when they are started
-together (`make burst-fast burst-slow burst-toggle -j3`), which took 24
-minutes on 8 cores; `make characterise CHAR_JOBS=7` took 10 minutes.
+together (`make burst-fast burst-slow burst-toggle -j3`). The run times are
+given in the datasheet with their results.
 
 ## 6 Tools
 
 The project needs the machine's sign-off command `signoff`, which judges the
 benches at every corner and mismatch and compares the project with the
 locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. It runs KLayout, Magic and Netgen for the drawn core and ngspice 45 for
-the benches, on the sky130A PDK under `$PDK_ROOT`. OpenVAF compiles the
-Verilog-A model (`make model`), which ngspice loads as OSDI. The scripts need
-Python 3 with numpy and the klayout module (pytest for the tests); CI
-installs these three from PyPI.
+off. It runs KLayout, Magic and Netgen for the drawn blocks and the macro
+and ngspice 45 for the benches, on the sky130A PDK under `$PDK_ROOT`.
+OpenVAF compiles the Verilog-A model (`make model`), which ngspice loads as
+OSDI. Magic also writes the LEF (`make views`), and Yosys reads the Verilog
+module in the tests. The scripts need Python 3 with numpy and the klayout
+module (pytest for the tests); CI installs these three from PyPI.
 
 ## 7 Files
 
@@ -283,10 +343,11 @@ installs these three from PyPI.
 |---|---|
 | `cells/` | one subcircuit a block; `navy_amp.spice` is the amplifier with its bias, which the model stands for |
 | `model/` | `navy_amp.va`, the Verilog-A model |
-| `layout/` | `ota_core.py`, the klayout.db script that draws the core |
+| `layout/` | `kit.py`, the shared device functions, one klayout.db script a block (`ota_core.py`, `fb_string.py`, `bias_ref.py`, `bias_dist.py`) and `navy_slice.py`, which places them and draws the straps |
+| `views/` | `navy_slice.v`, the macro's Verilog module, and `lef.tcl`, Magic's script for the LEF |
 | `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`); `model_*.cir` for the model fit, `char_*` for characterisation, `burst*` for the long records |
 | `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), `burst.py`, `characterise.py`, the table generators and `plots.py` |
 | `sweeps/` | configurations of the make targets outside CI (characterisation and bursts) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
-| `signoff/` | the configurations (`navy_slice.toml` for the amplifier, `ota_core.toml` for the drawn core), the copy of the locked limits, and `pending` |
+| `signoff/` | the configurations (`navy_slice.toml` for the amplifier, one for each drawn block, `navy_slice_macro.toml` for the macro), the copy of the locked limits, and `pending` |
 | `doc/` | the datasheet with its generated tables, the design review, the design notes and the plots |
