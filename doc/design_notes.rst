@@ -450,9 +450,9 @@ seed. Which of the two moved the figure was not traced, and no fourth
 attempt was made.
 
 With every block drawn and extracted (section 8) the row reads 6.22 mV in
-the clean-clone CI run at commit 06d5554. The first stage is unchanged, so
-the move follows the netlist's device order and the extracted bias lines,
-not a change of the pair or the mirror.
+the clean-clone CI run at commit 06d5554. The first stage is unchanged.
+Whether the netlist's new device order or the extracted bias blocks moved
+the figure was not traced.
 
 7 Range changes and the medium range
 ====================================
