@@ -73,6 +73,12 @@ def via(x, y):
     square("met3", x, y, 0.5)
 
 
+def aligned(net, x_below, x_above):
+    """The straight straps need each block's stub right over the other's."""
+    if abs(x_below - x_above) > 1e-3:
+        raise SystemExit(f"navy_slice.py: {net} stubs at x = {x_below:g} and {x_above:g} um do not line up")
+
+
 def riser(x, y_from, y_track):
     """Metal-3 riser from a block's port up or down to a channel track."""
     vertical(x, y_from, y_track)
@@ -109,13 +115,13 @@ def draw():
     # lines and enables, core up to bias_dist
     for net in ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP"]:
         x, y = core_ports.high(net)
-        assert abs(dist_ports.low(net)[0] - x) < 1e-3, net
+        aligned(net, x, dist_ports.low(net)[0])
         vertical(x, y, dist_ports.low(net)[1])
 
     # reference current and supplies, bias_dist up to bias_ref
     for net in ["VSS", "VDD", "IREF"]:
         x, y = ref_ports.low(net)
-        assert abs(dist_ports.high(net)[0] - x) < 1e-3, net
+        aligned(net, x, dist_ports.high(net)[0])
         vertical(x, dist_ports.high(net)[1], y)
 
     # input and supplies to the left edge
