@@ -31,6 +31,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import run_cells  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Burst timing
@@ -833,13 +834,19 @@ def run_toggle_excerpt(env, fit, seed, first, samples):
 # ----------------------------------------------------------------------------
 
 VIEW_NOTE = {
-    "model": "Verilog-A model of navy_amp with its bias, fitted at the corner, with the string, fixture and "
-             "sampler as schematics",
-    "extracted transistors and model": "ota_core extracted by Magic (capacitance only), bias cells and string "
-                                       "as schematics, against the same deck on the model",
-    "extracted transistors": "ota_core extracted by Magic (capacitance only), bias cells and string as "
-                             "schematics, input noise from the model's fit",
+    "model": "Verilog-A model of navy_amp with its bias, fitted at the corner, where {cells}",
+    "extracted transistors and model": "{cells}, against the same deck on the model",
+    "extracted transistors": "{cells}, input noise from the model's fit",
 }
+
+
+def view_note(view, folder):
+    """What a run simulated, with its cells read from the run's cells.spice."""
+    try:
+        kinds = run_cells.cells_of(Path(folder) / "cells.spice")
+    except run_cells.CellsError as error:
+        raise BurstError(str(error))
+    return VIEW_NOTE[view].format(cells=run_cells.describe(kinds))
 
 
 def difference_lines(differences, per_line=4):
@@ -873,7 +880,7 @@ def results(target, command, folders, config="sweeps/burst.toml"):
                 f"{'fit':<10}signoff sim {config} model --corner {corner} --out {fit.parents[2]}",
                 f"{'corner':<10}{corner}",
                 f"{'seed':<10}{summary['seed']}",
-                f"{'figures':<10}{VIEW_NOTE[summary['view']]}",
+                f"{'figures':<10}{view_note(summary['view'], folder)}",
                 f"{'ngspice':<10}" + ", ".join(f"{name} {run['chunks']} chunks {run['seconds']:.0f} s"
                                                for name, run in summary["runs"].items()),
             ]

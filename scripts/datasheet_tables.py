@@ -13,6 +13,9 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run_cells  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -109,12 +112,12 @@ def netlist_of_cells(run):
         raise TableError(f"{run}: no spec/BENCH/POINT/cells.spice, so the netlists are unknown")
     kinds = {}
     for path in paths:
-        for line in _read(path).splitlines()[1:]:
-            match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line.strip())
-            if match:
-                kinds.setdefault(match.group(1), set()).add("extracted" if match.group(2) else "schematic")
-    if not kinds:
-        raise TableError(f"{run}: the cells.spice files name no cell")
+        try:
+            cells = run_cells.cells_of(path)
+        except run_cells.CellsError as error:
+            raise TableError(str(error))
+        for cell, kind in cells.items():
+            kinds.setdefault(cell, set()).add(kind)
     return kinds
 
 
@@ -223,11 +226,6 @@ def grid_table(header, rows, widths):
     return lines
 
 
-def _names(cells):
-    cells = sorted(cells)
-    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-
-
 def rst(rows, run, command, commit, changed, kinds, specification_only):
     tree = f"commit {commit}" + (" with uncommitted changes" if changed else "")
     extracted = [cell for cell, seen in kinds.items() if seen == {"extracted"}]
@@ -235,12 +233,12 @@ def rst(rows, run, command, commit, changed, kinds, specification_only):
     mixed = [cell for cell, seen in kinds.items() if len(seen) > 1]
     parts = []
     if extracted:
-        parts.append(f"{_names(extracted)} {'is' if len(extracted) == 1 else 'are'} extracted by Magic "
+        parts.append(f"{run_cells.names(extracted)} {'is' if len(extracted) == 1 else 'are'} extracted by Magic "
                      "from the layout")
     if schematic:
-        parts.append(f"{_names(schematic)} {'is a schematic' if len(schematic) == 1 else 'are schematics'}")
+        parts.append(f"{run_cells.names(schematic)} {'is a schematic' if len(schematic) == 1 else 'are schematics'}")
     if mixed:
-        parts.append(f"{_names(mixed)} {'is' if len(mixed) == 1 else 'are'} extracted in some runs "
+        parts.append(f"{run_cells.names(mixed)} {'is' if len(mixed) == 1 else 'are'} extracted in some runs "
                      "and schematic in others")
     netlists = sorted({netlist for row in rows for netlist in row["netlists"]})
     which = ("the electrical characteristics that the specification bounds" if specification_only

@@ -468,6 +468,9 @@ def stand_in(tmp_path, monkeypatch):
     shutil.copytree(CASES / "burst_fit", tmp_path / "fit" / "spec" / "model" / "tt")
     folder = tmp_path / "run" / "spec" / "burst_toggle_excerpt" / "tt"
     folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench burst_toggle_excerpt\n"
+                                        "* ota_core, extracted by Magic\n.subckt ota_core VDD VSS\n.ends\n"
+                                        "* fb_string\n.subckt fb_string OUT FB REF VSS\n.ends\n")
     for name, value in (("DIR", str(folder)), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"),
                         ("CORNER", "tt"), ("VDD", "1.8")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
@@ -499,6 +502,13 @@ def test_toggle_excerpt_counts_lost_samples(stand_in, capsys):
     text = burst.results("burst-toggle", "make burst-toggle", [folder])
     assert "lost      500 501" in text
     assert "toggle_mv 500      +1.648" in text
+    assert ("figures   ota_core is Magic's extraction of its layout (capacitance only), while fb_string "
+            "is a schematic, input noise from the model's fit") in text
+
+    # the run's cells are read, never assumed
+    (folder / "cells.spice").unlink()
+    with pytest.raises(burst.BurstError):
+        burst.results("burst-toggle", "make burst-toggle", [folder])
 
 
 @pytest.mark.parametrize("variable, value, message", [

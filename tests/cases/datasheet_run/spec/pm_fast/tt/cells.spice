@@ -1,5 +1,7 @@
 * The cells of bench pm_fast
 * ota_core, extracted by Magic
-* bias_ref
 .subckt ota_core VDD VSS
 .ends ota_core
+* bias_ref
+.subckt bias_ref VDD VSS IREF
+.ends bias_ref
