@@ -16,12 +16,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import run_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
 IMAGES = ROOT / "doc" / "img"
 CORNER = "tt"
-NOTE = "extracted core, tt, 1.8 V, 27 C"
+CONDITIONS = "tt, 1.8 V, 27 C"
+
+
+def note(bench):
+    """Title note: the corner, and which cells of the run were extracted."""
+    try:
+        kinds = run_cells.cells_of(run_file(bench, "cells.spice"))
+    except run_cells.CellsError as error:
+        raise measure.MeasureError(str(error))
+    extracted = sorted(cell for cell, kind in kinds.items() if kind == "extracted")
+    if len(extracted) == len(kinds):
+        return f"every block extracted, {CONDITIONS}"
+    return f"{', '.join(extracted) or 'no block'} extracted, {CONDITIONS}"
 
 
 def run_file(bench, name):
@@ -46,7 +59,7 @@ def step_plot():
         axis.set_ylabel("V(HOLD) (V)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"Output step 0.35 V to 0.85 V on the 2 pF sampler, model bench ({NOTE})", fontsize=9)
+    figure.suptitle(f"Output step 0.35 V to 0.85 V on the 2 pF sampler, model bench ({note('model')})", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "step.png", dpi=90)
 
@@ -68,7 +81,7 @@ def loop_plot():
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"Loop gain by Tian's method, probe at OUT ({NOTE})", fontsize=9)
+    figure.suptitle(f"Loop gain by Tian's method, probe at OUT ({note('loop_fast')})", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "loop.png", dpi=90)
 
@@ -80,7 +93,7 @@ def noise_plot():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/sqrt(Hz))")
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"Input-referred noise, slow range ({NOTE})", fontsize=9)
+    axis.set_title(f"Input-referred noise, slow range ({note('noise_slow')})", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "noise.png", dpi=90)
 
