@@ -610,6 +610,23 @@ blocks still pass DRC and LVS in their own configurations, and on scratch
 copies ``ramp_slow`` read 0.0007 uA of supply and ``power_mid`` 22.3 uW at
 tt, so both rows still catch them.
 
+``range_enables_swapped`` was missed in the first clean-clone CI run of
+the drawn IP (commit a11b808), although ``model_settle_fast`` read 6.8 us
+to 8.1 us at three corners. At slow_cold the model bench stopped: the
+faulted circuit's supply current rang from 9.3 uA to 20.3 uA point to
+point after the fall to the slow range, an undamped trapezoidal ringing of
+the capacitance across the supply, which is wider than the band from
+which the fit reads the range state's recovery time. The fit now reads
+the mean current of each step between time points, which is the step's
+exact charge and carries no such ringing. On the sound circuit the
+recovery times moved by under 1 %, and the fault is caught at every
+corner (clean-clone CI run of commit 06d5554).
+
+The tables of the characterisation, the long records and the plots' titles
+said that only ota_core was extracted, because the scripts wrote that
+sentence as a fixed text. They now read the cells of every run from its
+``cells.spice`` (``scripts/run_cells.py``).
+
 8.5 Straps
 ----------
 
