@@ -619,8 +619,10 @@ the capacitance across the supply, which is wider than the band from
 which the fit reads the range state's recovery time. The fit now reads
 the mean current of each step between time points, which is the step's
 exact charge and carries no such ringing. On the sound circuit the
-recovery times moved by under 1 %, and the fault is caught at every
-corner (clean-clone CI run of commit 06d5554).
+recovery times moved by under 1 %, and the faulted model settles in
+5.04 us (fast_hot) to 10.7 us (slow_cold) against 5 us, so the fault is
+caught at every corner, with a thin margin at fast_hot (clean-clone CI run
+of commit 06d5554).
 
 The tables of the characterisation, the long records and the plots' titles
 said that only ota_core was extracted, because the scripts wrote that
