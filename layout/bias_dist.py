@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import kit
-from kit import (SHARED, SIDE, STRIP, Device, box, dummy, label, place_from,
+from kit import (SHARED, SIDE, STRIP, Device, box, dummy, place_from,
                  res_unit, row_width, tie, Tracks)
 
 
@@ -18,7 +18,7 @@ TOP = ["VSS", "VDD", "IREF", "FAST", "MID"]
 # the link carries no current, so its length matters little
 LINK_LENGTH = 2.0
 
-routing = Tracks()
+routing = Tracks(TOP, bottom=BOTTOM)
 
 
 # ----------------------------------------------------------------------------
@@ -143,23 +143,7 @@ def draw():
     box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
 
     routing.draw_tracks()
-    draw_trunks(well1 + 0.5)
-
-
-def draw_trunks(y_top):
-    """Bottom ports from y = 0, top ports up to y_top, the rest between
-    their own tracks."""
-    for net, ys in routing.trunk_y.items():
-        if not ys:
-            continue
-        x = routing.trunk_x[net]
-        lo = 0 if net in BOTTOM else min(ys) - 0.25
-        hi = y_top if net in TOP else max(ys) + 0.25
-        box("met3", x - 0.2, lo, x + 0.2, hi)
-        if net in BOTTOM:
-            label("met3", net, x, 0.3)
-        elif net in TOP:
-            label("met3", net, x, y_top - 0.3)
+    routing.draw_trunks(well1 + 0.5)
 
 
 def main():

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import kit
-from kit import (RES_PITCH, Device, box, dummy, label, mim, place_from,
+from kit import (RES_PITCH, Device, box, dummy, mim, place_from,
                  res_size, res_unit, row_width, square, tie, via_stack, Tracks)
 
 
@@ -18,7 +18,7 @@ PORTS = ["VSS", "VDD", "IREF"]
 STRIPS = 40
 STRIP_LENGTH = 13.695
 
-routing = Tracks()
+routing = Tracks(bottom=PORTS)
 
 
 # ----------------------------------------------------------------------------
@@ -158,14 +158,7 @@ def draw():
     box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
 
     routing.draw_tracks()
-    for net, ys in routing.trunk_y.items():
-        if not ys:
-            continue
-        x = routing.trunk_x[net]
-        lo = 0 if net in PORTS else min(ys) - 0.25
-        box("met3", x - 0.2, lo, x + 0.2, max(ys) + 0.25)
-        if net in PORTS:
-            label("met3", net, x, 0.3)
+    routing.draw_trunks()
 
 
 def main():

@@ -279,8 +279,9 @@ class Tracks:
     mirrored pairs nets whose tracks each reach across to the other's
     trunk, so both see the same length and crossings."""
 
-    def __init__(self, ports=(), mirrored=None):
+    def __init__(self, ports=(), mirrored=None, bottom=()):
         self.ports = set(ports)
+        self.bottom = set(bottom)
         self.mirrored = mirrored or {}
         self.trunk_x = {}
         self.trunk_y = {}
@@ -326,15 +327,20 @@ class Tracks:
         via_stack(self.trunk_x[net], y + 0.25)
         self.trunk_y[net].append(y + 0.25)
 
-    def draw_trunks(self, y_top):
-        """Trunks up to their last track; ports run on to y_top and are labelled."""
+    def draw_trunks(self, y_top=None):
+        """Trunks between their own tracks. Ports run on to y_top, and those
+        in bottom down to y = 0; each port is labelled at its bottom end if
+        it has one, else at its top."""
         for net, ys in self.trunk_y.items():
             if not ys:
                 continue
             x = self.trunk_x[net]
+            lo = 0 if net in self.bottom else min(ys) - 0.25
             hi = y_top if net in self.ports else max(ys) + 0.25
-            box("met3", x - 0.2, min(ys) - 0.25, x + 0.2, hi)
-            if net in self.ports:
+            box("met3", x - 0.2, lo, x + 0.2, hi)
+            if net in self.bottom:
+                label("met3", net, x, 0.3)
+            elif net in self.ports:
                 label("met3", net, x, y_top - 0.3)
 
 
