@@ -8,7 +8,7 @@ bias_dist bias lines in the slow, medium and fast decode
 
 Xref     vdd 0 iref bias_ref
 Vmeter   iref load dc 0
-Xdist    vdd 0 load fast mid vbp vbn vcp vcn enm enmb enf enfb bias_dist
+Xdist    vdd 0 load fast mid 0 vbp vbn vcp vcn enm enmb enf enfb ch chb bias_dist
 
 * supply ramp, then slow, medium and fast for 30 us each
 Vdd      vdd  0  pwl(0 0 10u {vdd})

@@ -10,7 +10,7 @@ bias_ref reference current after a supply ramp
 * generator units and their always-on switches.
 Xref     vdd 0 iref bias_ref
 Vmeter   iref load dc 0
-Xdist    vdd 0 load 0 0 vbp vbn vcp vcn enm enmb enf enfb bias_dist
+Xdist    vdd 0 load 0 0 0 vbp vbn vcp vcn enm enmb enf enfb ch chb bias_dist
 Vdd      vdd 0 pwl(0 0 10u {vdd})
 
 .control

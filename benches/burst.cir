@@ -15,9 +15,10 @@
 Vdd      vdd      0  {vdd}
 Vref     refsrc   0  0.6
 Vmid     midsrc   0  0
+Vchop    chopsrc  0  0
 
-Xdut     vdd 0 inp ref out fast mid navy_slice
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
+Xdut     vdd 0 inp ref out fast mid chop navy_slice
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid chopsrc chop clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@
 
 * navy_slice as in its own netlist, except that INN is fed from FB through
 * a low-pass filter
-Xamp     vdd 0 inp inn out fast mid navy_amp
+Xamp     vdd 0 inp inn out fast mid chop navy_amp
 Xfb      out fb ref 0 fb_string
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
@@ -29,7 +29,8 @@ Vfast    fastsrc  0  {vdd*range}
 Vmid     midsrc   0  {vdd*mid}
 Vclk     clksrc   0  {vdd}
 Vclkb    clkbsrc  0  0
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
+Vchop    chopsrc  0  0
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid chopsrc chop clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

@@ -10,11 +10,11 @@ ota_core open-loop DC gain, slow range
 
 * real bias, slow range
 Xref     vdd 0 iref bias_ref
-Xdist    vdd 0 iref 0 0 vbp vbn vcp vcn enm enmb enf enfb bias_dist
+Xdist    vdd 0 iref 0 0 0 vbp vbn vcp vcn enm enmb enf enfb ch chb bias_dist
 
 * Unity feedback from OUT to INN, broken by Tian's probe, so the DC loop
 * gain is the core's open-loop gain.
-Xcore    vdd 0 inp inn drive vbp vbn vcp vcn enm enmb enf enfb ota_core
+Xcore    vdd 0 inp inn drive vbp vbn vcp vcn enm enmb enf enfb ch chb ota_core
 Vprobe   drive    out  dc 0 ac 1
 Iprobe   0        out  dc 0 ac 0
 Rfb      out      inn  1k

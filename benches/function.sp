@@ -30,9 +30,10 @@ Vsensor  sensor   0  pwl(0 0.5375
 +                        1.6005m 0.5375 1.60051m 0.6    1.6505m 0.6    1.65051m 0.6625)
 Vclk     clksrc   0  pulse({vdd} 0 1.008m 5n 5n 2u 10u)
 Vclkb    clkbsrc  0  pulse(0 {vdd} 1.008m 5n 5n 2u 10u)
+Vchop    chopsrc  0  0
 
-Xdut     vdd 0 inp ref out fast mid navy_slice
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
+Xdut     vdd 0 inp ref out fast mid chop navy_slice
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid chopsrc chop clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@
 
 * navy_slice as in its own netlist, with the probe between the amplifier
 * output (drive) and everything it drives (out)
-Xamp     vdd 0 inp fb drive fast mid navy_amp
+Xamp     vdd 0 inp fb drive fast mid chop navy_amp
 Xfb      out fb ref 0 fb_string
 Cw_fb    fb   0 5f
 Cw_out   out  0 20f
@@ -28,7 +28,8 @@ Vfast    fastsrc  0  {vdd*range}
 Vmid     midsrc   0  {vdd*mid}
 Vclk     clksrc   0  {vdd}
 Vclkb    clkbsrc  0  0
-Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid clksrc clkbsrc out hold fixture
+Vchop    chopsrc  0  0
+Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid chopsrc chop clksrc clkbsrc out hold fixture
 
 .control
 set num_threads=1

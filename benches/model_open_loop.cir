@@ -13,6 +13,7 @@ Rfast    fastsrc  fast  1k
 Rmid     midsrc   mid   1k
 Vclk     clksrc   0  {vdd}
 Vclkb    clkbsrc  0  0
+Vchop    chopsrc  0  0
 Rclk     clksrc   clk   1k
 Rclkb    clkbsrc  clkb  1k
 
@@ -21,7 +22,7 @@ Rclkb    clkbsrc  clkb  1k
 * ----------------------------------------------------------------------------
 * INN follows FB at DC through the inductor and is AC-grounded by the
 * capacitor, so the string and the sampler load OUT as in closed loop.
-Xol      vdd 0 inp_ol inn_ol out_ol fast mid navy_amp
+Xol      vdd 0 inp_ol inn_ol out_ol fast mid chop navy_amp
 Vin      inp_ol   0  dc 0.6 ac 1
 Iout     0 out_ol    dc 0 ac 0
 Vload    out_ol   load_ol  0
@@ -38,14 +39,14 @@ Xsam_ol  load_ol hold_ol clk clkb vdd 0 adc_sampler
 * Closed loop, current into INN
 * ----------------------------------------------------------------------------
 Vdd_cl   vdd_cl   0  {vdd}
-Xcl      vdd_cl 0 inp_cl inn_cl out_cl fast_cl mid_cl navy_amp
+Xcl      vdd_cl 0 inp_cl inn_cl out_cl fast_cl mid_cl chop navy_amp
 Vcin     fb_cl    inn_cl  0
 Xfb_cl   out_cl   fb_cl  ref_cl  0  fb_string
 Cwfb_cl  fb_cl    0  5f
 Cwout_cl out_cl   0  20f
 Vsensor  sensor_cl 0  dc 0.6 ac 0
 Vref_cl  refsrc_cl 0  0.6
-Xfix_cl  vdd_cl 0 sensor_cl inp_cl refsrc_cl ref_cl fastsrc fast_cl midsrc mid_cl clksrc clkbsrc out_cl hold_cl fixture
+Xfix_cl  vdd_cl 0 sensor_cl inp_cl refsrc_cl ref_cl fastsrc fast_cl midsrc mid_cl chopsrc chop clksrc clkbsrc out_cl hold_cl fixture
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * bias_dist.spice    unit-density bias generators and range decode
 * ----------------------------------------------------------------------------
 
-.subckt bias_dist VDD VSS IREF FAST MID VBP VBN VCP VCN ENM ENMB ENF ENFB
+.subckt bias_dist VDD VSS IREF FAST MID CHOP VBP VBN VCP VCN ENM ENMB ENF ENFB CH CHB
 
 * ----------------------------------------------------------------------------
 * Range decode
@@ -24,6 +24,17 @@ xnormfp   norm   FAST   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 xnormmp   ENMB   MID    norm   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97
 xbufmn    ENM    ENMB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbufmp    ENM    ENMB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Chopper phases
+* ----------------------------------------------------------------------------
+* CHB falls before CH rises when CHOP rises, and the other way round, one
+* gate delay apart. Only the flip's transient sees the overlap.
+
+xchinvn   CHB    CHOP   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchinvp   CHB    CHOP   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xchbufn   CH     CHB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchbufp   CH     CHB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * VBN from the reference current

@@ -2,7 +2,7 @@
 * fc_stage.spice    folded-cascode first stage in eight unit slices
 * ----------------------------------------------------------------------------
 
-.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN ENM ENMB ENF ENFB TAIL_UNIT
+.subckt fc_stage VDD VSS INP INN OUT1 VBP VBN VCP VCN ENM ENMB ENF ENFB CH CHB TAIL_UNIT
 
 * Every unit keeps its gate on its bias line in every range and is switched
 * by a series device at its drain, stacked on the unit's diffusion (name
@@ -17,6 +17,38 @@
 * length leak enough at ff and 85 C to cost the slow range 0.1 % of gain.
 * The sink switches stay minimum, because their channels load FOLDP and
 * FOLDN and 0.5 um cost the fast range 2.4 deg of margin.
+
+* ----------------------------------------------------------------------------
+* Choppers
+* ----------------------------------------------------------------------------
+* CHOP flips between conversions and the chip averages each pair of samples,
+* so every offset source of the stage changes sign while the signal keeps
+* its own. CH and CHB come from bias_dist; CHOP low is the straight state.
+
+* pair gates, NMOS alone: no DC current flows, and 0.96 V of drive is left
+* at slow_cold with INP at 0.6625 V
+xchgpp    GTP    CHB    INP    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchgnn    GTN    CHB    INN    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchgpn    GTP    CH     INN    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchgnp    GTN    CH     INP    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pair drains and sink drains against the folding nodes. These switches sit
+* in series with current sources, so only their capacitance on FOLDP and
+* FOLDN counts, against the fast range's phase margin.
+xchdpp    FOLDP  CHB    DRP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchdnn    FOLDN  CHB    DRN    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchdpn    FOLDN  CH     DRP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchdnp    FOLDP  CH     DRN    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchspp    FOLDP  CHB    SKP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchsnn    FOLDN  CHB    SKN    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchspn    FOLDN  CH     SKP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchsnp    FOLDP  CH     SKN    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror drains against the PMOS cascodes' sources, PMOS near VDD
+xchmpp    MIRP   CH     MRP    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchmnn    MIRN   CH     MRN    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchmpn    MIRN   CHB    MRP    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchmnp    MIRP   CHB    MRN    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Tail slices
@@ -64,38 +96,38 @@ xtail7b_sw  TAIL   ENFB   t7b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 
 * short and wide for headroom at ss and 0 C, n-well on the tail. Each group
 * of 30/0.25 is four fingers of 7.5 um, all in the widest model bin as the
 * single device was, drawn S D S D S
-xinp0a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp0b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp0c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp0d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp1a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp1b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp1c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp1d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp2a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp2b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp2c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp2d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp3a    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp3b    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp3c    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinp3d    FOLDP  INP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn0a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn0b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn0c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn0d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn1a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn1b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn1c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn1d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn2a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn2b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn2c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn2d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn3a    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn3b    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn3c    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
-xinn3d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 
 * ----------------------------------------------------------------------------
 * Sink slices
@@ -103,69 +135,69 @@ xinn3d    FOLDN  INN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09
 
 * two NMOS units a slice, large gate area for low 1/f noise
 xsinkp0a    sp0a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp0a_sw FOLDP  VDD    sp0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp0a_sw SKP    VDD    sp0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp0b    sp0b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp0b_sw FOLDP  VDD    sp0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp0b_sw SKP    VDD    sp0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp1a    sp1a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp1a_sw FOLDP  ENM    sp1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp1a_sw SKP    ENM    sp1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp1b    sp1b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp1b_sw FOLDP  ENM    sp1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp1b_sw SKP    ENM    sp1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp2a    sp2a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp2a_sw FOLDP  ENM    sp2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp2a_sw SKP    ENM    sp2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp2b    sp2b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp2b_sw FOLDP  ENM    sp2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp2b_sw SKP    ENM    sp2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp3a    sp3a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp3a_sw FOLDP  ENM    sp3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp3a_sw SKP    ENM    sp3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp3b    sp3b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp3b_sw FOLDP  ENM    sp3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp3b_sw SKP    ENM    sp3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp4a    sp4a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp4a_sw FOLDP  ENF    sp4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp4a_sw SKP    ENF    sp4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp4b    sp4b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp4b_sw FOLDP  ENF    sp4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp4b_sw SKP    ENF    sp4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp5a    sp5a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp5a_sw FOLDP  ENF    sp5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp5a_sw SKP    ENF    sp5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp5b    sp5b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp5b_sw FOLDP  ENF    sp5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp5b_sw SKP    ENF    sp5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp6a    sp6a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp6a_sw FOLDP  ENF    sp6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp6a_sw SKP    ENF    sp6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp6b    sp6b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp6b_sw FOLDP  ENF    sp6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp6b_sw SKP    ENF    sp6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp7a    sp7a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp7a_sw FOLDP  ENF    sp7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp7a_sw SKP    ENF    sp7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkp7b    sp7b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkp7b_sw FOLDP  ENF    sp7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkp7b_sw SKP    ENF    sp7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn0a    sn0a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn0a_sw FOLDN  VDD    sn0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn0a_sw SKN    VDD    sn0a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn0b    sn0b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn0b_sw FOLDN  VDD    sn0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn0b_sw SKN    VDD    sn0b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn1a    sn1a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn1a_sw FOLDN  ENM    sn1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn1a_sw SKN    ENM    sn1a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn1b    sn1b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn1b_sw FOLDN  ENM    sn1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn1b_sw SKN    ENM    sn1b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn2a    sn2a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn2a_sw FOLDN  ENM    sn2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn2a_sw SKN    ENM    sn2a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn2b    sn2b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn2b_sw FOLDN  ENM    sn2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn2b_sw SKN    ENM    sn2b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn3a    sn3a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn3a_sw FOLDN  ENM    sn3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn3a_sw SKN    ENM    sn3a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn3b    sn3b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn3b_sw FOLDN  ENM    sn3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn3b_sw SKN    ENM    sn3b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn4a    sn4a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn4a_sw FOLDN  ENF    sn4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn4a_sw SKN    ENF    sn4a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn4b    sn4b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn4b_sw FOLDN  ENF    sn4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn4b_sw SKN    ENF    sn4b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn5a    sn5a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn5a_sw FOLDN  ENF    sn5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn5a_sw SKN    ENF    sn5a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn5b    sn5b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn5b_sw FOLDN  ENF    sn5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn5b_sw SKN    ENF    sn5b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn6a    sn6a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn6a_sw FOLDN  ENF    sn6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn6a_sw SKN    ENF    sn6a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn6b    sn6b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn6b_sw FOLDN  ENF    sn6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn6b_sw SKN    ENF    sn6b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn7a    sn7a   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn7a_sw FOLDN  ENF    sn7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn7a_sw SKN    ENF    sn7a   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 xsinkn7b    sn7b   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xsinkn7b_sw FOLDN  ENF    sn7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsinkn7b_sw SKN    ENF    sn7b   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * ----------------------------------------------------------------------------
 * Shared cascodes
@@ -184,36 +216,36 @@ xcaspn    MIRD   VCP    MIRN   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as
 * one unit a slice, long for low 1/f noise, short enough to keep the
 * mirror pole above the fast-range crossover
 xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp0_sw   MIRP   VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp0_sw   MRP    VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp1_sw   MIRP   ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp1_sw   MRP    ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp2_sw   MIRP   ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp2_sw   MRP    ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp3_sw   MIRP   ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp3_sw   MRP    ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp4_sw   MIRP   ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp4_sw   MRP    ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp5_sw   MIRP   ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp5_sw   MRP    ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp6_sw   MIRP   ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp6_sw   MRP    ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp7_sw   MIRP   ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirp7_sw   MRP    ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn0_sw   MIRN   VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn0_sw   MRN    VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn1_sw   MIRN   ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn1_sw   MRN    ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn2_sw   MIRN   ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn2_sw   MRN    ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn3_sw   MIRN   ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn3_sw   MRN    ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn4_sw   MIRN   ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn4_sw   MRN    ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn5_sw   MIRN   ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn5_sw   MRN    ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn6_sw   MIRN   ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn6_sw   MRN    ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn7_sw   MIRN   ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+xmirn7_sw   MRN    ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
 
 .ends fc_stage

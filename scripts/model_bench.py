@@ -121,7 +121,7 @@ def model_text(params):
     """navy_amp as the compiled model with the given parameters."""
     values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
     return "\n".join([
-        ".subckt navy_amp VDD VSS INP INN OUT FAST MID",
+        ".subckt navy_amp VDD VSS INP INN OUT FAST MID CHOP",
         "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit",
         ".ends navy_amp",
         f".model navy_amp_fit navy_amp {values}",

@@ -300,7 +300,7 @@ def test_inline_fails_on_a_missing_file():
 
 def test_model_text_wires_mid_to_the_model():
     text = model_bench.model_text({"gm1_mid": 2e-5})
-    assert ".subckt navy_amp VDD VSS INP INN OUT FAST MID" in text
+    assert ".subckt navy_amp VDD VSS INP INN OUT FAST MID CHOP" in text
     assert "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit" in text
     assert "gm1_mid=2e-05" in text
 
