@@ -4,16 +4,22 @@
 # ----------------------------------------------------------------------------
 
 import kit
-from kit import (SHARED, SIDE, STRIP, Device, box, dummy, place_from,
-                 res_unit, row_width, tie, Tracks)
+from kit import (SHARED, SIDE, STRIP, Device, box, dummy, label, place_from,
+                 res_unit, row_width, square, tie, Tracks)
 
 
-# The lines leave on the bottom edge at the x of ota_core's left trunks, so
-# each strap is one straight metal-3 segment, and x = 8.2 to 9.2 stays free
-# of metal 3 for INP. IREF, VSS and VDD reach the top edge at the x of
-# bias_ref's ports, FAST and MID at the right end, clear of bias_ref.
-BOTTOM = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP"]
-TOP = ["VSS", "VDD", "IREF", "FAST", "MID"]
+# The lines and the chopper phases leave on the bottom edge at the x of
+# ota_core's left trunks, so each strap is one straight metal-3 segment.
+# VSS, VDD and IREF reach the top edge at the x of bias_ref's ports, and
+# FAST, MID and CHOP at the right end, clear of bias_ref.
+BOTTOM = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP",
+          "CH", "CHB"]
+TOP = ["VSS", "VDD", "FAST", "MID", "CHOP"]
+
+# bias_ref takes IREF at the x of CHB's trunk, so IREF runs one pitch to
+# the right and steps back over the top rail, above CHB's last track.
+IREF_X = 10.3
+IREF_TOP_X = 9.5
 
 # the link carries no current, so its length matters little
 LINK_LENGTH = 2.0
@@ -56,7 +62,8 @@ def nmos_decode():
         return Device(name, "n", 0.42, 0.15, 1, drain, gate, "VSS")
     return [gate("xinvfn", "ENFB", "FAST"), gate("xbuffn", "ENF", "ENFB"),
             gate("xnormfn", "ENMB", "FAST"), gate("xnormmn", "ENMB", "MID"),
-            gate("xbufmn", "ENM", "ENMB")]
+            gate("xbufmn", "ENM", "ENMB"),
+            gate("xchinvn", "CHB", "CHOP"), gate("xchbufn", "CH", "CHB")]
 
 
 class Stack(Device):
@@ -83,7 +90,9 @@ def pmos_decode():
     return [Device("xinvfp", "p", 0.84, 0.15, 1, "ENFB", "FAST", "VDD"),
             Device("xbuffp", "p", 0.84, 0.15, 1, "ENF", "ENFB", "VDD"),
             Stack(),
-            Device("xbufmp", "p", 0.84, 0.15, 1, "ENM", "ENMB", "VDD")]
+            Device("xbufmp", "p", 0.84, 0.15, 1, "ENM", "ENMB", "VDD"),
+            Device("xchinvp", "p", 0.84, 0.15, 1, "CHB", "CHOP", "VDD"),
+            Device("xchbufp", "p", 0.84, 0.15, 1, "CH", "CHB", "VDD")]
 
 
 # ----------------------------------------------------------------------------
@@ -114,20 +123,20 @@ def band(groups, y, net, rail):
 
 def draw():
     routing.trunks(BOTTOM, 0.7)
-    routing.trunks(["IREF"], 9.5)
+    routing.trunks(["IREF"], IREF_X)
 
     units_n, stack_n, decode_n = nmos_units(), nmos_stack(), nmos_decode()
     units_p, stack_p, decode_p = pmos_units(), pmos_stack(), pmos_decode()
-    x0 = 11.9
+    x0 = IREF_X + 2.4
     x_stack = x0 + max(row_width(units_n), row_width(units_p)) + 1.0
     x_decode = x_stack + max(row_width(stack_n), row_width(stack_p)) + 2.0
     x1 = x_decode + max(row_width(decode_n), row_width(decode_p)) + 0.3
-    routing.trunks(["FAST", "MID"], x1 + 1.2)
+    routing.trunks(["FAST", "MID", "CHOP"], x1 + 1.2)
 
     # NMOS: link, generator units, VCN stack, decode
     y = 0.5
     routing.rail("VSS", x0, x1, y)
-    draw_link(10.4, y + 2.0)
+    draw_link(IREF_X + 0.9, y + 2.0)
     groups = [(units_n, x0), (stack_n, x_stack), (decode_n, x_decode)]
     y = band(groups, y + 1.3, "VSS", y)
     routing.rail("VSS", x0, x1, y)
@@ -142,8 +151,16 @@ def draw():
     well1 = y + 0.8
     box("nwell", x0 - 0.8, well0, x1 + 0.8, well1)
 
+    # IREF over the top rail to bias_ref's port
+    y_step = y + 0.25
+    routing.tracks.append([y_step, "IREF", [IREF_TOP_X]])
+    square("via2", IREF_TOP_X, y_step, 0.2)
+    top = well1 + 0.5
+    box("met3", IREF_TOP_X - 0.2, y_step - 0.25, IREF_TOP_X + 0.2, top)
+    label("met3", "IREF", IREF_TOP_X, top - 0.3)
+
     routing.draw_tracks()
-    routing.draw_trunks(well1 + 0.5)
+    routing.draw_trunks(top)
 
 
 def main():
