@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "build" / "lef" / "navy_slice.lef"
 
 DIRECTIONS = {"VDD": "inout", "VSS": "inout", "INP": "input", "REF": "input",
-              "OUT": "output", "FAST": "input", "MID": "input"}
+              "OUT": "output", "FAST": "input", "MID": "input", "CHOP": "input"}
 
 
 def subckt_ports():

@@ -10,7 +10,7 @@ select top cell
 port makeall
 port VDD use power
 port VSS use ground
-foreach {pin direction} {VDD inout VSS inout INP input REF input OUT output FAST input MID input} {
+foreach {pin direction} {VDD inout VSS inout INP input REF input OUT output FAST input MID input CHOP input} {
     port $pin class $direction
 }
 

@@ -12,6 +12,7 @@ module navy_slice (
     input  wire REF,
     output wire OUT,
     input  wire FAST,
-    input  wire MID
+    input  wire MID,
+    input  wire CHOP
 );
 endmodule
