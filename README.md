@@ -71,6 +71,7 @@ The pins of `navy_slice` are listed in the table below.
 | OUT | output | 0.35 V to 0.85 V | to the ADC sampling switch and 2 pF |
 | FAST | input | CMOS, static | 1 selects the fast range (8 slices) |
 | MID | input | CMOS, static | with FAST = 0, 1 selects the medium range (4 slices); both low select the slow range (1 slice) |
+| CHOP | input | CMOS, changed between conversions | 0 selects the straight state and 1 the crossed one. The chip averages each pair of samples taken in the two states |
 
 ## 3 Results
 
@@ -229,7 +230,7 @@ labelled on metal at its edge, as listed in the table below.
 |---|---|---|
 | VDD, VSS, INP | metal 2 | left, in the channel |
 | OUT, REF | metal 2 | right, in the channel |
-| FAST, MID | metal 3 | top, beside bias_ref |
+| FAST, MID, CHOP | metal 3 | top, beside bias_ref |
 
 ![macro](doc/img/navy_slice.png)
 
