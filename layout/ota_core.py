@@ -4,20 +4,79 @@
 # ----------------------------------------------------------------------------
 
 import kit
-from kit import (PITCH, SIDE, Device, box, dummy, label, mim, nets_of,
+from kit import (PITCH, RISER, SIDE, Device, box, dummy, label, mim, nets_of,
                  place, row_width, square, tap_strip, Tracks)
 
 
-LEFT = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP", "INP"]
-RIGHT = ["INN", "FOLDP", "FOLDN", "TAIL", "MIRD", "RZG", "OUT1", "OUT"]
+LEFT = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP", "CH", "CHB", "INP"]
+RIGHT = ["INN", "TAIL", "MIRD", "RZG", "OUT1", "OUT"]
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN",
-         "ENM", "ENMB", "ENF", "ENFB"]
+         "ENM", "ENMB", "ENF", "ENFB", "CH", "CHB"]
 
-# INP and INN run as mirror images: each track reaches across to the
-# other's trunk, so both see the same length and the same crossings.
-MIRRORED = {"INP": "INN", "INN": "INP"}
+# The chopped nodes rise on metal-3 verticals inside the block, each P net
+# and its N net as mirror images about the pair's axis. The drains' and
+# sinks' verticals stand where their tracks already run, at these offsets,
+# so they add no metal 2. The gates' verticals stand just outside the
+# pair's well, and each gate track reaches across to the other's vertical,
+# so both see the same length and the same crossings.
+VERTICALS = {"DRP": 6.0, "SKP": 6.8}
+MIRRORED = {"GTP": "GTN", "GTN": "GTP"}
 
 routing = Tracks(PORTS, MIRRORED)
+
+
+# ----------------------------------------------------------------------------
+# Choppers
+# ----------------------------------------------------------------------------
+# drain, gate and source as in fc_stage; the gate switches are NMOS of
+# 1/0.15, the others 2/0.15
+
+CHOPPER = {
+    "xchgpp": ("GTP",   "CHB", "INP"),
+    "xchgnn": ("GTN",   "CHB", "INN"),
+    "xchgpn": ("GTP",   "CH",  "INN"),
+    "xchgnp": ("GTN",   "CH",  "INP"),
+    "xchdpp": ("FOLDP", "CHB", "DRP"),
+    "xchdnn": ("FOLDN", "CHB", "DRN"),
+    "xchdpn": ("FOLDN", "CH",  "DRP"),
+    "xchdnp": ("FOLDP", "CH",  "DRN"),
+    "xchspp": ("FOLDP", "CHB", "SKP"),
+    "xchsnn": ("FOLDN", "CHB", "SKN"),
+    "xchspn": ("FOLDN", "CH",  "SKP"),
+    "xchsnp": ("FOLDP", "CH",  "SKN"),
+    "xchmpp": ("MIRP",  "CH",  "MRP"),
+    "xchmnn": ("MIRN",  "CH",  "MRN"),
+    "xchmpn": ("MIRN",  "CHB", "MRP"),
+    "xchmnp": ("MIRP",  "CHB", "MRN"),
+}
+
+
+class Switch(Device):
+    """A chopper switch. At W of 1 or 2 um the strips' li ends up to
+    0.015 um past the diffusion, 0.155 um from the gate pad, so the pad
+    moves out by 0.02 um."""
+
+    def draw(self, x0, y0, flip=False):
+        spacing = kit.PAD_TO_DIFF
+        kit.PAD_TO_DIFF = spacing + 0.02
+        try:
+            return super().draw(x0, y0, flip)
+        finally:
+            kit.PAD_TO_DIFF = spacing
+
+
+def switches(names, node_left=False):
+    """Chopper switches by name. The drain, the node that a chopper
+    serves, is the right strip, or with node_left the left one."""
+    row = []
+    for name in names:
+        drain, gate, source = CHOPPER[name]
+        kind = "p" if name.startswith("xchm") else "n"
+        w = 1 if name.startswith("xchg") else 2
+        if node_left:
+            drain, source = source, drain
+        row.append(Switch(name, kind, w, 0.15, 1, drain, gate, source))
+    return row
 
 
 # ----------------------------------------------------------------------------
@@ -38,7 +97,7 @@ def enable(kind, k):
 def sink_rows():
     def sink(side, k, unit):
         return Device("xsink%s%d%s" % (side, k, unit), "n", 3, 12, 1,
-                      "FOLD" + side.upper(), "VBN", "VSS", enable("n", k))
+                      "SK" + side.upper(), "VBN", "VSS", enable("n", k))
     edge = dummy("n", 3, 12, 1, "VSS", SIDE)
     lower, upper = [edge], [edge]
     for k in ORDER:
@@ -48,12 +107,18 @@ def sink_rows():
 
 
 def nmos_row():
+    # Each cascode's source is its left strip, so the four switches on
+    # FOLDP sit left of xcasnp with FOLDP on their right strip, and the
+    # four on FOLDN right of xcasnn with FOLDN on their left strip. The
+    # driver follows them, so OUT1 runs from xcasnp to Rz alone.
     return [
         Device("xrdrv", "n", 7, 0.5, 1, "RDRV", "RDRV", "VSS"),
         Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
-        Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
+        *switches(["xchsnp", "xchspp", "xchdnp", "xchdpp"]),
         Device("xcasnp", "n", 8, 0.5, 1, "OUT1", "VCN", "FOLDP"),
         Device("xcasnn", "n", 8, 0.5, 1, "MIRD", "VCN", "FOLDN"),
+        *switches(["xchdnn", "xchdpn", "xchsnn", "xchspn"], node_left=True),
+        Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
         # last in the row, so CZ to the Miller capacitor stays short
         Device("xrz", "n", 1.5, 0.5, 1, "OUT1", "RZG", "CZ"),
     ]
@@ -62,7 +127,7 @@ def nmos_row():
 def pair_rows():
     def group(side, index):
         return Device("xin%s%d" % (side, index), "p", 7.5, 0.25, 4,
-                      "FOLD" + side.upper(), "IN" + side.upper(), "TAIL")
+                      "DR" + side.upper(), "GT" + side.upper(), "TAIL")
     edge = dummy("p", 7.5, 0.25, 4, "TAIL")
     lower = [edge, group("p", 0), group("n", 0), group("n", 1), group("p", 1), edge]
     upper = [edge, group("n", 2), group("p", 2), group("p", 3), group("n", 3), edge]
@@ -98,20 +163,30 @@ def source_rows():
 def pmos_row():
     row = [dummy("p", 1.5, 6, 1, "VDD", SIDE)]
     for i, k in enumerate(ORDER):
-        pair = [("p", "MIRP"), ("n", "MIRN")]
+        pair = [("p", "MRP"), ("n", "MRN")]
         for side, drain in (pair if i % 2 == 0 else pair[::-1]):
             row.append(Device("xmir%s%d" % (side, k), "p", 1.5, 6, 1, drain,
                               "MIRD", "VDD", enable("p", k)))
     return row + [
         dummy("p", 1.5, 6, 1, "VDD"),
+        *switches(["xchmnp", "xchmpp"]),
         Device("xcaspp", "p", 8, 0.5, 1, "OUT1", "VCP", "MIRP"),
         Device("xcaspn", "p", 8, 0.5, 1, "MIRD", "VCP", "MIRN"),
+        *switches(["xchmnn", "xchmpn"], node_left=True),
     ]
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
+
+# Track order of the single rows, upwards. CH and CHB lie between quiet
+# nets, and OUT1 between VCN and RZG.
+NMOS_TRACKS = ["VSS", "CH", "CHB", "RDRV", "FOLDP", "FOLDN", "DRP", "DRN",
+               "SKP", "SKN", "VCN", "OUT1", "RZG", "MIRD", "OUT", "CZ"]
+PMOS_TRACKS = ["VDD", "MIRD", "ENFB", "MRP", "MRN", "VSS", "CH", "CHB",
+               "ENMB", "MIRP", "MIRN", "VCP", "OUT1"]
+
 
 def double_row(lower, upper, x_center, y):
     """Two half-rows facing each other across their two track zones."""
@@ -123,9 +198,46 @@ def double_row(lower, upper, x_center, y):
     return y_upper + max(d.height for d in upper)
 
 
-def single_row(devices, x_center, y):
-    pins = place(devices, x_center, y)
+def single_row(devices, x_center, y, order):
+    """A row with its zone above it, tracks in the given order upwards."""
+    pins = sorted(place(devices, x_center, y), key=lambda pin: order.index(pin[0]))
     return routing.zone(pins, y + max(d.height for d in devices) + 0.6, +1)
+
+
+def riser(x, y_pin, y_track):
+    lo, hi = sorted((y_pin, y_track))
+    box("met1", x - RISER / 2, lo - 0.17, x + RISER / 2, hi + 0.17)
+    square("via1", x, y_track, 0.15)
+
+
+def gate_row(x_center, y):
+    """The gate chopper in one row centred on the pair, above the VSS rail
+    at y; returns the y of its top track.
+
+    The row reads xchgpp xchgnp xchgpn xchgnn, so each switch faces its
+    mirror image across the pair's axis. CH and CHB run below the row,
+    away from the gate and input tracks above it. INP and INN share one
+    track between GTN and GTP, each from its own trunk to the middle, and
+    each is drawn as long as the other's mirror image."""
+    devices = switches(["xchgpp", "xchgnp", "xchgpn", "xchgnn"])
+    y_row = y + 2.7
+    y_top = y_row + max(d.height for d in devices)
+    level = {"CHB": y + 1.3, "CH": y + 2.1, "GTN": y_top + 0.6,
+             "INP": y_top + 0.6 + PITCH, "INN": y_top + 0.6 + PITCH,
+             "GTP": y_top + 0.6 + 2 * PITCH}
+    found = {net: [level[net], net, []] for net in level}
+    for net, x, y_pin in place(devices, x_center, y_row):
+        riser(x, y_pin, level[net])
+        found[net][2].append(x)
+
+    # INP and INN ends as mirror images about the middle
+    inp, inn = found["INP"][2], found["INN"][2]
+    reach = max(max(inp), 2 * x_center - min(inn))
+    inp.append(reach)
+    inn.append(2 * x_center - reach)
+
+    routing.tracks.extend(found.values())
+    return level["GTP"]
 
 
 def draw():
@@ -138,14 +250,20 @@ def draw():
     x1 = x0 + width + 1.2
     middle = (x0 + x1) / 2
     routing.trunks(RIGHT, x1 + 1.2)
+    verticals = dict(VERTICALS, GTP=row_width(pair[0]) / 2 + 2.8)
+    for net, offset in verticals.items():
+        routing.trunks([net, net[:-1] + "N"], middle - offset, 2 * offset)
 
     # NMOS: sinks, then cascodes, driver and Rz
     y = 0.5
     routing.rail("VSS", x0, x1, y)
     y = double_row(*sinks, middle, y + 1.3)
     routing.rail("VSS", x0, x1, y + 0.8)
-    y = single_row(nmos, middle, y + 2.1)
+    y = single_row(nmos, middle, y + 2.1, NMOS_TRACKS)
     routing.rail("VSS", x0, x1, y + 0.8)
+
+    # gate chopper on the same rail, below the pair
+    y = gate_row(middle, y + 0.8)
 
     # Input pair in its own well on TAIL, inside an n-tap ring. The two
     # half-rows sit back to back with their track zones outside the well,
@@ -154,7 +272,7 @@ def draw():
     lower, upper = pair
     half = row_width(lower) / 2 + 0.8
     left, right = middle - half, middle + half
-    top = y + 2.1 + (len(nets_of(lower)) - 1) * PITCH
+    top = y + len(nets_of(lower)) * PITCH
     ring0 = top + 0.6
     y_lower = ring0 + 1.3
     y_upper = y_lower + max(d.height for d in lower) + 1.0
@@ -173,7 +291,7 @@ def draw():
     well2 = y + 1.6
     y = well2 + 0.3
     routing.rail("VDD", x0, x1, y)
-    y = single_row(pmos, middle, y + 1.3) + 0.8
+    y = single_row(pmos, middle, y + 1.3, PMOS_TRACKS) + 0.8
     for rows in (sources, tails):
         routing.rail("VDD", x0, x1, y)
         y = double_row(*rows, middle, y + 1.3) + 0.8
@@ -203,6 +321,13 @@ def draw():
     label("diff", "TAIL_UNIT", *probe.shared)
 
     routing.draw_tracks()
+
+    # each pair of verticals spans one height
+    for net in verticals:
+        nets = (net, net[:-1] + "N")
+        span = routing.trunk_y[nets[0]] + routing.trunk_y[nets[1]]
+        for name in nets:
+            routing.trunk_y[name] = span
     routing.draw_trunks(well3 + 0.5)
 
 
