@@ -90,10 +90,10 @@ def riser(x, y_from, y_track):
 # ----------------------------------------------------------------------------
 # The core sits at the origin with the string beside it, mirrored so that
 # its OUT and FB ports face the core's INN and OUT trunks across the top
-# corner. bias_dist sits above the core with its lines on the core's
-# trunks, and bias_ref above bias_dist with IREF, VDD and VSS on its
-# trunks, so those straps are straight metal-3 segments. Everything else
-# meets in a channel of metal-2 tracks between the core and the bias
+# corner. bias_dist sits above the core with its lines and chopper phases
+# on the core's trunks, and bias_ref above bias_dist with IREF, VDD and VSS
+# on its trunks, so those straps are straight metal-3 segments. Everything
+# else meets in a channel of metal-2 tracks between the core and the bias
 # blocks, and leaves at the macro's edge.
 
 def draw():
@@ -112,8 +112,9 @@ def draw():
     right = string_box.right
     top = max(ref_box.top, dist_box.top)
 
-    # lines and enables, core up to bias_dist
-    for net in ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP"]:
+    # lines, enables and chopper phases, core up to bias_dist
+    for net in ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP",
+                "CH", "CHB"]:
         x, y = core_ports.high(net)
         aligned(net, x, dist_ports.low(net)[0])
         vertical(x, y, dist_ports.low(net)[1])
@@ -156,8 +157,8 @@ def draw():
     horizontal(track["REF"], x, right - 0.2)
     label("met2", "REF", right - 0.2, track["REF"])
 
-    # range pins straight up to the top edge
-    for net in ["FAST", "MID"]:
+    # range and chopper pins straight up to the top edge
+    for net in ["FAST", "MID", "CHOP"]:
         x, y = dist_ports.high(net)
         vertical(x, y, top - 0.25)
         label("met3", net, x, top - 0.3)
