@@ -245,7 +245,7 @@ The blocks and their matching are listed in the table below.
 
 | block | script | size | matching |
 |---|---|---|---|
-| ota_core | `ota_core.py` | 118.2 um by 128.9 um | section 4.3 |
+| ota_core | `ota_core.py` | 121.1 um by 142.0 um | section 4.3 |
 | fb_string | `fb_string.py` | 96.7 um by 122.8 um | 16 units of 150 kOhm in one row in the order A A A B B A A A A A A B B A A A, each folded into three strips of 105 um over a well of its own on its leg's far end (OUT or REF), one pitch for all, a dummy at each end; the four MIM units in one row (REF, OUT, REF, REF); a p-tap ring on VSS |
 | bias_ref | `bias_ref.py` | 60.3 um by 63.3 um | the 1 : 8 NMOS pair as a 3 by 3 array with the unit in the middle; the PMOS mirror devices side by side with a dummy at each end; R_S as 40 strips in one row with a dummy strip at each end; the start-up devices and their MIM apart |
 | bias_dist | `bias_dist.py` | 71.6 um by 46.9 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates apart; the lines leave on the bottom edge at the core's trunks |
@@ -273,34 +273,39 @@ of the string wired into the top leg) are both caught by LVS in that run.
 
 ### 4.3 ota_core
 
-The core (fc_stage and cs_stage with their slices, Rz replica and Cc) is a
-stack of rows. Every transistor has W along its row and one metal-1 riser
-for each terminal. Each slice unit and its drain switch share one
-diffusion: the unit's gate at the rail side, a bare shared strip, then the
-switch gate (0.15 um NMOS, 0.5 um PMOS), whose contact sits on the other
-side of the diffusion. The switch gates of slice 0 are tied on (VDD or
-VSS), and the others run on the enable tracks ENM, ENMB, ENF and ENFB.
-Each row has a zone of metal-2 tracks, one a net, which run to vertical
-metal-3 trunks at the left (supplies, bias and gate lines, INP) and at the
-right (INN, the folding nodes, TAIL, MIRD, RZG, OUT1, OUT). The rows are
-listed in the table below, from the bottom.
+The core (fc_stage and cs_stage with their slices, choppers, Rz replica
+and Cc) is a stack of rows. Every transistor has W along its row and one
+metal-1 riser for each terminal. Each slice unit and its drain switch
+share one diffusion: the unit's gate at the rail side, a bare shared
+strip, then the switch gate (0.15 um NMOS, 0.5 um PMOS), whose contact
+sits on the other side of the diffusion. The switch gates of slice 0 are
+tied on (VDD or VSS), and the others run on the enable tracks ENM, ENMB,
+ENF and ENFB. Each row has a zone of metal-2 tracks, one a net, which
+run to vertical metal-3 trunks at the left (supplies, bias lines,
+enables, CH, CHB and INP) and at the right (INN, TAIL, MIRD, RZG, OUT1,
+OUT). The chopped pairs GTP and GTN, DRP and DRN, and SKP and SKN rise
+instead on metal-3 verticals inside the block, each pair placed as mirror
+images about the input pair's axis. The rows are listed in the table
+below, from the bottom.
 
 | row | contents | matching |
 |---|---|---|
 | 1 | NMOS sinks, 32 of 3/12, two half-rows facing each other | P and N units of each slice cross-coupled between the half-rows, slice 0 near the middle, a dummy at each end |
-| 2 | NMOS cascodes, driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, Rz next to Cc |
-| 3 | input pair, 8 groups of 4 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
-| 4 | PMOS mirror, 16 of 1.5/6, PMOS cascodes | P and N units interleaved, a dummy at each end |
-| 5 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
-| 6 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| 2 | NMOS cascodes, the pair-drain and sink choppers (8 NMOS switches of 2/0.15), driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, the four switches on FOLDP at the left and the four on FOLDN at the right as mirror images, Rz next to Cc |
+| 3 | gate chopper, 4 NMOS switches of 1/0.15 | centred on the pair's axis in the order xchgpp xchgnp xchgpn xchgnn, each switch opposite its mirror image |
+| 4 | input pair, 8 groups of 4 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
+| 5 | PMOS mirror, 16 of 1.5/6, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
+| 6 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| 7 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | beside | Cc, one cap_mim_m3_1 of 18.5 um by 18.5 um, bottom plate on CZ | |
 
-INP and INN reach the pair by tracks of equal length that run from trunk
-to trunk as mirror images. Each NMOS row has p-taps on VSS above and below
-it, and the PMOS rows share one n-well with n-taps on VDD between rows.
-The drain of tail unit 0a is labelled TAIL_UNIT, its net name in the
-schematic, so that the gain benches read the unit's own Vsd on the
-schematic and on every extraction.
+INP and INN reach the gate chopper on one track, each from its own trunk
+to the middle and as long as the other's mirror image. FOLDP, FOLDN, MIRP
+and MIRN stay within the track zone of their cascodes' row. Each NMOS row
+has p-taps on VSS above and below it, and the PMOS rows share one n-well
+with n-taps on VDD between rows. The drain of tail unit 0a is labelled
+TAIL_UNIT, its net name in the schematic, so that the gain benches read
+the unit's own Vsd on the schematic and on every extraction.
 
 ![ota_core](doc/img/ota_core.png)
 
