@@ -100,7 +100,7 @@ xrzrep    RZG    RZG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as
 * the output pole
 xrz       OUT1   RZG    CZ     VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Miller capacitor, about 0.7 pF
-xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* Miller capacitor, about 1 pF, sized with the wider input pair
+xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 .ends cs_stage

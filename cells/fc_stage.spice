@@ -94,40 +94,104 @@ xtail7b_sw  TAIL   ENFB   t7b    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 
 * ----------------------------------------------------------------------------
 
 * short and wide for headroom at ss and 0 C, n-well on the tail. Each group
-* of 30/0.25 is four fingers of 7.5 um, all in the widest model bin as the
-* single device was, drawn S D S D S
+* of 90/0.25 is twelve fingers of 7.5 um, all in the widest model bin. The
+* width is three times the first cut's, for the offset of each CHOP state.
 xinp0a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp0b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp0c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp0d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0e    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0f    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0g    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0h    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0i    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0j    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0k    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp0l    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp1a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp1b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp1c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp1d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1e    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1f    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1g    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1h    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1i    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1j    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1k    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp1l    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp2a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp2b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp2c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp2d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2e    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2f    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2g    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2h    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2i    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2j    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2k    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp2l    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp3a    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp3b    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp3c    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinp3d    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3e    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3f    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3g    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3h    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3i    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3j    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3k    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinp3l    DRP    GTP    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn0a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn0b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn0c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn0d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0e    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0f    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0g    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0h    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0i    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0j    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0k    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn0l    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn1a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn1b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn1c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn1d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1e    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1f    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1g    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1h    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1i    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1j    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1k    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn1l    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn2a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn2b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn2c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn2d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2e    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2f    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2g    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2h    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2i    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2j    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2k    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn2l    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn3a    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn3b    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn3c    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 xinn3d    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3e    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3f    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3g    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3h    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3i    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3j    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3k    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
+xinn3l    DRN    GTN    TAIL   TAIL sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=1.09 as=1.09 pd=7.79 ps=7.79
 
 * ----------------------------------------------------------------------------
 * Sink slices
@@ -213,39 +277,40 @@ xcaspn    MIRD   VCP    MIRN   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as
 * Mirror slices
 * ----------------------------------------------------------------------------
 
-* one unit a slice, long for low 1/f noise, short enough to keep the
-* mirror pole above the fast-range crossover
-xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp0_sw   MRP    VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp1_sw   MRP    ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp2_sw   MRP    ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp3_sw   MRP    ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp4_sw   MRP    ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp5_sw   MRP    ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp6_sw   MRP    ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirp7_sw   MRP    ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn0_sw   MRN    VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn1_sw   MRN    ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn2_sw   MRN    ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn3_sw   MRN    ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn4_sw   MRN    ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn5_sw   MRN    ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn6_sw   MRN    ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
-xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.217 as=0.435 pd=1.79 ps=3.58
-xmirn7_sw   MRN    ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.217 pd=3.58 ps=1.79
+* one unit a slice, long and narrow: twice the first cut's length at two
+* thirds of its width halves the unit's share of the offset, while the
+* mirror pole falls less than it would at the first cut's width
+xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp0_sw   MRP    VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp1_sw   MRP    ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp2_sw   MRP    ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp3_sw   MRP    ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp4_sw   MRP    ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp5_sw   MRP    ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp6_sw   MRP    ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirp7_sw   MRP    ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn0_sw   MRN    VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn1_sw   MRN    ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn2_sw   MRN    ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn3_sw   MRN    ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn4_sw   MRN    ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn5_sw   MRN    ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn6_sw   MRN    ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmirn7_sw   MRN    ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
 .ends fc_stage

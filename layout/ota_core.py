@@ -126,9 +126,9 @@ def nmos_row():
 
 def pair_rows():
     def group(side, index):
-        return Device("xin%s%d" % (side, index), "p", 7.5, 0.25, 4,
+        return Device("xin%s%d" % (side, index), "p", 7.5, 0.25, 12,
                       "DR" + side.upper(), "GT" + side.upper(), "TAIL")
-    edge = dummy("p", 7.5, 0.25, 4, "TAIL")
+    edge = dummy("p", 7.5, 0.25, 12, "TAIL")
     lower = [edge, group("p", 0), group("n", 0), group("n", 1), group("p", 1), edge]
     upper = [edge, group("n", 2), group("p", 2), group("p", 3), group("n", 3), edge]
     return lower, upper
@@ -161,14 +161,14 @@ def source_rows():
 
 
 def pmos_row():
-    row = [dummy("p", 1.5, 6, 1, "VDD", SIDE)]
+    row = [dummy("p", 1, 12, 1, "VDD", SIDE)]
     for i, k in enumerate(ORDER):
         pair = [("p", "MRP"), ("n", "MRN")]
         for side, drain in (pair if i % 2 == 0 else pair[::-1]):
-            row.append(Device("xmir%s%d" % (side, k), "p", 1.5, 6, 1, drain,
+            row.append(Device("xmir%s%d" % (side, k), "p", 1, 12, 1, drain,
                               "MIRD", "VDD", enable("p", k)))
     return row + [
-        dummy("p", 1.5, 6, 1, "VDD"),
+        dummy("p", 1, 12, 1, "VDD"),
         *switches(["xchmnp", "xchmpp"]),
         Device("xcaspp", "p", 8, 0.5, 1, "OUT1", "VCP", "MIRP"),
         Device("xcaspn", "p", 8, 0.5, 1, "MIRD", "VCP", "MIRN"),
@@ -302,7 +302,7 @@ def draw():
     # Miller capacitor beside the arrays, bottom plate on CZ, top on OUT
     y_cz = next(t[0] for t in routing.tracks if t[1] == "CZ")
     x_cc = trunk_x[RIGHT[-1]] + 2.6
-    side = 18.5
+    side = 22.5
     mim(x_cc, y_cz - 2.0, side)
     box("met3", x_cc - 1.0, y_cz - 0.25, x_cc, y_cz + 0.25)
     square("via2", x_cc - 0.7, y_cz, 0.2)
