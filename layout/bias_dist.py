@@ -12,12 +12,12 @@ from kit import (SHARED, SIDE, STRIP, Device, box, dummy, label, place_from,
 # ota_core's left trunks, so each strap is one straight metal-3 segment.
 # VSS, VDD and IREF reach the top edge at the x of bias_ref's ports, and
 # FAST, MID and CHOP at the right end, clear of bias_ref.
-BOTTOM = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP",
-          "CH", "CHB"]
+BOTTOM = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "CH", "CHB", "VBN", "VBP",
+          "VCN", "VCP"]
 TOP = ["VSS", "VDD", "FAST", "MID", "CHOP"]
 
-# bias_ref takes IREF at the x of CHB's trunk, so IREF runs one pitch to
-# the right and steps back over the top rail, above CHB's last track.
+# bias_ref takes IREF at the x of VCP's trunk, so IREF runs one pitch to
+# the right and steps back over the top rail, above VCP's last track.
 IREF_X = 10.3
 IREF_TOP_X = 9.5
 

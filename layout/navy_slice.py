@@ -113,8 +113,8 @@ def draw():
     top = max(ref_box.top, dist_box.top)
 
     # lines, enables and chopper phases, core up to bias_dist
-    for net in ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP",
-                "CH", "CHB"]:
+    for net in ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "CH", "CHB", "VBN", "VBP",
+                "VCN", "VCP"]:
         x, y = core_ports.high(net)
         aligned(net, x, dist_ports.low(net)[0])
         vertical(x, y, dist_ports.low(net)[1])

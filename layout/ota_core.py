@@ -8,7 +8,9 @@ from kit import (PITCH, RISER, SIDE, Device, box, dummy, label, mim, nets_of,
                  place, row_width, square, tap_strip, Tracks)
 
 
-LEFT = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "VBN", "VBP", "VCN", "VCP", "CH", "CHB", "INP"]
+# CH and CHB switch at every CHOP flip, so they run with the enables, and
+# INP's neighbour is the quiet VCP. Next to INP, CHB put 7.5 fF on it.
+LEFT = ["VSS", "VDD", "ENM", "ENMB", "ENF", "ENFB", "CH", "CHB", "VBN", "VBP", "VCN", "VCP", "INP"]
 RIGHT = ["INN", "TAIL", "MIRD", "RZG", "OUT1", "OUT"]
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "VCP", "VCN",
          "ENM", "ENMB", "ENF", "ENFB", "CH", "CHB"]
