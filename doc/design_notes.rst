@@ -454,6 +454,38 @@ the clean-clone CI run at commit 06d5554. The first stage is unchanged.
 Whether the netlist's new device order or the extracted bias blocks moved
 the figure was not traced.
 
+With the chopper in (section 9) the row takes the worse of the two CHOP
+states. On the schematic at commit b2b3b68, with the two-state offset
+bench of the commit after it, it read 8.07 mV (30 samples,
+sigma 2.44 mV in the straight state), and a fourth attempt reworked the
+first stage's areas and Cc together, so that the phase margin holds. Each
+step below was a scratch copy of that commit with ``signoff sim ...
+--schematic``: the offset at tt, ``loop_fast`` at fast_hot and
+``step_fast`` at slow_cold.
+
+4. Input pair twice as wide (eight fingers a group) and mirror units at
+   1.5/12: 5.30 mV with 30 samples, but the fast range's margin at
+   fast_hot fell from 69.8 deg to 60.3 deg. Apart, the pair cost 3.2 deg
+   and the mirror 5.7 deg. A Miller capacitor of 21 um square (0.88 pF
+   against 0.68 pF) brought it back to 68.7 deg with ``step_fast`` at
+   3.08 us. Mirror units at 1/12 instead of 1.5/12 halve the unit's share
+   of the offset as well, with less gate area on MIRD, and read 4.66 mV
+   with 300 samples. Twelve fingers a group and a Miller capacitor of
+   22.5 um square then gave 4.53 mV with 300 samples (mean -0.22 mV,
+   sigma 1.44 mV), 70.4 deg at fast_hot, 3.07 us at slow_cold, and 25.5
+   uVrms of noise at slow_hot (28.2 before). This last set was taken into
+   the design and the layout (ota_core 142 um tall instead of 129 um).
+
+On the four extracted blocks at commit 07113b9 the row reads 4.31 mV
+with the 30 samples of the sign-off (``signoff sim signoff/navy_slice.toml
+offset --corner tt``), and ``loop_fast`` gives 65.1 deg at fast_hot. The
+larger sample set puts the true 3 sigma at the limit, so the 30-sample
+figure meets it with little to spare. A third of the pair's width bought
+only 0.13 mV between the last two steps, so the pair no longer leads. The
+sinks run in moderate inversion at a gm/Id close to the pair's, and they
+are the likely next share. They were not enlarged, because their
+generators in bias_dist set their copy ratio and their headroom.
+
 7 Range changes and the medium range
 ====================================
 
@@ -652,3 +684,62 @@ the last time point of a record, where the trapezoidal integration of the
 supply's capacitance scatters it by about 2 uA. They now take its mean
 over the last microsecond (``measure.py``, ``SUPPLY_WINDOW``), which moved
 ``toggle_down_supply`` at slow_cold from 2.67 uA to 3.63 uA.
+
+9 Chopped first stage
+=====================
+
+Four choppers of four switches each flip the first stage's offset sources:
+at the input pair's gates (NMOS 1/0.15), at the pair's drains and at the
+sinks' drains against FOLDP and FOLDN (NMOS 2/0.15), and at the mirror's
+drains against MIRP and MIRN (PMOS 2/0.15). Two inverters in bias_dist
+make CH and CHB from the pin CHOP. The figures below come from ``signoff
+sim`` of single benches, on the schematic at commit b2b3b68 and on the
+four extracted blocks at commits 07113b9 and 5e38974, as each note says.
+
+9.1 Offset in the two states
+----------------------------
+
+On the schematic at commit b2b3b68, with the same offset bench as in
+section 6, the two states read sigma 2.44 mV and
+2.42 mV over 30 samples at tt, and half their sum sigma 0.074 mV, so the
+chopper leaves about 3 % of the offset. What stays is the part that no
+chopper reaches (the cascodes, divided by the pair's intrinsic gain, and
+the second stage, divided by the first stage's gain), and a systematic
+part that follows the different voltages of FOLDP and FOLDN. On the
+extraction at commit 07113b9, ``vos_chop_mv`` reads 0.175 mV against its
+0.5 mV.
+
+9.2 Level guard of the flip records
+-----------------------------------
+
+The first ``chop_slow`` run withheld the settling time of one of 10
+mismatch samples, because OUT ended 20.5 mV from REF + 4 (INP - REF). The
+die's own offset moves OUT by four times its value, so the 20 mV of the
+other records' level guard is too tight for a mismatch run. The flip
+records allow 50 mV, and a dead circuit still sits 250 mV off.
+
+9.3 The flip on a nominal die
+-----------------------------
+
+A nominal die has almost no offset to flip, but the switches' charge and
+the phases' coupling still move OUT at each flip. ``chop_slow`` at tt read
+0.87 us on the schematic and 3.21 us on the extraction with the fourth
+attempt's larger Cc. In that layout the CHB trunk ran next to INP and put
+7.5 fF on it, with nothing of the kind on INN. CH and CHB now run beside
+the enables, and INP's neighbour is the quiet VCP line again, as it was
+before the chopper. ``chop_fast`` at tt fell from 1.53 us to 0.98 us, and
+``chop_slow`` stayed at 3.23 us, so the rest of the slow range's step
+comes from the switches themselves (commit 5e38974). Both are far inside
+their 40 us and 5 us.
+
+9.4 Planted fault
+-----------------
+
+The planted fault ties the two phases of one chopper together. Tied in the
+mirror chopper, it starved the stage in 8 of 30 samples, the offset bench
+withheld its figure there, and a withheld figure is no catch. Tied in the
+sink chopper, every sample prints, and the offsets of the two states reach
+-150 mV and +290 mV on the schematic. ``chopper_phases_tied`` therefore
+gives the sink chopper's crossed switches the straight phase CHB in the
+schematic and the layout alike, and ``vos_chop_mv`` catches it.
+
