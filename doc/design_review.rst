@@ -319,3 +319,45 @@ the table below.
        their record, with their bounds unchanged.
      - the supply rows of ``ramp``, ``toggle`` and ``toggle_ranges``, and
        the tests of ``measure.py settle``
+
+6 Review of the plan for the chopped first stage
+================================================
+
+The plan for the chopper was checked case by case against the landed
+netlists, with the offset of each CHOP state worked through from the
+figures of the offset row. The findings that this work covers are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - The first form of the plan took the offset figure as half the sum
+       of the two CHOP states. The cancellation needs the chip to average
+       each pair of samples, outside the IP, and in either state OUT still
+       carries the whole offset, so the specification's row would read met
+       with the IP's offset unchanged.
+     - serious
+     - ``vos_mv`` stays the offset that the IP delivers, the worse of the
+       two states. The chopped residual is the own row ``vos_chop_mv``
+       (0.5 mV at 3 sigma, slow range). The per-state offset was reworked
+       with the first stage's areas and Cc together (design notes,
+       section 6, attempt 4).
+     - the offset stretch row (``offset.vos_mv``), ``vos_chop_mv`` on 30
+       samples at tt, and the planted fault ``chopper_phases_tied``, which
+       ``vos_chop_mv`` catches
+   * - R16e
+     - A nominal die has almost no offset to flip, so a settling row
+       after a CHOP flip would pass without a step to settle.
+     - minor
+     - The flip rows also run on 10 mismatch samples at tt, where the flip
+       moves OUT by eight times the die's chopped offset.
+     - ``chop_settle_slow_mismatch`` and ``chop_settle_fast_mismatch``,
+       beside ``chop_settle_slow`` and ``chop_settle_fast`` at every
+       corner
