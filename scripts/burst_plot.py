@@ -15,7 +15,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import burst  # noqa: E402
+import burst_figures  # noqa: E402
+import burst_plan  # noqa: E402
 
 
 def main(argv=None):
@@ -25,8 +26,8 @@ def main(argv=None):
     parser.add_argument("--title", default="ADC burst, fast range, Verilog-A model")
     args = parser.parse_args(argv)
     try:
-        error = burst.read_samples(args.samples, "error_mv")
-    except burst.BurstError as error_text:
+        error = burst_figures.read_samples(args.samples, "error_mv")
+    except burst_plan.BurstError as error_text:
         print(f"burst_plot.py: {error_text}", file=sys.stderr)
         return 1
 
