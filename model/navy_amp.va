@@ -11,10 +11,10 @@
 // a value in the present range, from its three parameters
 `define mix(slow, mid, fast) (wslow * (slow) + wmid * (mid) + wfast * (fast))
 
-module navy_amp(vdd, vss, inp, inn, out, fast, mid);
+module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
-    inout vdd, vss, inp, inn, out, fast, mid;
-    electrical vdd, vss, inp, inn, out, fast, mid;
+    inout vdd, vss, inp, inn, out, fast, mid, chop;
+    electrical vdd, vss, inp, inn, out, fast, mid, chop;
     electrical fold, mirror, x, cz, lag, fstate, mstate;
 
     // ------------------------------------------------------------------------
@@ -38,6 +38,14 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid);
     parameter real tmir_slow    = 300.0e-9 from (0:inf);    // mirror pole time constant
     parameter real tmir_mid     = 70.0e-9  from (0:inf);
     parameter real tmir_fast    = 30.0e-9  from (0:inf);
+
+    // input offset
+    parameter real vos_slow     = 0.0      from (-inf:inf); // part that CHOP flips, with CHOP low
+    parameter real vos_mid      = 0.0      from (-inf:inf);
+    parameter real vos_fast     = 0.0      from (-inf:inf);
+    parameter real vres_slow    = 0.0      from (-inf:inf); // part that CHOP leaves
+    parameter real vres_mid     = 0.0      from (-inf:inf);
+    parameter real vres_fast    = 0.0      from (-inf:inf);
 
     // X cannot leave OUT1's range
     parameter real xlow_slow    = 0.05     from (-inf:inf);
@@ -109,7 +117,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid);
     parameter real trange       = 50.0e-9  from (0:inf);    // slices switching on or off
 
     real high_fast, high_mid, wslow, wmid, wfast;
-    real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh;
+    real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh, chop_sign, vos;
     real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
     real cin, cdiff, clag, tlag, en, fcorner, iq;
     real i1, idrv, rest;
@@ -153,9 +161,13 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid);
         fcorner = `mix(fcorner_slow, fcorner_mid, fcorner_fast);
         iq      = `mix(iq_slow, iq_mid, iq_fast);
 
+        // input offset, its chopped part flipped while CHOP is high
+        chop_sign = -tanh((V(chop, vss) - 0.5 * V(vdd, vss)) / 0.05);
+        vos = `mix(vres_slow, vres_mid, vres_fast) + chop_sign * `mix(vos_slow, vos_mid, vos_fast);
+
         // first stage, limited to its tail current and delayed by the
         // folding nodes; fold carries the current at 1 V per uA
-        i1 = i1max * tanh(gm1 * V(inp, inn) / i1max);
+        i1 = i1max * tanh(gm1 * (V(inp, inn) + vos) / i1max);
         I(fold, vss) <+ V(fold, vss) / 1.0e6 - i1;
         I(fold, vss) <+ ddt(tau1 * V(fold, vss) / 1.0e6);
 

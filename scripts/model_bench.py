@@ -122,7 +122,7 @@ def model_text(params):
     values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
     return "\n".join([
         ".subckt navy_amp VDD VSS INP INN OUT FAST MID CHOP",
-        "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit",
+        "Namp VDD VSS INP INN OUT FAST MID CHOP navy_amp_fit",
         ".ends navy_amp",
         f".model navy_amp_fit navy_amp {values}",
     ])
@@ -191,6 +191,11 @@ def toggle_job(view, amp_text=None):
             "navy_amp range toggle")
 
 
+def offset_job(view, amp_text=None):
+    return (f"{view}/offset", "benches/model_offset.cir", amp_text, None,
+            "navy_amp input offset in both CHOP states")
+
+
 def read_open_loop(folder):
     gain = measure.read_wrdata(folder / "gain.dat")
     zout = measure.read_wrdata(folder / "zout.dat")
@@ -237,6 +242,28 @@ def read_toggle(folder):
         "trange": model_fit.recovery_time(time, supply, down, stop),
         "excursion": model_fit.largest_excursion(time, hold, rest, middle, stop),
     }
+
+
+def read_offset(output):
+    """Input offset (V) of each range with CHOP low and high, from the
+    printed lines of the offset deck."""
+    offsets = {}
+    for speed in RANGES:
+        pair = []
+        for state in ("low", "high"):
+            name = f"offset_{speed}_{state}_mv"
+            match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+            if not match:
+                raise BenchError(f"'{name}' was not printed")
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise BenchError(f"'{name}' is not a number: {match.group(1)}")
+            if not math.isfinite(value):
+                raise BenchError(f"'{name}' is not finite")
+            pair.append(value * 1e-3)
+        offsets[speed] = tuple(pair)
+    return offsets
 
 
 def read_step(folder, speed):
@@ -311,7 +338,7 @@ def miller_capacitor(bench):
 def fit(bench, temperature, vdd):
     """Parameters of every range from the transistor records."""
     cc = miller_capacitor(bench)
-    records = bench.run_all(open_loop_jobs("transistors") + [toggle_job("transistors")]
+    records = bench.run_all(open_loop_jobs("transistors") + [toggle_job("transistors"), offset_job("transistors")]
                             + step_jobs("transistors"))
 
     params = dict(FIXED)
@@ -319,6 +346,15 @@ def fit(bench, temperature, vdd):
     toggle = read_toggle(records["transistors/toggle"][0])
     params["trange"] = max(toggle["trange"], MIN_TRANGE)
     report["transistors_toggle_excursion_mv"] = toggle["excursion"] * 1e3
+
+    # The unchopped part is kept however small, because it is what the
+    # average of a CHOP pair leaves.
+    offsets = read_offset(records["transistors/offset"][1])
+    for speed in RANGES:
+        low, high = offsets[speed]
+        params[f"vos_{speed}"], params[f"vres_{speed}"] = model_fit.chop_offsets(low, high)
+        report[f"transistors_offset_{speed}_low_mv"] = low * 1e3
+        report[f"transistors_offset_{speed}_high_mv"] = high * 1e3
 
     # supply current with no slice on, from the lowest and highest range
     # currents; a range's tail is a quarter of what its slices add to it
@@ -414,9 +450,10 @@ def main():
             f"{os.environ.get('SIGNOFF_CORNER', '?')}\n" + amp + "\n")
         (folder / "navy_amp_params.json").write_text(json.dumps(params, indent=2, sort_keys=True))
 
-        records = bench.run_all(step_jobs("model", amp) + [toggle_job("model", amp)])
+        records = bench.run_all(step_jobs("model", amp) + [toggle_job("model", amp), offset_job("model", amp)])
         model_steps = {speed: read_step(records[f"model/step_{speed}"][0], speed) for speed in RANGES}
         model_toggle = read_toggle(records["model/toggle"][0])
+        model_offsets = read_offset(records["model/offset"][1])
     except (BenchError, model_fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
@@ -432,6 +469,9 @@ def main():
         figures[f"peak_{speed}_v"] = model["peak_v"]
         figures[f"transistors_peak_{speed}_v"] = transistors["peak_v"]
     figures["toggle_excursion_mv"] = model_toggle["excursion"] * 1e3
+    for speed in RANGES:
+        figures[f"offset_{speed}_low_mv"] = model_offsets[speed][0] * 1e3
+        figures[f"offset_{speed}_high_mv"] = model_offsets[speed][1] * 1e3
     figures.update(report)
     for speed in RANGES:
         figures[f"gm1_{speed}_us"] = params[f"gm1_{speed}"] * 1e6
@@ -453,6 +493,8 @@ def main():
         figures[f"en_{speed}_nv"] = params[f"en_{speed}"] * 1e9
         figures[f"fcorner_{speed}_hz"] = params[f"fcorner_{speed}"]
         figures[f"iq_{speed}_ua"] = params[f"iq_{speed}"] * 1e6
+        figures[f"vos_{speed}_uv"] = params[f"vos_{speed}"] * 1e6
+        figures[f"vres_{speed}_uv"] = params[f"vres_{speed}"] * 1e6
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"model_bench.py: {name} is not finite", file=sys.stderr)

@@ -249,6 +249,23 @@ def fit_noise(frequency, density, lo=1.0, hi=1e5):
 
 
 # ----------------------------------------------------------------------------
+# Input offset
+# ----------------------------------------------------------------------------
+
+def chop_offsets(low, high):
+    """Chopped and unchopped parts of the input offset from its values with
+    CHOP low and high::
+
+        low  = unchopped + chopped
+        high = unchopped - chopped
+    """
+    for value in (low, high):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"offset {value!r} is not a finite number")
+    return (low - high) / 2, (low + high) / 2
+
+
+# ----------------------------------------------------------------------------
 # Large-signal step and range toggle
 # ----------------------------------------------------------------------------
 

@@ -73,8 +73,8 @@ def test_chunk_starts_after_the_previous_hold():
 
 def test_fit_noise_parameters():
     amp_text, noise = burst_run.read_fit(CASES / "burst_fit", "tt")
-    assert noise == pytest.approx({"en_slow": 1.66406975e-07, "en_fast": 6.97576089e-08,
-                                   "fcorner_slow": 1370.48317, "fcorner_fast": 2595.88123}, rel=1e-8)
+    assert noise == pytest.approx({"en_slow": 1.66580683e-07, "en_fast": 7.01239655e-08,
+                                   "fcorner_slow": 1367.37908, "fcorner_fast": 2565.75357}, rel=1e-8)
     assert ".subckt navy_amp" in amp_text
 
 

@@ -298,11 +298,66 @@ def test_inline_fails_on_a_missing_file():
         model_bench.inline("benches/no_such_bench.sp", None)
 
 
-def test_model_text_wires_mid_to_the_model():
+def test_model_text_wires_mid_and_chop_to_the_model():
     text = model_bench.model_text({"gm1_mid": 2e-5})
     assert ".subckt navy_amp VDD VSS INP INN OUT FAST MID CHOP" in text
-    assert "Namp VDD VSS INP INN OUT FAST MID navy_amp_fit" in text
+    assert "Namp VDD VSS INP INN OUT FAST MID CHOP navy_amp_fit" in text
     assert "gm1_mid=2e-05" in text
+
+
+# ----------------------------------------------------------------------------
+# Input offset
+# ----------------------------------------------------------------------------
+
+def test_chop_offsets_known_answer():
+    chopped, unchopped = model_fit.chop_offsets(1.3e-3, -0.9e-3)
+    assert chopped == pytest.approx(1.1e-3, rel=1e-12)
+    assert unchopped == pytest.approx(0.2e-3, rel=1e-12)
+
+
+def test_chop_offsets_with_the_states_swapped_flip_the_chopped_part_only():
+    chopped, unchopped = model_fit.chop_offsets(-0.9e-3, 1.3e-3)
+    assert chopped == pytest.approx(-1.1e-3, rel=1e-12)
+    assert unchopped == pytest.approx(0.2e-3, rel=1e-12)
+
+
+def test_chop_offsets_of_equal_states_are_unchopped():
+    assert model_fit.chop_offsets(-48e-6, -48e-6) == pytest.approx((0.0, -48e-6), abs=1e-15)
+
+
+@pytest.mark.parametrize("low, high", [(float("nan"), 1e-3), (1e-3, float("inf")), (None, 1e-3),
+                                       ("1e-3", 1e-3), (True, 0.0)])
+def test_chop_offsets_refuse_a_garbled_value(low, high):
+    with pytest.raises(FitError):
+        model_fit.chop_offsets(low, high)
+
+
+OFFSET_OUTPUT = """\
+Circuit: navy_amp input offset in both CHOP states
+offset_slow_low_mv = 1.3
+offset_slow_high_mv = -0.9
+offset_mid_low_mv = 0.25
+offset_mid_high_mv = 0.75
+offset_fast_low_mv = -2
+offset_fast_high_mv = -2
+"""
+
+
+def test_offset_deck_output_is_read_in_volts():
+    offsets = model_bench.read_offset(OFFSET_OUTPUT)
+    assert offsets["slow"] == pytest.approx((1.3e-3, -0.9e-3), rel=1e-12)
+    assert offsets["mid"] == pytest.approx((0.25e-3, 0.75e-3), rel=1e-12)
+    assert offsets["fast"] == pytest.approx((-2e-3, -2e-3), rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("offset_mid_high_mv = 0.75\n", ""),
+    ("offset_slow_low_mv = 1.3", "offset_slow_low_mv = 1.3.2"),
+    ("offset_fast_low_mv = -2", "offset_fast_low_mv = nan"),
+])
+def test_offset_deck_output_missing_or_garbled_fails(old, new):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_offset(OFFSET_OUTPUT.replace(old, new))
 
 
 # ----------------------------------------------------------------------------
