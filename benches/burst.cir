@@ -9,13 +9,12 @@
 .include benches/fixture.spice
 
 * The sensor level (sensor_level), its noise source Vnoise in series up to
-* SENSOR, FAST and both sampler clocks are PWL sources that scripts/burst.py
-* writes into the run folder and includes beside this deck, because their
-* levels and noise come from a seeded generator.
+* SENSOR, FAST, CHOP and both sampler clocks are PWL sources that the burst
+* scripts write into the run folder and include beside this deck, because
+* their levels and noise come from a seeded generator.
 Vdd      vdd      0  {vdd}
 Vref     refsrc   0  0.6
 Vmid     midsrc   0  0
-Vchop    chopsrc  0  0
 
 Xdut     vdd 0 inp ref out fast mid chop navy_slice
 Xfix     vdd 0 sensor inp refsrc ref fastsrc fast midsrc mid chopsrc chop clksrc clkbsrc out hold fixture

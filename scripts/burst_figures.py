@@ -65,6 +65,65 @@ def figure_block(prefix, figures, estimate=None):
 
 
 # ----------------------------------------------------------------------------
+# Chopped samples and their pair averages
+# ----------------------------------------------------------------------------
+
+def spread(values):
+    """Mean, standard deviation (n - 1) and the largest magnitude, with its
+    index and sign."""
+    worst = int(np.argmax(np.abs(values)))
+    return {"mean": float(np.mean(values)), "sigma": float(np.std(values, ddof=1)),
+            "worst": float(abs(values[worst])), "worst_signed": float(values[worst]), "worst_index": worst}
+
+
+def chop_figures(levels, held, chop):
+    """Input-referred errors, (HOLD - REF) / 4 - (INP - REF), in volts, of
+    single samples and of the average of each pair (samples 2k and 2k + 1,
+    one with CHOP low and one with CHOP high)."""
+    levels = np.asarray(levels, dtype=float)
+    held = np.asarray(held, dtype=float)
+    chop = np.asarray(chop)
+    if not levels.shape == held.shape == chop.shape or levels.ndim != 1:
+        raise BurstError("levels, held values and CHOP states must be equal in number")
+    if levels.size < 4 or levels.size % 2:
+        raise BurstError("a chopped record needs at least 2 whole pairs of samples")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(held))):
+        raise BurstError("a level or a held value is not finite")
+    if not np.all((chop == 0) | (chop == 1)):
+        raise BurstError("CHOP states must be 0 (low) or 1 (high)")
+    if np.any(chop[0::2] == chop[1::2]):
+        first = 2 * int(np.argmax(chop[0::2] == chop[1::2]))
+        raise BurstError(f"samples {first} and {first + 1} are taken in one CHOP state")
+
+    error = (held - expected(levels)) / GAIN
+    pairs = 0.5 * (error[0::2] + error[1::2])
+    single = spread(error)
+    pair = spread(pairs)
+    pair["worst_index"] *= 2
+    return {"error": error, "pairs": pairs, "single": single, "pair": pair,
+            "low_mean": float(np.mean(error[chop == 0])), "high_mean": float(np.mean(error[chop == 1]))}
+
+
+def chop_block(figures, estimate):
+    """Named figures of a chopped record, in mV at the input, beside the
+    modelled noise estimate at HOLD referred to the input."""
+    modelled, _ = estimate
+    if not modelled > 0:
+        raise BurstError("the modelled noise estimate is zero")
+    named = {}
+    for group in ("single", "pair"):
+        numbers = figures[group]
+        named[f"{group}_mean_mv"] = numbers["mean"] * 1e3
+        named[f"{group}_sigma_mv"] = numbers["sigma"] * 1e3
+        named[f"{group}_worst_mv"] = numbers["worst"] * 1e3
+        named[f"{group}_worst_sample"] = numbers["worst_index"]
+    named["chop_low_mean_mv"] = figures["low_mean"] * 1e3
+    named["chop_high_mean_mv"] = figures["high_mean"] * 1e3
+    named["noise_estimate_mv"] = modelled / GAIN * 1e3
+    return named
+
+
+# ----------------------------------------------------------------------------
 # Samples lost after the toggle
 # ----------------------------------------------------------------------------
 

@@ -23,6 +23,7 @@ DECK = {
     "fast":   "benches/burst_fast.sp",
     "slow":   "benches/burst_slow.sp",
     "toggle": "benches/burst_toggle.sp",
+    "chop":   "benches/burst_chop.sp",
 }
 PARAM_NAMES = ("en_slow", "en_fast", "fcorner_slow", "fcorner_fast")
 JOBS = int(os.environ.get("BURST_JOBS", "2"))
@@ -37,6 +38,23 @@ READ_TOLERANCE = 1e-9
 # Fitted model
 # ----------------------------------------------------------------------------
 
+def fit_params(folder):
+    """Every parameter that the model bench fitted, each a finite number."""
+    path = Path(folder) / "navy_amp_params.json"
+    try:
+        params = json.loads(path.read_text())
+    except OSError as error:
+        raise BurstError(f"{error.filename}: cannot read ({error.strerror}), so the model bench must run first")
+    except json.JSONDecodeError as error:
+        raise BurstError(f"{path}: not JSON ({error.msg})")
+    if not isinstance(params, dict):
+        raise BurstError(f"{path}: not a table of parameters")
+    for name, value in params.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BurstError(f"{path}: {name} is not a finite number")
+    return params
+
+
 def read_fit(folder, corner):
     """The model wrapper and parameters that the model bench wrote at the
     corner. The noise values of both must agree."""
@@ -45,13 +63,9 @@ def read_fit(folder, corner):
     params_path = folder / "navy_amp_params.json"
     try:
         amp_text = model_path.read_text()
-        params = json.loads(params_path.read_text())
     except OSError as error:
         raise BurstError(f"{error.filename}: cannot read ({error.strerror}), so the model bench must run first")
-    except json.JSONDecodeError as error:
-        raise BurstError(f"{params_path}: not JSON ({error.msg})")
-    if not isinstance(params, dict):
-        raise BurstError(f"{params_path}: not a table of parameters")
+    params = fit_params(folder)
 
     first = amp_text.splitlines()[0] if amp_text else ""
     match = re.search(r"at corner (\S+)", first)

@@ -164,3 +164,88 @@ def test_samples_file_round_trip(tmp_path):
         burst_figures.read_samples(path, "hold_v")
     with pytest.raises(BurstError):
         burst_figures.read_samples(tmp_path / "none.csv", "error_mv")
+
+
+# ----------------------------------------------------------------------------
+# Chopped samples and their pair averages
+# ----------------------------------------------------------------------------
+# Two levels, each held for a pair, the first sample of a pair with CHOP low.
+# The amplifier's offset is 2 mV that CHOP flips and 0.1 mV that it keeps.
+
+CHOP_LEVELS = np.array([0.55, 0.55, 0.65, 0.65, 0.58, 0.58])
+CHOP_STATES = np.array([0, 1, 0, 1, 0, 1])
+
+
+def chopped(flipped=2e-3, kept=0.1e-3, states=CHOP_STATES):
+    offset = kept + np.where(states == 0, flipped, -flipped)
+    return ideal(CHOP_LEVELS) + 4 * offset
+
+
+def test_chopped_pairs_keep_only_the_unchopped_offset():
+    figures = burst_figures.chop_figures(CHOP_LEVELS, chopped(), CHOP_STATES)
+    assert figures["error"] == pytest.approx([2.1e-3, -1.9e-3] * 3, rel=1e-9)
+    assert figures["pairs"] == pytest.approx([0.1e-3] * 3, rel=1e-9)
+    assert figures["single"]["mean"] == pytest.approx(0.1e-3, rel=1e-9)
+    assert figures["single"]["sigma"] == pytest.approx(2e-3 * math.sqrt(6 / 5), rel=1e-9)
+    assert figures["single"]["worst"] == pytest.approx(2.1e-3, rel=1e-9)
+    assert figures["single"]["worst_signed"] == pytest.approx(2.1e-3, rel=1e-9)
+    assert figures["pair"]["mean"] == pytest.approx(0.1e-3, rel=1e-9)
+    assert figures["pair"]["sigma"] == pytest.approx(0, abs=1e-12)
+    assert figures["low_mean"] == pytest.approx(2.1e-3, rel=1e-9)
+    assert figures["high_mean"] == pytest.approx(-1.9e-3, rel=1e-9)
+
+
+def test_chopped_offset_of_the_other_sign():
+    figures = burst_figures.chop_figures(CHOP_LEVELS, chopped(flipped=-2e-3, kept=-0.1e-3), CHOP_STATES)
+    assert figures["low_mean"] == pytest.approx(-2.1e-3, rel=1e-9)
+    assert figures["high_mean"] == pytest.approx(1.9e-3, rel=1e-9)
+    assert figures["pair"]["mean"] == pytest.approx(-0.1e-3, rel=1e-9)
+    assert figures["single"]["worst_signed"] == pytest.approx(-2.1e-3, rel=1e-9)
+
+
+def test_chopped_errors_are_referred_to_the_input():
+    held = ideal(CHOP_LEVELS) + 4e-3
+    figures = burst_figures.chop_figures(CHOP_LEVELS, held, CHOP_STATES)
+    assert figures["pair"]["mean"] == pytest.approx(1e-3, rel=1e-9)
+    assert figures["single"]["worst"] == pytest.approx(1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, index", [(3e-3, -1e-3, 0), (1e-3, -3e-3, 4)])
+def test_worst_pair_in_either_order(first, second, index):
+    held = ideal(CHOP_LEVELS)
+    held[0:2] += 4 * first
+    held[4:6] += 4 * second
+    figures = burst_figures.chop_figures(CHOP_LEVELS, held, CHOP_STATES)
+    assert figures["pair"]["worst"] == pytest.approx(3e-3, rel=1e-9)
+    assert figures["pair"]["worst_index"] == index
+    assert figures["single"]["worst_index"] == index
+
+
+def test_chop_block_names_the_figures_in_millivolts():
+    figures = burst_figures.chop_figures(CHOP_LEVELS, chopped(), CHOP_STATES)
+    named = burst_figures.chop_block(figures, (0.4e-3, 0.6e-3))
+    assert named["single_worst_mv"] == pytest.approx(2.1, rel=1e-9)
+    assert named["pair_mean_mv"] == pytest.approx(0.1, rel=1e-9)
+    assert named["chop_high_mean_mv"] == pytest.approx(-1.9, rel=1e-9)
+    assert named["noise_estimate_mv"] == pytest.approx(0.1, rel=1e-9)
+    with pytest.raises(BurstError):
+        burst_figures.chop_block(figures, (0.0, 0.6e-3))
+
+
+@pytest.mark.parametrize("garble", ["odd", "short", "same_state", "bad_state", "nan", "lengths"])
+def test_garbled_chopped_record_fails(garble):
+    levels, held, states = CHOP_LEVELS.copy(), chopped(), CHOP_STATES.copy()
+    if garble == "odd":
+        levels, held, states = levels[:5], held[:5], states[:5]
+    elif garble == "short":
+        levels, held, states = levels[:2], held[:2], states[:2]
+    elif garble == "same_state":
+        states[3] = 0
+    elif garble == "bad_state":
+        states[1] = 2
+    elif garble == "nan":
+        held[2] = np.nan
+    else:
+        held = held[:4]
+    with pytest.raises(BurstError):
+        burst_figures.chop_figures(levels, held, states)

@@ -67,3 +67,41 @@ def test_chunks_cover_the_record():
     for first, stop in bounds:
         assert len(set(plan.ranges[first:stop])) == 1
         assert stop - first <= max(burst_plan.CHUNK_AFTER_CHANGE, burst_plan.CHUNK[plan.ranges[first]])
+
+
+# ----------------------------------------------------------------------------
+# Chopped plan
+# ----------------------------------------------------------------------------
+
+def test_chop_plan_holds_each_level_for_a_pair():
+    plan = burst_plan.Plan("chop", 20, np.random.default_rng(1))
+    assert set(plan.ranges) == {"slow"}
+    assert np.all(np.diff(plan.hold_ns) == 80000)
+    assert np.array_equal(plan.levels[0::2], plan.levels[1::2])
+    assert not np.array_equal(plan.levels[0::2][:-1], plan.levels[0::2][1:])
+    assert list(plan.chop[:4]) == [0, 1, 0, 1]
+
+
+def test_chop_flips_between_conversions():
+    plan = burst_plan.Plan("chop", 6, np.random.default_rng(1))
+    times, values = burst_plan.chop_points(plan, 1.8)
+    assert np.interp(plan.read_ns, times, values) == pytest.approx([0, 1.8, 0, 1.8, 0, 1.8])
+    assert np.interp(plan.hold_ns, times, values) == pytest.approx([0, 1.8, 0, 1.8, 0, 1.8])
+
+    # each flip is in track, with the level's change and 7 us before the next hold
+    edges = times[1:][np.diff(values) != 0]
+    assert np.all(np.isin(edges, plan.change_ns + burst_plan.INPUT_EDGE_NS))
+    assert len(edges) == 5
+
+
+def test_unchopped_plans_hold_chop_low():
+    plan = burst_plan.Plan("slow", 6, np.random.default_rng(1))
+    times, values = burst_plan.chop_points(plan, 1.8)
+    assert list(values) == [0.0]
+    text = burst_plan.stimulus_text("test", 1, 1.8, burst_plan.sources_of(plan, 1.8))
+    assert "Vchop    chopsrc      0            dc 0" in text
+
+
+def test_chop_plan_needs_whole_pairs():
+    with pytest.raises(burst_plan.BurstError):
+        burst_plan.Plan("chop", 7, np.random.default_rng(1))

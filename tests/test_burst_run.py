@@ -88,7 +88,7 @@ def test_missing_fit_fails(tmp_path):
         burst_run.read_fit(tmp_path, "tt")
 
 
-@pytest.mark.parametrize("garble", ["truncated", "disagrees", "missing"])
+@pytest.mark.parametrize("garble", ["truncated", "disagrees", "missing", "not_a_number"])
 def test_garbled_fit_fails(tmp_path, garble):
     shutil.copytree(CASES / "burst_fit", tmp_path / "fit")
     params = tmp_path / "fit" / "navy_amp_params.json"
@@ -98,11 +98,20 @@ def test_garbled_fit_fails(tmp_path, garble):
         table = json.loads(params.read_text())
         if garble == "disagrees":
             table["en_fast"] = 2 * table["en_fast"]
-        else:
+        elif garble == "missing":
             del table["fcorner_slow"]
+        else:
+            table["vos_slow"] = "0.002"
         params.write_text(json.dumps(table))
     with pytest.raises(burst_run.BurstError):
         burst_run.read_fit(tmp_path / "fit", "tt")
+
+
+def test_every_fitted_parameter_is_read():
+    params = burst_run.fit_params(CASES / "burst_fit")
+    assert params["vos_slow"] == 0.0
+    assert params["vres_slow"] == pytest.approx(-48.7684e-6, rel=1e-6)
+    assert params["gm1_slow"] > 0
 
 
 
