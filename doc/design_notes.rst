@@ -367,6 +367,28 @@ from the transistors' by at most 2.4 % (fast), 8.1 % (slow, slow_cold) and
 6.0 % (medium, fast_hot) (``signoff sim signoff/navy_slice.toml model`` at
 each corner).
 
+3.7 Slow range at fast_hot on the schematic (model_slow, open)
+--------------------------------------------------------------
+
+With the pin CHOP the model was checked on the schematic, because the
+layouts did not yet hold the choppers (``signoff sim
+signoff/navy_slice.toml model --corner CORNER --schematic``). model_slow
+reads 0.89 % at tt and 5.7 % at slow_cold, but 21.2 % at fast_hot (model
+3.28 us, transistors 4.16 us). The same run gives 21.2 % at commit b2b3b68,
+before the model had the pin, and 20.2 % at commit 17f1d4b, before the
+choppers, so the row was already missed on the schematic and the offset
+did not move it. On the extracted core the row was met (section 3.6).
+
+The transistors overshoot to 1.003 V on the rising slow step, the model to
+0.953 V, and the larger overshoot rings back through the 0.5 mV band about
+0.9 us later. A rerun of both records with the inner nodes saved shows
+that OUT1 falls by 0.25 V, about as far as the model's X (0.26 V), but
+reaches its lowest level 1.2 us after the step and its rest level 1.9 us
+after it, against 1.0 us and 1.7 us for X. The lower clamp of X is not
+reached, so the peak search stops at its floor of -0.3 V without raising
+the peak. OUT1's slower recovery is not in the model, and the row stays
+unmet on the schematic at fast_hot until it is.
+
 4 Crossed corners
 =================
 
@@ -389,9 +411,9 @@ added.
 5 Long records
 ==============
 
-The bursts run on the model with ``make burst-fast``, ``make burst-slow``
-and ``make burst-toggle``, and the figures below come from those runs and
-from scratch runs of the same scripts.
+The bursts run on the model with ``make burst-fast``, ``make burst-slow``,
+``make burst-toggle`` and ``make burst-chop``, and the figures below come
+from those runs and from scratch runs of the same scripts.
 
 5.1 Quadratic run time of a long PWL source
 -------------------------------------------
@@ -412,6 +434,29 @@ its .noise estimate, because the closed-loop transfer to HOLD falls only as
 the gain-bandwidth over frequency and noise up to about 20 MHz reaches the
 sample. The step is now 10 ns in the fast range and 50 ns in the slow one,
 and the two agree within 3.2 %.
+
+5.3 No offset to flip on a nominal die
+--------------------------------------
+
+The model takes each range's input offset as a part that CHOP flips and a
+part that it keeps, fitted from operating points at INP = REF in both CHOP
+states. On a nominal die the chopped devices are equal, so at tt on the
+schematic both states read -48.8 uV (slow range) and the flipped part is
+zero. A chopped burst on that fit would show nothing. burst-chop therefore
+first runs the offset bench's 30 mismatch samples at the corner and carries
+the slow-range offset of the sample with the largest offset in either
+state. In the run below that is sample 20, with +6.792 mV with CHOP low and
+-6.784 mV with CHOP high.
+
+The burst was run once with ``make burst-chop CORNER=tt
+SIM_FLAGS=--schematic``, with every block a schematic. Referred to the
+input, single samples erred by -0.010 mV on average with a standard
+deviation of 6.784 mV and 7.125 mV at worst, and the averages of the 500
+pairs by -0.010 mV, 0.085 mV and 0.252 mV. The pairs' spread is that of
+the modelled noise, whose estimate from .noise is 0.108 mV at the input for
+a single sample. The noise source sits in series with the sensor, where
+CHOP does not flip it, so the pair averages keep the 1/f noise that the
+chopped first stage would cancel.
 
 6 Offset stretch row
 ====================
