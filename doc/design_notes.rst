@@ -448,15 +448,17 @@ the slow-range offset of the sample with the largest offset in either
 state. In the run below that is sample 20, with +6.792 mV with CHOP low and
 -6.784 mV with CHOP high.
 
-The burst was run once with ``make burst-chop CORNER=tt
-SIM_FLAGS=--schematic``, with every block a schematic. Referred to the
-input, single samples erred by -0.010 mV on average with a standard
-deviation of 6.784 mV and 7.125 mV at worst, and the averages of the 500
-pairs by -0.010 mV, 0.085 mV and 0.252 mV. The pairs' spread is that of
-the modelled noise, whose estimate from .noise is 0.108 mV at the input for
-a single sample. The noise source sits in series with the sensor, where
-CHOP does not flip it, so the pair averages keep the 1/f noise that the
-chopped first stage would cancel.
+The burst was run once at commit 601292d, with an offset bench that prints
+both CHOP states, by ``make burst-chop CORNER=tt SIM_FLAGS=--schematic``,
+with every block a schematic. Referred to the input, single samples erred
+by -0.010 mV on average with a standard deviation of 6.784 mV and 7.125 mV
+at worst, and the averages of the 500 pairs by -0.010 mV, 0.085 mV and
+0.252 mV. The estimate from .noise of a single sample's modelled noise is
+0.108 mV at the input, or 0.076 mV for the average of two uncorrelated
+samples, so the pair averages are set by the noise and not by the offset.
+The noise source sits in series with the sensor, where CHOP does not flip
+it, and the pair averages keep the 1/f noise that the chopped first stage
+would cancel.
 
 6 Offset stretch row
 ====================
