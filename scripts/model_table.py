@@ -44,6 +44,10 @@ ROWS = (
     ("en_{}_nv", "white input noise", "nV/sqrt(Hz)", "{:.1f}"),
     ("fcorner_{}_hz", "1/f corner", "Hz", "{:.0f}"),
     ("iq_{}_ua", "supply current", "uA", "{:.2f}"),
+    ("transistors_offset_{}_low_mv", "input offset, CHOP low, transistors", "mV", "{:.4f}"),
+    ("transistors_offset_{}_high_mv", "input offset, CHOP high, transistors", "mV", "{:.4f}"),
+    ("offset_{}_low_mv", "input offset, CHOP low, model", "mV", "{:.4f}"),
+    ("offset_{}_high_mv", "input offset, CHOP high, model", "mV", "{:.4f}"),
 )
 
 

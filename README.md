@@ -11,7 +11,9 @@ transconductance scales with the slices while the compensation and feedback
 capacitors stay fixed, so the phase margin and the operating points hold in
 every range. Every unit keeps its gate on its bias line and is switched by a
 series device at its drain, so the amplifier keeps running through a range
-change.
+change. Four choppers in the first stage, set by the pin CHOP, flip the
+sign of its offset between conversions, and the chip averages each pair of
+samples taken in the two states.
 
     OUT = REF + 4 (INP - REF),   REF = 0.6 V,   OUT from 0.35 V to 0.85 V
 
@@ -25,13 +27,14 @@ file in `cells/`.
                           |
       +-----------+  IREF  +--------------------------+   FAST, MID (static CMOS)
       | bias_ref  |------->| bias_dist                |<-----------------------
-      | beta mult.|        | unit generators, decode  |
-      +-----------+        +--------------------------+
-                              | VBP VBN VCP VCN ENM ENMB ENF ENFB
+      | beta mult.|        | unit generators, decode, |<----------------------- CHOP
+      +-----------+        | CHOP buffer              |
+                           +--------------------------+
+                              | VBP VBN VCP VCN ENM ENMB ENF ENFB CH CHB
                               v
              +-----------------------------------------------+
   INP ------>| ota_core                                       |
-             |  fc_stage: PMOS-input folded cascode           |
+             |  fc_stage: PMOS-input folded cascode, choppers |
   FB ------->|  cs_stage: NMOS driver, Cc with tracking Rz    |-----+----> OUT
              |  tail, sinks, mirror and source in 8 slices    |     |
              +-----------------------------------------------+     |
@@ -47,9 +50,9 @@ file in `cells/`.
 | cell | contents |
 |---|---|
 | `bias_ref` | beta-multiplier constant-gm reference (K = 8, res_high_po R_S), start-up latch, four PMOS copies of 250 nA |
-| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, and the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB) |
-| `fc_stage` | PMOS-input folded cascode, four finger groups a side, tail, sinks and mirror in 8 slices, each unit with a drain switch |
-| `cs_stage` | NMOS common-source driver, sliced PMOS source with drain switches, 0.7 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
+| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB), and two inverters that make the chopper phases CH and CHB from CHOP |
+| `fc_stage` | PMOS-input folded cascode, four finger groups of 90/0.25 a side, tail, sinks and mirror in 8 slices, each unit with a drain switch; four choppers of four switches at the pair's gates, the pair's drains, the sinks' drains and the mirror's drains |
+| `cs_stage` | NMOS common-source driver, sliced PMOS source with drain switches, 1.0 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
 | `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs, a p-tap ring on VSS |
 | `ota_core` | `fc_stage` and `cs_stage` |
 | `navy_amp` | bias_ref, bias_dist and ota_core, the amplifier that the model stands for |
@@ -223,7 +226,7 @@ above the core with its line stubs on the core's trunks, and bias_ref above
 bias_dist with IREF, VDD and VSS on its trunks. Those straps are straight
 metal-3 segments. The others meet in a channel of six metal-2 tracks
 between the core and the bias blocks, with VSS between FB and OUT. The
-macro is 218.6 um by 246.0 um (53788 um2). Its pins are
+macro is 222.6 um by 276.2 um (61489 um2). Its pins are
 labelled on metal at its edge, as listed in the table below.
 
 | pin | layer | edge |
@@ -246,10 +249,10 @@ The blocks and their matching are listed in the table below.
 
 | block | script | size | matching |
 |---|---|---|---|
-| ota_core | `ota_core.py` | 121.1 um by 142.0 um | section 4.3 |
+| ota_core | `ota_core.py` | 122.2 um by 156.6 um | section 4.3 |
 | fb_string | `fb_string.py` | 96.7 um by 122.8 um | 16 units of 150 kOhm in one row in the order A A A B B A A A A A A B B A A A, each folded into three strips of 105 um over a well of its own on its leg's far end (OUT or REF), one pitch for all, a dummy at each end; the four MIM units in one row (REF, OUT, REF, REF); a p-tap ring on VSS |
 | bias_ref | `bias_ref.py` | 60.3 um by 63.3 um | the 1 : 8 NMOS pair as a 3 by 3 array with the unit in the middle; the PMOS mirror devices side by side with a dummy at each end; R_S as 40 strips in one row with a dummy strip at each end; the start-up devices and their MIM apart |
-| bias_dist | `bias_dist.py` | 71.6 um by 46.9 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates apart; the lines leave on the bottom edge at the core's trunks |
+| bias_dist | `bias_dist.py` | 77.0 um by 49.3 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates and the CHOP buffer apart; the lines and phases leave on the bottom edge at the core's trunks |
 
 Each block has its own configuration of kind analog, which `make test`
 runs at tt, slow_cold and fast_hot: DRC (the kit's KLayout deck and
@@ -283,7 +286,8 @@ sits on the other side of the diffusion. The switch gates of slice 0 are
 tied on (VDD or VSS), and the others run on the enable tracks ENM, ENMB,
 ENF and ENFB. Each row has a zone of metal-2 tracks, one a net, which
 run to vertical metal-3 trunks at the left (supplies, bias lines,
-enables, CH, CHB and INP) and at the right (INN, TAIL, MIRD, RZG, OUT1,
+enables, CH and CHB, bias lines and INP, so that INP's neighbour is the
+quiet VCP) and at the right (INN, TAIL, MIRD, RZG, OUT1,
 OUT). The chopped pairs GTP and GTN, DRP and DRN, and SKP and SKN rise
 instead on metal-3 verticals inside the block, each pair placed as mirror
 images about the input pair's axis. The rows are listed in the table
@@ -294,11 +298,11 @@ below, from the bottom.
 | 1 | NMOS sinks, 32 of 3/12, two half-rows facing each other | P and N units of each slice cross-coupled between the half-rows, slice 0 near the middle, a dummy at each end |
 | 2 | NMOS cascodes, the pair-drain and sink choppers (8 NMOS switches of 2/0.15), driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, the four switches on FOLDP at the left and the four on FOLDN at the right as mirror images, Rz next to Cc |
 | 3 | gate chopper, 4 NMOS switches of 1/0.15 | centred on the pair's axis in the order xchgpp xchgnp xchgpn xchgnn, each switch opposite its mirror image |
-| 4 | input pair, 8 groups of 4 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
-| 5 | PMOS mirror, 16 of 1.5/6, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
+| 4 | input pair, 8 groups of 12 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
+| 5 | PMOS mirror, 16 of 1/12, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
 | 6 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | 7 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
-| beside | Cc, one cap_mim_m3_1 of 18.5 um by 18.5 um, bottom plate on CZ | |
+| beside | Cc, one cap_mim_m3_1 of 22.5 um by 22.5 um, bottom plate on CZ | |
 
 INP and INN reach the gate chopper on one track, each from its own trunk
 to the middle and as long as the other's mirror image. FOLDP, FOLDN, MIRP
@@ -325,11 +329,13 @@ redraws their pictures in `doc/img/`; every target that simulates makes it
 first. `make views` writes the macro's LEF into `build/lef/`. `make plots`
 redraws the curves above and needs matplotlib, which CI does not
 install. `make model` compiles the Verilog-A model. `make characterise`
-and `make burst-fast`, `make burst-slow` and `make burst-toggle` run the
-characterisation and the long records outside CI; the datasheet records
-their results. The three long records share one fit when they are started
-together (`make burst-fast burst-slow burst-toggle -j3`). The run times are
-given in the datasheet with their results.
+and `make burst-fast`, `make burst-slow`, `make burst-toggle` and
+`make burst-chop` run the characterisation and the long records outside
+CI; the datasheet records their results. The long records share one fit
+when they are started together (`make burst-fast burst-slow burst-toggle
+burst-chop -j4`), and `SIM_FLAGS=--schematic` runs them on the schematic
+while a layout lags it. The run times are given in the datasheet with
+their results.
 
 ## 6 Tools
 
@@ -352,7 +358,7 @@ module (pytest for the tests); CI installs these three from PyPI.
 | `layout/` | `kit.py`, the shared device functions, one klayout.db script a block (`ota_core.py`, `fb_string.py`, `bias_ref.py`, `bias_dist.py`) and `navy_slice.py`, which places them and draws the straps |
 | `views/` | `navy_slice.v`, the macro's Verilog module, and `lef.tcl`, Magic's script for the LEF |
 | `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`); `model_*.cir` for the model fit, `char_*` for characterisation, `burst*` for the long records |
-| `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), `burst.py`, `characterise.py`, the table generators and `plots.py` |
+| `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), the long records (`burst.py` on the model, `burst_excerpt.py` on the transistors, with `burst_plan.py`, `burst_noise.py`, `burst_run.py`, `burst_figures.py`, `burst_offset.py` and `burst_results.py`), `characterise.py`, the table generators and `plots.py` |
 | `sweeps/` | configurations of the make targets outside CI (characterisation and bursts) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`navy_slice.toml` for the amplifier, one for each drawn block, `navy_slice_macro.toml` for the macro), the copy of the locked limits, and `pending` |
