@@ -277,40 +277,41 @@ xcaspn    MIRD   VCP    MIRN   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as
 * Mirror slices
 * ----------------------------------------------------------------------------
 
-* one unit a slice, long and narrow: twice the first cut's length at two
-* thirds of its width halves the unit's share of the offset, while the
-* mirror pole falls less than it would at the first cut's width
-xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp0_sw   MRP    VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp1_sw   MRP    ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp2_sw   MRP    ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp3_sw   MRP    ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp4_sw   MRP    ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp5_sw   MRP    ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp6_sw   MRP    ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirp7_sw   MRP    ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn0_sw   MRN    VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn1_sw   MRN    ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn2_sw   MRN    ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn3_sw   MRN    ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn4_sw   MRN    ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn5_sw   MRN    ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn6_sw   MRN    ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xmirn7_sw   MRN    ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+* one unit a slice, long and narrow: twice the first cut's length at half
+* its width halves the unit's share of the offset with the first cut's gate
+* area on MIRD. Units of 1/12 put a third more gate on MIRD and slowed the
+* change from the fast to the slow range by 1.3 us.
+xmirp0      mp0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp0_sw   MRP    VSS    mp0    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp1      mp1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp1_sw   MRP    ENMB   mp1    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp2      mp2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp2_sw   MRP    ENMB   mp2    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp3      mp3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp3_sw   MRP    ENMB   mp3    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp4      mp4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp4_sw   MRP    ENFB   mp4    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp5      mp5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp5_sw   MRP    ENFB   mp5    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp6      mp6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp6_sw   MRP    ENFB   mp6    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirp7      mp7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirp7_sw   MRP    ENFB   mp7    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn0      mn0    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn0_sw   MRN    VSS    mn0    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn1      mn1    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn1_sw   MRN    ENMB   mn1    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn2      mn2    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn2_sw   MRN    ENMB   mn2    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn3      mn3    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn3_sw   MRN    ENMB   mn3    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn4      mn4    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn4_sw   MRN    ENFB   mn4    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn5      mn5    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn5_sw   MRN    ENFB   mn5    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn6      mn6    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn6_sw   MRN    ENFB   mn6    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
+xmirn7      mn7    MIRD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=12 ad=0.109 as=0.218 pd=1.04 ps=2.08
+xmirn7_sw   MRN    ENFB   mn7    VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.218 as=0.109 pd=2.08 ps=1.04
 
 .ends fc_stage

@@ -5,7 +5,7 @@
 
 import kit
 from kit import (PITCH, RISER, SIDE, Device, box, dummy, label, mim, nets_of,
-                 place, row_width, square, tap_strip, Tracks)
+                 place, row_width, square, tap_strip, tie, Tracks)
 
 
 # CH and CHB switch at every CHOP flip, so they run with the enables, and
@@ -163,14 +163,14 @@ def source_rows():
 
 
 def pmos_row():
-    row = [dummy("p", 1, 12, 1, "VDD", SIDE)]
+    row = [dummy("p", 0.75, 12, 1, "VDD", SIDE)]
     for i, k in enumerate(ORDER):
         pair = [("p", "MRP"), ("n", "MRN")]
         for side, drain in (pair if i % 2 == 0 else pair[::-1]):
-            row.append(Device("xmir%s%d" % (side, k), "p", 1, 12, 1, drain,
+            row.append(Device("xmir%s%d" % (side, k), "p", 0.75, 12, 1, drain,
                               "MIRD", "VDD", enable("p", k)))
     return row + [
-        dummy("p", 1, 12, 1, "VDD"),
+        dummy("p", 0.75, 12, 1, "VDD"),
         *switches(["xchmnp", "xchmpp"]),
         Device("xcaspp", "p", 8, 0.5, 1, "OUT1", "VCP", "MIRP"),
         Device("xcaspn", "p", 8, 0.5, 1, "MIRD", "VCP", "MIRN"),
@@ -200,9 +200,13 @@ def double_row(lower, upper, x_center, y):
     return y_upper + max(d.height for d in upper)
 
 
-def single_row(devices, x_center, y, order):
-    """A row with its zone above it, tracks in the given order upwards."""
-    pins = sorted(place(devices, x_center, y), key=lambda pin: order.index(pin[0]))
+def single_row(devices, x_center, y, order, rail=None):
+    """A row with its zone above it, tracks in the given order upwards.
+    With rail, the VDD pins drop straight to the tap rail at that y."""
+    pins = place(devices, x_center, y)
+    if rail is not None:
+        pins = tie(pins, "VDD", rail)
+    pins = sorted(pins, key=lambda pin: order.index(pin[0]))
     return routing.zone(pins, y + max(d.height for d in devices) + 0.6, +1)
 
 
@@ -292,8 +296,10 @@ def draw():
     # stay short; then output sources, then tail and replica sources
     well2 = y + 1.6
     y = well2 + 0.3
+    # The mirror units are 0.75 um wide, too narrow for two risers side by
+    # side, so their sources drop to the rail below instead.
     routing.rail("VDD", x0, x1, y)
-    y = single_row(pmos, middle, y + 1.3, PMOS_TRACKS) + 0.8
+    y = single_row(pmos, middle, y + 1.3, PMOS_TRACKS, rail=y) + 0.8
     for rows in (sources, tails):
         routing.rail("VDD", x0, x1, y)
         y = double_row(*rows, middle, y + 1.3) + 0.8
