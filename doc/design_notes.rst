@@ -515,222 +515,48 @@ step below was a scratch copy of that commit with ``signoff sim ...
    fast_hot fell from 69.8 deg to 60.3 deg. Apart, the pair cost 3.2 deg
    and the mirror 5.7 deg. A Miller capacitor of 21 um square (0.88 pF
    against 0.68 pF) brought it back to 68.7 deg with ``step_fast`` at
-   3.08 us. Mirror units at 1/12 instead of 1.5/12 halve the unit's share
-   of the offset as well, with less gate area on MIRD, and read 4.66 mV
-   with 300 samples. Twelve fingers a group and a Miller capacitor of
-   22.5 um square then gave 4.53 mV with 300 samples (mean -0.22 mV,
-   sigma 1.44 mV), 70.4 deg at fast_hot, 3.07 us at slow_cold, and 25.5
-   uVrms of noise at slow_hot (28.2 before). This last set was taken into
-   the design and the layout (ota_core 142 um tall instead of 129 um).
+   3.08 us. Mirror units at 1/12 read 4.66 mV with 300 samples, and
+   twelve fingers a group with a Miller capacitor of 22.5 um square gave
+   4.53 mV with 300 samples (mean -0.22 mV, sigma 1.44 mV), 70.4 deg at
+   fast_hot and 25.5 uVrms of noise at slow_hot (28.2 before).
 
-On the four extracted blocks at commit 07113b9 the row reads 4.31 mV
-with the 30 samples of the sign-off (``signoff sim signoff/navy_slice.toml
-offset --corner tt``), and ``loop_fast`` gives 65.1 deg at fast_hot. The
-larger sample set puts the true 3 sigma at the limit, so the 30-sample
-figure meets it with little to spare. A third of the pair's width bought
-only 0.13 mV between the last two steps, so the pair no longer leads. The
-sinks run in moderate inversion at a gm/Id close to the pair's, and they
-are the likely next share. They were not enlarged, because their
-generators in bias_dist set their copy ratio and their headroom.
+That set was drawn and run in a clean-clone CI run at commit 0dce6d6. The
+offset row read 4.31 mV there, but the own row ``toggle_ranges`` missed
+its 10 us: the change from the fast to the slow range took 10.40 us at
+slow_cold (6.60 us before). The slow range had become slower as a whole
+(``settle_slow`` 13.2 us against 9.9 us at slow_cold). A smaller Miller
+capacitor did not cure it (20 um square gave 9.70 us and only 57.1 deg at
+fast_hot on the extraction). Schematic runs on scratch copies of that
+commit, with the pair and the capacitor as above and the mirror's size as
+in the table below, showed that the gate area on MIRD sets the change's
+time, and the units' W/L does not. The change's time is the worst of
+``toggle_ranges`` at slow_cold, and the margin is ``loop_fast`` at
+fast_hot.
 
-7 Range changes and the medium range
-====================================
+=========  ===========  ================  ==================  =========================
+mirror     gate area    toggle_ranges     pm_fast, fast_hot   offset, 3 sigma
+=========  ===========  ================  ==================  =========================
+1.5/6      9 um2        7.67 us           80.6 deg            5.75 mV (30 samples)
+1/9        9 um2        6.92 us           75.3 deg            4.92 mV (300 samples)
+0.75/12    9 um2        6.36 us           70.7 deg            4.38 mV (300 samples)
+1/12       12 um2       8.96 us           70.4 deg            4.53 mV (300 samples)
+1/16       16 um2       11.1 us           67.1 deg            4.38 mV (30 samples)
+1/20       20 um2       13.1 us           66.6 deg            4.46 mV (30 samples)
+=========  ===========  ================  ==================  =========================
 
-The slices were first switched at their gates, which stopped the amplifier
-for about 10 us after FAST rose (design note 3.4). Every unit now keeps its
-gate on its line and is switched in series, and a medium range runs slices
-0 to 3. The figures below come from the toggle bench's deck, run with
-``signoff sim ... toggle --schematic`` and then again with plain ngspice in
-a scratch folder with the bias lines saved, on the schematic core unless
-the extracted core is named. The scratch decks are not committed.
-
-7.1 Source switches kicked the bias lines
------------------------------------------
-
-The first form put each switch between its unit and the rail. While a
-slice is off its units' sources drift by 0.3 V to 0.6 V towards the drain,
-and when the switches close the sources return and couple through the
-units' gate capacitance into the lines. At tt, VBP rose by 116 mV and VBN
-fell by 115 mV, I(VDD) stayed at 2.5 uA for about 3 us, and ``toggle_up``
-read 6.98 us against the 5 us of the own row ``toggle_up_quick``. The
-switches now sit at the units' drains. An off unit rests in triode with
-its drain on its rail, so only the drain-end channel charge moves. Near
-the bottom of the output range a PMOS drain switch on OUT cannot pass its
-unit's current at a small drop, so it runs as a cascode with its gate at
-0 V, which still leaves the unit 0.6 V or more at 1.62 V.
-
-7.2 Slow recovery after a change to the slow range
---------------------------------------------------
-
-With drain switches the kicks changed sign and fell to about 45 mV, and
-``toggle_up`` read 3.6 us at tt. After FAST fell, though, OUT dipped to
-0.67 V and took 10.2 us to settle at slow_hot and slow_cold, over the
-10 us of the own row ``toggle_ranges``. VBN carries the gates of 32 sinks
-of 3/12 (about 10 pF), whose drain-end channel charge is large because the
-sinks are long, and one generator unit of 250 nA recharged it with a time
-constant of about 2.3 us while the slow range ran at a third of its
-current. The VBN generator is now four units at I_u each (four copies of
-I_u from bias_ref) and the VBP generator two, which costs 1.0 uA. At
-slow_hot the change to the slow range then settled in 5.6 us and the
-change to the fast range in 2.5 us. Other remedies were tried at slow_hot
-and not taken:
-
-1. 5 pF from VBP to VDD and from VBN to VSS: the dip fell to 0.76 V, but
-   the slower lines stretched the settling to 11.1 us.
-2. 5 pF on VCP and VCN: 2.0 us after FAST rose but still 10.1 us after it
-   fell.
-3. Source switches for the sinks alone: 7.8 us after FAST rose.
-4. Switches of L = 0.5 um instead of 0.15 um: no change in the toggle
-   (design note 7.3 takes them up for another reason).
-
-In the clean-clone CI run at commit f461b95 (extracted core, every
-corner), OUT stays between 0.68 V and 0.99 V after FAST rises and settles
-in 2.2 us to 3.0 us, the supply current averaged over 1 us never falls
-below 14.8 uA, and the six changes of ``toggle_ranges`` settle in 7.0 us
-at worst (fast to slow at slow_cold). The power rows at tt read 8.08 uW
-(slow), 18.78 uW (medium) and 32.99 uW (fast).
-
-7.3 Leakage of the off switches at fast_hot
--------------------------------------------
-
-With every switch at the minimum length, the slow range's gain at fast_hot
-read 3.9842 at 3 sigma on the schematic (``signoff sim ... gain_slow
---corner fast_hot --schematic``, 30 samples, sigma 0.00321), against
-3.9885 before the change and the specification's 3.98. Seven off switches
-a unit array leak at ff and 85 C, and their leakage follows the voltage on
-TAIL, MIRP, MIRN, OUT and RZG, which lowers the output resistances. The
-DC loop gain of ``loop_slow`` fell from 77.2 dB to 72.8 dB. At 0.5 um the
-PMOS switches leak far less, and the gain read 3.9882 (sigma 0.00192). The
-sink switches stay at 0.15 um, because on FOLDP and FOLDN the channels of
-the closed switches add to the folding nodes' capacitance: 0.5 um sinks
-alone cost 2.4 deg of the fast range's margin at fast_hot, while 0.5 um
-PMOS switches alone cost 0.6 deg.
-
-
-8 The whole IP drawn
-====================
-
-fb_string, bias_ref and bias_dist are drawn by their own klayout.db scripts,
-and ``layout/navy_slice.py`` places them with ota_core and draws the straps.
-The device functions of ``layout/ota_core.py`` moved into ``layout/kit.py``
-first, and ota_core's GDS stayed the same (an XOR of the two files, layer by
-layer, was empty). Each block was brought clean in DRC and LVS in its own
-configuration with ``signoff run signoff/BLOCK.toml --only drc,lvs`` before
-its row was run. The figures below come from those runs and from
-``signoff sim`` of single benches at commit d6e1fbc, on the four extracted
-blocks, unless a note names another run.
-
-8.1 res_high_po in Magic and netgen
------------------------------------
-
-A 0.69 um body extracts as ``sky130_fd_pr__res_high_po_0p69`` with ``l``
-equal to the drawn poly.res (66/13) length. Magic's own resistor region
-stops 0.08 um short of each contact slot, which is where a figure of the
-drawn length plus 0.16 um comes from, but the netlist carries the poly.res
-length. Netgen equates no two resistor types, so every schematic names the
-0p69 type. In the kit's model set the 0p69 type is the generic
-res_high_po at w = 0.69 um with a head resistance of its own, so a unit
-folded into strips reads higher than one strip of the same total length.
-The string and R_S are therefore written strip by strip, one instance a
-drawn strip, which also gives each strip its own mismatch draw.
-
-8.2 fb_string
--------------
-
-- The first head was drawn the wrong way round at the top end of a strip:
-  its contact slot touched the poly end, and DRC reported ct.4, m1.4 and
-  Magic's met1.4. Each head is now mirrored about its own poly end.
-- With an odd strip count the unit's last terminal came back at the joint
-  end, and LVS found an extra resistor end. The function now returns the
-  bottom end for an odd count and the top end for an even one.
-- Two units side by side need 1.42 um between their poly (rpm.2), and a
-  bus that ended too close to its last via2 failed via2.4a. The unit pitch
-  is 5.3 um, so that the wells stand 1.27 um apart, and every bus runs
-  0.6 um past its last via.
-- A 0.5 um pad on the 0.3 um FB line left a 0.05 um notch (met3.2), so the
-  connection is 0.5 um wide throughout.
-- Three strips of 105.05 um keep each unit at 150 kOhm at tt (rtop 1800.06
-  kOhm and rbot 600.02 kOhm on the extraction, 1800.2 and 600.05 kOhm with
-  the former one-piece units). The heads add poly, so beta_flat on the
-  schematic rose from 16.3 % to 17.2 % at tt (18.3 % to 20.3 % at
-  slow_cold). The extraction reads 14.9 % at tt and 17.7 % at slow_cold.
-- The folded units sit over much smaller wells than the estimate assumed.
-  The string puts 0.668 pF from OUT to VSS at every corner (``fb_beta``,
-  ``out_vss_pf``), where the schematic estimated 1.4 pF on OUT and 0.85 pF
-  on REF. The lighter load raised the fast range's phase margin at
-  fast_hot from 60.3 deg to 65.3 deg (``loop_fast``).
-
-8.3 bias_ref and bias_dist
---------------------------
-
-- A device of W = 1.68 um with five contacts put the strips' local
-  interconnect 0.005 um past the diffusion and 0.165 um from the gate pads
-  (li.3). The NOR's two series PMOS are drawn on one diffusion with a bare
-  strip between the gates, and their gate pads move out by 0.01 um.
-- On devices under 1 um wide the source and drain risers fell on one x.
-  Strips on a rail net are tied straight down to the tap rail, and the
-  start-up devices take their other lower pins to tracks below their row.
-- R_S sized strip by strip from the 0p69 model's sheet resistance raised
-  IREF by 4.5 % (1.0445 uA at tt), because of the heads. Ten strips of
-  13.695 um a unit give 69.8 kOhm a unit, and IREF is 0.9993 uA at tt on
-  the extraction (``bias_ref``).
-- ``$&const.vdd`` is not defined inside a control block, so the bias_dist
-  bench takes the supply through ``.csparam``.
-
-8.4 Planted faults on the drawn blocks
---------------------------------------
-
-Once bias_ref and bias_dist were listed with their layouts, a patch of
-their schematics no longer reached any bench, because every bench
-simulates the extraction. ``start_up_sense_gate`` and
-``enable_groups_swapped`` now patch the schematic and the block script
-alike, as a slip made in both would be, and rebuild the GDS. Both faulted
-blocks still pass DRC and LVS in their own configurations, and on scratch
-copies ``ramp_slow`` read 0.0007 uA of supply and ``power_mid`` 22.3 uW at
-tt, so both rows still catch them.
-
-``range_enables_swapped`` was missed in the first clean-clone CI run of
-the drawn IP (commit a11b808), although ``model_settle_fast`` read 6.8 us
-to 8.1 us at three corners. At slow_cold the model bench stopped: the
-faulted circuit's supply current rang from 9.3 uA to 20.3 uA point to
-point after the fall to the slow range, an undamped trapezoidal ringing of
-the capacitance across the supply, which is wider than the band from
-which the fit reads the range state's recovery time. The fit now reads
-the mean current of each step between time points, which is the step's
-exact charge and carries no such ringing. On the sound circuit the
-recovery times moved by under 1 %, and the faulted model settles in
-5.04 us (fast_hot) to 10.7 us (slow_cold) against 5 us, so the fault is
-caught at every corner, with a thin margin at fast_hot (clean-clone CI run
-of commit 06d5554).
-
-The tables of the characterisation, the long records and the plots' titles
-said that only ota_core was extracted, because the scripts wrote that
-sentence as a fixed text. They now read the cells of every run from its
-``cells.spice`` (``scripts/run_cells.py``).
-
-8.5 Straps
-----------
-
-The blocks abut across gaps of 0.8 um to 3.3 um, and every strap is a few
-straight metal-2 and metal-3 segments. The lines and enables run straight
-up from the core's trunks into bias_dist's stubs at the same x, and IREF,
-VDD and VSS straight on into bias_ref. FB and OUT cross the top corner
-between the core and the string with a VSS track between them. On the
-whole extraction of the macro, ``step_fast`` at tt settles in 2.144 us,
-against 2.130 us with the four blocks extracted one by one
-(``signoff sim`` of both configurations at commit d6e1fbc).
-
-8.6 Probe and supply guards
----------------------------
-
-The gain benches read tail unit 0a's own drain through a label that only
-the extraction carried (``xfc_t0a``), so ``--schematic`` runs of
-``gain_fast`` failed. The node is now the net TAIL_UNIT of ota_core,
-labelled with that name in the layout. The supply guards read I(VDD) at
-the last time point of a record, where the trapezoidal integration of the
-supply's capacitance scatters it by about 2 uA. They now take its mean
-over the last microsecond (``measure.py``, ``SUPPLY_WINDOW``), which moved
-``toggle_down_supply`` at slow_cold from 2.67 uA to 3.63 uA.
+The pair at twelve fingers a group, the mirror at 0.75/12 and the Miller
+capacitor at 22.5 um square were taken into the design. A 0.75 um device
+leaves no room for two risers side by side, so the mirror units' sources
+drop to the tap rail below their row. On the four extracted blocks at
+commit 8e7537d, ``toggle_ranges`` reads 9.77 us at slow_cold and 9.48 us
+at slow_hot, ``loop_fast`` 65.3 deg at fast_hot, and the offset row
+4.75 mV with the 30 samples of the sign-off. OUT undershoots by 1.4 mV
+after its overshoot on the extraction and by 0.45 mV on the schematic, so
+the last exit from the 0.5 mV band moves from 6.4 us to 9.8 us with a
+small change of the loop, and the margin of ``toggle_ranges`` is thin.
+The 300 samples put the offset's true 3 sigma within the row, while the
+30 samples of the sign-off draw a set above it, so the stretch row stays
+in ``signoff/pending`` with that figure.
 
 9 Chopped first stage
 =====================

@@ -20,6 +20,7 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 MISMATCH = re.compile(r"3sigma of (\d+) samples")
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
 
 
 class TableError(Exception):
@@ -86,7 +87,7 @@ def read_values(path):
             raise TableError(f"{path}: line {number} does not match the header")
         place = f"{path}: line {number}"
         where = [part.strip() for part in line["where"].split(",")]
-        corner = where[0]
+        corner, sample = _corner(where[0])
         if corner not in CORNERS:
             raise TableError(f"{place}: unknown corner '{corner}'")
         qualifier = ", ".join(where[1:])
@@ -100,9 +101,19 @@ def read_values(path):
         group = groups[-1]
         if line["unit"] != group["unit"]:
             raise TableError(f"{place}: unit '{line['unit']}' differs from '{group['unit']}'")
+        if sample is not None and qualifier:
+            raise TableError(f"{place}: a listed sample carries '{qualifier}'")
         group["points"].append({"corner": corner, "mismatch": bool(qualifier), "value": value,
-                                "netlist": line["netlist"]})
+                                "sample": sample, "netlist": line["netlist"]})
     return groups
+
+
+def _corner(text):
+    """'tt' or 'tt sample 3', as (corner, sample or None)."""
+    match = SAMPLE.fullmatch(text)
+    if match:
+        return match.group(1), int(match.group(2))
+    return text, None
 
 
 def netlist_of_cells(run):
@@ -169,6 +180,11 @@ def merge(table_rows, groups, source):
                     continue
                 if any(value is None for value in values):
                     cells[corner] = "not measured"
+                elif any(point["sample"] is not None for point in group["points"] if point["corner"] == corner):
+                    samples = [point["sample"] for point in group["points"] if point["corner"] == corner]
+                    if None in samples or len(set(samples)) != len(samples):
+                        raise TableError(f"{where}: row '{group['row']}' mixes or repeats samples at {corner}")
+                    cells[corner] = f"{show(min(values))} to {show(max(values))} ({len(values)} samples)"
                 elif any(point["mismatch"] for point in group["points"] if point["corner"] == corner):
                     if len(values) != 2:
                         raise TableError(f"{where}: row '{group['row']}' has {len(values)} mismatch bounds "
@@ -181,14 +197,16 @@ def merge(table_rows, groups, source):
 
         if measured:
             worst = _number(row["Worst"], where)
-            corner = row["Where"].split(",")[0].strip()
+            corner, sample = _corner(row["Where"].split(",")[0].strip())
             if corner not in CORNERS:
                 raise TableError(f"{where}: unknown corner '{corner}'")
-            candidates = [point["value"] for point in group["points"] if point["corner"] == corner]
+            candidates = [point["value"] for point in group["points"]
+                          if point["corner"] == corner and point["sample"] == sample]
             if not any(value is not None and show(value) == show(worst) for value in candidates):
                 raise TableError(f"{where}: worst {row['Worst']} at {corner} is not a value of values.csv "
                                  f"row '{group['row']}'")
-            worst_text = f"{show(worst)} ({corner}{', 3 sigma' if MISMATCH.search(row['Where']) else ''})"
+            at = corner if sample is None else f"{corner} sample {sample}"
+            worst_text = f"{show(worst)} ({at}{', 3 sigma' if MISMATCH.search(row['Where']) else ''})"
         else:
             worst_text = "not measured"
             cells = dict.fromkeys(CORNERS, "not measured")

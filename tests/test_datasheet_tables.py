@@ -165,3 +165,58 @@ def test_limits_row_missing_from_run_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASE), "--out", str(tmp_path / "out.rst"),
                              "--limits", str(limits)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1 and "loop phase margin, slow range" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Rows run on listed mismatch samples
+# ----------------------------------------------------------------------------
+
+def add_sample_row(folder, values, worst_sample):
+    """A row of three listed samples at tt, appended to both files."""
+    with (folder / "spec" / "values.csv").open("a") as out:
+        for sample, value in values:
+            out.write(f'flip_mismatch,tt sample {sample},{value},us,schematic\n')
+    worst = dict(values)[worst_sample]
+    low, high = min(v for _, v in values), max(v for _, v in values)
+    with (folder / "spec" / "table.md").open("a") as out:
+        out.write(f"| flip settling on samples | at most 40 | {worst} | us | tt sample {worst_sample} "
+                  f"| {low} | {high} | met on the schematic |\n")
+
+
+@pytest.mark.parametrize("values, worst", [([(1, 2.5), (2, 3.75), (3, 1.25)], 2),
+                                           ([(1, 3.75), (2, 1.25), (3, 2.5)], 1)])
+def test_listed_samples_give_their_span_and_worst(tmp_path, values, worst):
+    folder = copy_case(tmp_path)
+    add_sample_row(folder, values, worst)
+    code, _, stderr = run(folder, tmp_path / "out.rst")
+    assert code == 0, stderr
+    row = table_rows((tmp_path / "out.rst").read_text())[-1]
+    assert row[3] == "1.25 to" and row[4:7] == ["not run"] * 3
+    assert row[7] == "3.75 (tt"
+    text = (tmp_path / "out.rst").read_text()
+    named = [sample for sample, _ in values if f"sample {sample})" in text]
+    assert named == [worst]
+
+
+def test_worst_of_another_sample_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    add_sample_row(folder, [(1, 2.5), (2, 3.75), (3, 1.25)], 2)
+    edit(folder / "spec" / "table.md", "| tt sample 2 |", "| tt sample 3 |")
+    code, _, stderr = run(folder, tmp_path / "out.rst")
+    assert code == 1 and "is not a value" in stderr
+
+
+@pytest.mark.parametrize("where", ["tt sample x", "tt samples 2", "tt sample 2, 3sigma of 30 samples"])
+def test_garbled_sample_fails(tmp_path, where):
+    folder = copy_case(tmp_path)
+    add_sample_row(folder, [(1, 2.5), (2, 3.75), (3, 1.25)], 2)
+    edit(folder / "spec" / "values.csv", "flip_mismatch,tt sample 2,", f'flip_mismatch,"{where}",')
+    code, _, stderr = run(folder, tmp_path / "out.rst")
+    assert code == 1
+
+
+def test_repeated_sample_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    add_sample_row(folder, [(1, 2.5), (2, 3.75), (2, 1.25)], 2)
+    code, _, stderr = run(folder, tmp_path / "out.rst")
+    assert code == 1 and "repeats samples" in stderr
