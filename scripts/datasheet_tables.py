@@ -265,8 +265,9 @@ def rst(rows, run, command, commit, changed, kinds, specification_only):
               + (", because not every cell is drawn. " if schematic or mixed else ". "))
     intro = (f"The table below gives {which} at the four corners, from the sign-off run in ``{run}``. "
              f"In its bench runs {', while '.join(parts)}. {labels}"
-             "Mismatch rows give the 3-sigma bounds about the mean of their samples, and a row that the "
-             "run did not measure says so.")
+             "Mismatch rows give the 3-sigma bounds about the mean of their samples, rows run on listed "
+             "samples give the least and the greatest of them, and a row that the run did not measure "
+             "says so.")
     header = ["Parameter", "Limit", "Unit", *CORNERS, "Worst", "Status"]
     body = [[row["about"], row["limit"], row["unit"], *[row["cells"][corner] for corner in CORNERS],
              row["worst"], row["status"]] for row in rows]
