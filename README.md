@@ -80,7 +80,7 @@ The pins of `navy_slice` are listed in the table below.
 
 Every figure in the tables below comes from the sign-off run,
 `signoff run signoff/navy_slice.toml` as `make test` starts it, in the
-clean-clone run of `bash .ci/run` at commit 06d5554. In every bench the
+clean-clone run of `bash .ci/run` at commit 8e7537d. In every bench the
 four blocks (ota_core, fb_string, bias_ref and bias_dist) are Magic's
 extractions of their layouts (capacitance only), and only the fixture and
 the two levels that join the blocks (navy_amp and navy_slice, which hold no
@@ -94,85 +94,104 @@ rows are the mean and 3 sigma of 30 fixed-seed mismatch samples at each
 corner.
 
 The last column gives the same row in the clean-clone CI run of commit
-f461b95, where ota_core alone was extracted and the bias cells and the
-string were schematics with estimated wire loads.
+06d5554, before the chopper and the fourth offset attempt, with the same
+four blocks extracted.
 
-| row | limit | figure | corner | f461b95 |
+| row | limit | figure | corner | 06d5554 |
 |---|---|---|---|---|
-| gain_fast | 3.98 to 4.02 V/V | 3.9889 | fast_hot, 3 sigma | 3.9869 |
-| gain_slow | 3.98 to 4.02 V/V | 3.9887 | fast_hot, 3 sigma | 3.9865 |
-| pm_fast | 55 deg min | 65.3 deg | fast_hot | 60.3 deg |
-| pm_slow | 55 deg min | 76.0 deg | fast_hot | 71.6 deg |
-| settle_fast | 5 us max | 3.03 us | slow_cold | 2.78 us |
-| settle_slow | 40 us max | 9.94 us | slow_cold | 10.5 us |
-| noise_slow | 40 uVrms max | 28.2 uVrms | slow_hot | 28.2 uVrms |
+| gain_fast | 3.98 to 4.02 V/V | 3.9852 | fast_hot, 3 sigma | 3.9889 |
+| gain_slow | 3.98 to 4.02 V/V | 3.9850 | fast_hot, 3 sigma | 3.9887 |
+| pm_fast | 55 deg min | 65.3 deg | fast_hot | 65.3 deg |
+| pm_slow | 55 deg min | 74.1 deg | fast_hot | 76.0 deg |
+| settle_fast | 5 us max | 3.03 us | slow_cold | 3.03 us |
+| settle_slow | 40 us max | 12.8 us | slow_cold | 9.94 us |
+| noise_slow | 40 uVrms max | 25.5 uVrms | slow_hot | 28.2 uVrms |
 | power_fast | 40 uW max | 33.0 uW | tt only | 33.0 uW |
 | power_slow | 10 uW max | 8.08 uW | tt only | 8.08 uW |
-| ramp_fast | 100 us max | 9.68 us | slow_cold | 9.59 us |
-| ramp_slow | 100 us max | 15.3 us | slow_cold | 15.4 us |
-| toggle_up | 100 us max | 3.00 us | slow_cold | 2.98 us |
-| toggle_down | 100 us max | 6.60 us | slow_cold | 7.01 us |
-| function_tt | 0.5 % max | 0.156 % | tt | 0.166 % |
-| function | 0.5 % max | 0.187 % | fast_hot | 0.212 % |
-| model_fast | 15 % max | 0.52 % | fast_hot | 2.45 % |
-| model_slow | 15 % max | 7.48 % | slow_cold | 8.11 % |
-| offset (stretch) | 4.5 mV max | 6.22 mV, missed | tt, 3 sigma, slow range | 7.28 mV, missed |
-| psrr_fast (stretch) | 40 dB min | 64.3 dB | slow_cold | 64.3 dB |
+| ramp_fast | 100 us max | 10.5 us | slow_cold | 9.68 us |
+| ramp_slow | 100 us max | 18.3 us | slow_cold | 15.3 us |
+| toggle_up | 100 us max | 3.52 us | slow_cold | 3.00 us |
+| toggle_down | 100 us max | 9.77 us | slow_cold | 6.60 us |
+| function_tt | 0.5 % max | 0.157 % | tt | 0.156 % |
+| function | 0.5 % max | 0.191 % | fast_hot | 0.187 % |
+| model_fast | 15 % max | 5.60 % | fast_hot | 0.52 % |
+| model_slow | 15 % max | 13.1 % | slow_cold | 7.48 % |
+| offset (stretch), worse CHOP state | 4.5 mV max | 4.75 mV, missed | tt, 3 sigma, slow range | 6.22 mV, missed (no chopper) |
+| psrr_fast (stretch) | 40 dB min | 57.0 dB | slow_cold | 64.3 dB |
 
 The function rows take the worst of the three ranges, sampled one after
 the other from power-up (slow, then medium, then fast). Every binding row
-is met. The phase margins rose by 4 deg to 5 deg at fast_hot, because the
-drawn string loads OUT with 0.668 pF where the schematic estimated 1.4 pF
-of well capacitance (design notes, section 8.2). The fast step at
-slow_cold settles 0.25 us later than the slowest corner did before, and
-stays within its limit with 2 us to spare.
+is met. The wider input pair and the larger Miller capacitor of the
+fourth offset attempt (design notes, section 6) slowed the slow range:
+its step settles in 12.8 us instead of 9.9 us at slow_cold, and the
+change from the fast to the slow range in 9.8 us instead of 6.6 us. The
+noise fell by 2.7 uVrms with the larger pair.
+
+The offset row takes the worse of the two CHOP states on every sample,
+the offset that the IP delivers. Over the 30 samples of that run each
+state alone reads 4.45 mV (CHOP low) and 4.47 mV (CHOP high) at 3 sigma,
+and the worse of the two 4.75 mV, so the stretch row stays in
+`signoff/pending`. A run of 300 samples on the schematic gave 4.38 mV for
+the same netlist (design notes, section 6). The chip averages each pair of
+samples taken in the two states, which leaves the chopped residual of the
+own row `vos_chop_mv` below.
 
 The same run also judges the project's own rows, which guard the findings
-of the project's design review and bound the medium range and the range
-changes. They are listed in the table below, with the same run in the last
-column. The level and supply rows belong to the ramp, toggle and
-toggle_ranges records: when either trips, the settling time is withheld, so
-a dead or unstarted circuit fails on a measured figure instead of settling
-at REF. The supply rows now take the mean of I(VDD) over the last
-microsecond of their record, where they read its last time point before.
+of the project's design review and bound the medium range, the range
+changes and the chopper. They are listed in the table below, with the same
+run in the last column. The level and supply rows belong to the ramp,
+toggle, toggle_ranges and CHOP records: when either trips, the settling
+time is withheld, so a dead or unstarted circuit fails on a measured
+figure instead of settling at REF.
 
-| row | bound | worst figure | corner | f461b95 |
+| row | bound | worst figure | corner | 06d5554 |
 |---|---|---|---|---|
-| pm_mid (loop_mid.pm_deg) | 55 deg min | 71.9 deg | fast_hot | 67.5 deg |
-| settle_mid (step_mid.settle_us) | 10 us max | 3.16 us | slow_cold | 4.02 us |
+| vos_chop_mv (offset.vos_chop_mv) | 0.5 mV max, 3 sigma | 0.215 mV | tt, 30 samples | not built |
+| chop_settle_slow (chop_slow.worst_us) | 40 us max | 3.56 us | slow_cold | not built |
+| chop_settle_slow_mismatch | 40 us max | 3.61 us | tt, sample 9 of 10 | not built |
+| chop_settle_fast (chop_fast.worst_us) | 5 us max | 1.46 us | tt | not built |
+| chop_settle_fast_mismatch | 5 us max | 1.65 us | tt, sample 6 of 10 | not built |
+| chop_slow_level, chop_fast_level | 50 mV max | 0.95 mV, 0.78 mV | fast_hot | not built |
+| chop_slow_supply, chop_fast_supply | 1 min | 1.91, 1.66 | slow_cold | not built |
+| pm_mid (loop_mid.pm_deg) | 55 deg min | 71.0 deg | fast_hot | 71.9 deg |
+| settle_mid (step_mid.settle_us) | 10 us max | 3.27 us | slow_cold | 3.16 us |
 | power_mid (power_mid.p_uw) | 20 uW max | 18.8 uW | tt only | 18.8 uW |
-| model_mid (model.error_mid_pct) | 15 % max | 12.1 % | tt | 6.05 % |
-| toggle_up_quick (toggle.up_us) | 5 us max | 3.00 us | slow_cold | 2.98 us |
-| toggle_up_held (toggle.up_held) | 0.9 min | 4.06 | fast_hot | 4.06 |
-| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 6.60 us (fast to slow) | slow_cold | 7.01 us |
-| toggle_ranges_level | 20 mV max | 1.19 mV | fast_hot | 1.19 mV |
-| toggle_ranges_supply | 1 min | 1.66 | slow_cold | 1.21 |
-| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.203 V | slow_cold | 0.203 V |
-| loop_gain_fast | 68 dB min | 90.1 dB | fast_hot | 90.1 dB |
-| loop_gain_slow | 68 dB min | 77.3 dB | fast_hot | 77.3 dB |
+| model_mid (model.error_mid_pct) | 15 % max | 5.12 % | tt | 12.1 % |
+| toggle_up_quick (toggle.up_us) | 5 us max | 3.52 us | slow_cold | 3.00 us |
+| toggle_up_held (toggle.up_held) | 0.9 min | 4.04 | fast_hot | 4.06 |
+| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 9.77 us (fast to slow) | slow_cold | 6.60 us |
+| toggle_ranges_level | 20 mV max | 0.95 mV | fast_hot | 1.19 mV |
+| toggle_ranges_supply | 1 min | 1.66 | slow_cold | 1.66 |
+| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.257 V | slow_cold | 0.203 V |
+| loop_gain_fast | 68 dB min | 88.4 dB | fast_hot | 90.1 dB |
+| loop_gain_slow | 68 dB min | 77.5 dB | fast_hot | 77.3 dB |
 | sampler_track_fast, sampler_track_slow | 1 | 1 | every corner | 1 |
-| beta_flat (fb_beta.beta_flat_pct) | 25 % max | 17.7 % | slow_cold | 18.3 % |
-| function_slow_signed | -0.5 % to 0.5 % | -0.187 % | fast_hot | -0.212 % |
-| function_mid_signed | -0.5 % to 0.5 % | -0.181 % | fast_hot | -0.206 % |
-| function_fast_signed | -0.5 % to 0.5 % | -0.183 % | fast_hot | -0.207 % |
-| ramp_fast_level, ramp_slow_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot | 1.00 mV, 1.19 mV |
-| toggle_up_level, toggle_down_level | 20 mV max | 1.00 mV, 1.19 mV | fast_hot | 1.00 mV, 1.19 mV |
-| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.8 uA, 14.8 uA | slow_cold | 14.5 uA, 10.8 uA |
-| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.63 uA, 3.63 uA | slow_cold | 3.62 uA, 2.67 uA |
-| model_settle_fast (model.settle_fast_us) | 5 us max | 3.02 us | slow_cold | 2.79 us |
-| model_settle_slow (model.settle_slow_us) | 40 us max | 10.7 us | slow_cold | 11.3 us |
+| beta_flat (fb_beta.beta_flat_pct) | 25 % max | 17.7 % | slow_cold | 17.7 % |
+| function_slow_signed | -0.5 % to 0.5 % | -0.191 % | fast_hot | -0.187 % |
+| function_mid_signed | -0.5 % to 0.5 % | -0.185 % | fast_hot | -0.181 % |
+| function_fast_signed | -0.5 % to 0.5 % | -0.187 % | fast_hot | -0.183 % |
+| ramp_fast_level, ramp_slow_level | 20 mV max | 0.78 mV, 0.95 mV | fast_hot | 1.00 mV, 1.19 mV |
+| toggle_up_level, toggle_down_level | 20 mV max | 0.78 mV, 0.95 mV | fast_hot | 1.00 mV, 1.19 mV |
+| ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.8 uA, 14.8 uA | slow_cold | 14.8 uA, 14.8 uA |
+| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.63 uA, 3.63 uA | slow_cold | 3.63 uA, 3.63 uA |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 2.99 us | slow_cold | 3.02 us |
+| model_settle_slow (model.settle_slow_us) | 40 us max | 11.1 us | slow_cold | 10.7 us |
 
-The medium range's model error rose from 6.1 % to 12.1 % at tt, within
-its 15 %. After FAST rises, OUT stays between 0.69 V and 1.01 V at every
-corner, and the supply current, averaged over 1 us, never falls below
-14.8 uA.
+`toggle_ranges` keeps 0.23 us of its 10 us at slow_cold. After the
+overshoot that follows the change from the fast to the slow range, OUT
+undershoots by 1.4 mV on the extraction, and the last exit from the
+0.5 mV band falls at the end of that undershoot. A CHOP flip on a nominal
+die still moves OUT through the switches' own charge and settles in
+3.56 us (slow) and 1.46 us (fast) at worst. On the 10 mismatch samples at
+tt, where the flip moves OUT by eight times the chopped offset, the worst
+is 3.61 us and 1.65 us.
 
 The verdict of that run is SIGNOFF PASS, the only verdict that is signed
 off, for navy_slice and for the five configurations of the drawn blocks
 and the macro (section 4). The offset stretch row is missed; a stretch row
-gates nothing, and it stands with its reason in `signoff/pending`, which
-`make test` prints after the verdicts, after three recorded attempts
-(design notes, section 6). Three planted circuit faults run in the same
+gates nothing, and it stands with its figure in `signoff/pending`, which
+`make test` prints after the verdicts, after four recorded attempts
+(design notes, section 6). Four planted circuit faults run in the same
 sign-off. `start_up_sense_gate` (the gate of the start-up sense PMOS on
 VSS, in bias_ref's schematic and layout alike) is caught by
 `ramp_slow_supply`. `range_enables_swapped` (each enable group's true and
@@ -181,14 +200,16 @@ caught by `model_settle_fast`, the model's own settling time after it is
 fitted to the faulted circuit. `enable_groups_swapped` (the decode drives
 the two enable groups the wrong way round, in bias_dist's schematic and
 layout alike, so the medium range runs five slices) is caught by
-`power_mid`.
+`power_mid`. `chopper_phases_tied` (the sink chopper's crossed switches on
+the straight phase, in fc_stage's schematic and ota_core's layout alike,
+so that chopper no longer flips) is caught by `vos_chop_mv`.
 
 The product datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds
 the electrical characteristics by corner, the characterisation of the three
 ranges (`make characterise`), the model's parameters and agreement at every
 corner, and the long records on the model (`make burst-fast`,
-`make burst-slow`, `make burst-toggle`), each table naming the run that made
-it.
+`make burst-slow`, `make burst-toggle`, `make burst-chop`), each table
+naming the run that made it.
 
 The curves below are from the typical corner (every block extracted, tt,
 1.8 V, 27 C), drawn by `make plots` from the runs of `model` (the step of
@@ -260,19 +281,19 @@ Magic's full rules), LVS (Magic and Netgen), extraction (capacitance only)
 and one row on the block alone. The macro's configuration runs the same
 checks on the whole macro against the schematic of navy_slice, checks the
 LEF, and runs the fast step on the whole extraction with its straps. Their
-results in the clean-clone CI run at commit 06d5554 are given in the
+results in the clean-clone CI run at commit 8e7537d are given in the
 table below. Every verdict of that run is SIGNOFF PASS.
 
 | configuration | DRC, LVS | wiring | own row | worst figure |
 |---|---|---|---|---|
-| `ota_core.toml` | 0 errors, match | 1498 fF | core_gain_slow, 80 dB min | 99.3 dB (fast_hot) |
+| `ota_core.toml` | 0 errors, match | 1848 fF | core_gain_slow, 80 dB min | 99.4 dB (fast_hot) |
 | `fb_string.toml` | 0 errors, match | 969 fF | beta_flat, 25 % max | 17.7 % (slow_cold); 0.668 pF from OUT to VSS at every corner, against the 3 pF output load of the loop budget |
 | `bias_ref.toml` | 0 errors, match | 285 fF | iref, 0.7 uA to 1.45 uA | 0.813 uA (slow_cold) to 1.342 uA (fast_hot) |
-| `bias_dist.toml` | 0 errors, match | 334 fF | line_move, 2 mV max | 0.0003 mV (slow_cold) |
-| `navy_slice_macro.toml` | 0 errors, match, LEF accepted | 3127 fF | macro_settle_fast, 5 us max | 3.05 us (slow_cold); 0.013 us to 0.015 us more than with the four blocks extracted apart |
+| `bias_dist.toml` | 0 errors, match | 395 fF | line_move, 2 mV max | 0.0003 mV (slow_cold) |
+| `navy_slice_macro.toml` | 0 errors, match, LEF accepted | 3546 fF | macro_settle_fast, 5 us max | 3.05 us (slow_cold); 0.014 us to 0.018 us more than with the four blocks extracted apart |
 
-The planted layout faults `pair_group_wrong_input` (an INN finger group of
-the input pair drawn on INP) and `string_unit_wrong_leg` (a bottom-leg unit
+The planted layout faults `pair_group_wrong_input` (an N-side finger
+group of the input pair drawn with the P side's gate and drain) and `string_unit_wrong_leg` (a bottom-leg unit
 of the string wired into the top leg) are both caught by LVS in that run.
 
 ### 4.3 ota_core
