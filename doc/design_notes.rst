@@ -567,7 +567,8 @@ sinks' drains against FOLDP and FOLDN (NMOS 2/0.15), and at the mirror's
 drains against MIRP and MIRN (PMOS 2/0.15). Two inverters in bias_dist
 make CH and CHB from the pin CHOP. The figures below come from ``signoff
 sim`` of single benches, on the schematic at commit b2b3b68 and on the
-four extracted blocks at commits 07113b9 and 5e38974, as each note says.
+four extracted blocks at commits 07113b9 and 5e38974, and from the
+clean-clone CI runs of commits 0dce6d6 and 8e7537d, as each note says.
 
 9.1 Offset in the two states
 ----------------------------
@@ -578,9 +579,10 @@ section 6, the two states read sigma 2.44 mV and
 chopper leaves about 3 % of the offset. What stays is the part that no
 chopper reaches (the cascodes, divided by the pair's intrinsic gain, and
 the second stage, divided by the first stage's gain), and a systematic
-part that follows the different voltages of FOLDP and FOLDN. On the
-extraction at commit 07113b9, ``vos_chop_mv`` reads 0.175 mV against its
-0.5 mV.
+part that follows the different voltages of FOLDP and FOLDN. In the CI
+run of commit 8e7537d, ``vos_chop_mv`` reads 0.215 mV against its 0.5 mV
+(sigma 0.067 mV), and the fast range's half sum, which no row bounds,
+0.59 mV.
 
 9.2 Level guard of the flip records
 -----------------------------------
@@ -602,8 +604,10 @@ attempt's larger Cc. In that layout the CHB trunk ran next to INP and put
 the enables, and INP's neighbour is the quiet VCP line again, as it was
 before the chopper. ``chop_fast`` at tt fell from 1.53 us to 0.98 us, and
 ``chop_slow`` stayed at 3.23 us, so the rest of the slow range's step
-comes from the switches themselves (commit 5e38974). Both are far inside
-their 40 us and 5 us.
+comes from the switches themselves (commit 5e38974, with the mirror at
+1/12). In the CI run of commit 8e7537d the flip settles in 3.56 us (slow)
+and 1.46 us (fast) at worst over the corners, far inside their 40 us and
+5 us.
 
 9.4 Planted fault
 -----------------
@@ -615,4 +619,18 @@ sink chopper, every sample prints, and the offsets of the two states reach
 -150 mV and +290 mV on the schematic. ``chopper_phases_tied`` therefore
 gives the sink chopper's crossed switches the straight phase CHB in the
 schematic and the layout alike, and ``vos_chop_mv`` catches it.
+
+9.5 The model bench's offset guard
+----------------------------------
+
+The offset fit of the model bench first held each range to its own half
+budget of supply current, as the offset bench does. In the CI run of
+commit 0dce6d6 the planted fault ``range_enables_swapped``, which runs the
+fast setting on slice 0, tripped that guard, the bench exited with an
+error at every corner, and the fault was not caught, because a withheld
+figure is no catch. The guard is there to show that the bias started, so
+every range is now held to the slow range's half budget (1.9 uA), and the
+power rows judge each range's own current. A scratch run of the faulted
+copy gave ``model_settle_fast`` 9.22 us at tt, and the CI run of commit
+8e7537d catches the fault.
 
