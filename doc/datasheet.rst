@@ -391,8 +391,10 @@ burst-fast is given below.
 The item below is listed with its reason in ``signoff/pending``. A stretch
 row gates nothing, so the verdict stays SIGNOFF PASS.
 
-- offset (stretch): 6.22 mV at 3 sigma against 4.5 mV in the clean-clone
-  CI run at commit 06d5554, with every block extracted (7.28 mV at commit
-  f461b95, where the bias cells and the string were schematics). The three
-  attempts in section 6 of the design notes show that the changes that
-  meet it cost the fast range its phase margin.
+- offset (stretch): 4.75 mV at 3 sigma against 4.5 mV in the clean-clone
+  CI run at commit 8e7537d, with every block extracted. The figure is the
+  worse of the two CHOP states on every sample; each state alone reads
+  4.45 mV and 4.47 mV over the same 30 samples, and 300 samples on the
+  schematic give 4.38 mV (section 2.1). The four attempts in section 6 of
+  the design notes show that the set which met it in CI slowed the change
+  from the fast to the slow range past the own row ``toggle_ranges``.

@@ -320,7 +320,7 @@ below, from the bottom.
 | 2 | NMOS cascodes, the pair-drain and sink choppers (8 NMOS switches of 2/0.15), driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, the four switches on FOLDP at the left and the four on FOLDN at the right as mirror images, Rz next to Cc |
 | 3 | gate chopper, 4 NMOS switches of 1/0.15 | centred on the pair's axis in the order xchgpp xchgnp xchgpn xchgnn, each switch opposite its mirror image |
 | 4 | input pair, 8 groups of 12 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
-| 5 | PMOS mirror, 16 of 1/12, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
+| 5 | PMOS mirror, 16 of 0.75/12 with their sources dropped to the VDD tap rail below, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
 | 6 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | 7 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
 | beside | Cc, one cap_mim_m3_1 of 22.5 um by 22.5 um, bottom plate on CZ | |
