@@ -395,6 +395,6 @@ row gates nothing, so the verdict stays SIGNOFF PASS.
   CI run at commit 8e7537d, with every block extracted. The figure is the
   worse of the two CHOP states on every sample; each state alone reads
   4.45 mV and 4.47 mV over the same 30 samples, and 300 samples on the
-  schematic give 4.38 mV (section 2.1). The four attempts in section 6 of
+  schematic give 4.38 mV. The four attempts in section 6 of
   the design notes show that the set which met it in CI slowed the change
   from the fast to the slow range past the own row ``toggle_ranges``.
