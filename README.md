@@ -224,8 +224,8 @@ the transistors and of the fitted model in one fixture), `loop_fast`,
 
 A rising full-scale step is slewed by the class-A output source, which is
 slower than the first stage can pull OUT1 down. The driver is cut off, and
-OUT overshoots to 0.99 V in the fast range, 1.05 V in the medium range and
-1.08 V in the slow range (tt, transistors in the model bench of the CI run)
+OUT overshoots to 0.95 V in the fast range, 1.01 V in the medium range and
+1.06 V in the slow range (tt, transistors in the model bench of the CI run)
 before it settles. Settling to 0.5 mV still meets its limit at every
 corner.
 
