@@ -347,19 +347,20 @@ estimate from .noise. Errors are taken against REF + 4 (INP - REF) with INP
 the noiseless sensor level.
 
 The main figures are summarised in the table below; the full results
-follow it. They come from ``make burst-fast``, ``make burst-slow`` and
-``make burst-toggle`` at tt, run at commit ff03c7d on the model fitted to
-the design with every block extracted. The string in the model records is
-its extraction too.
+follow it. They come from ``make burst-fast``, ``make burst-slow``,
+``make burst-toggle`` and ``make burst-chop`` at tt, run at commit 8e7537d
+on the model fitted to the design with every block extracted. The string
+in the model records is its extraction too.
 
 ================  =================  ============================  ================================
 record            error rms, worst   sample noise, estimate        other
 ================  =================  ============================  ================================
-burst-fast        0.482, 1.536 mV    0.427, 0.430 mV               gain error -0.154 %
-burst-slow        0.482, 1.679 mV    0.417, 0.420 mV               gain error -0.165 %
-burst-toggle      0.486, 1.297 mV    0.431, 0.429 mV (fast part)   no sample lost after FAST rises
-excerpt (20)      0.474, 1.032 mV    on extracted transistors      0.163 mV largest difference
-toggle excerpt    samples 496-515    on extracted transistors      no sample lost, 0.00001 mV worst
+burst-fast        0.455, 1.503 mV    0.312, 0.314 mV               gain error -0.157 %
+burst-slow        0.414, 1.338 mV    0.337, 0.337 mV               gain error -0.167 %
+burst-toggle      0.451, 1.287 mV    0.316, 0.314 mV (fast part)   no sample lost after FAST rises
+excerpt (20)      0.541, 0.973 mV    on extracted transistors      0.084 mV largest difference
+toggle excerpt    samples 496-515    on extracted transistors      no sample lost, 0.00002 mV worst
+burst-chop        see below          0.084 mV at the input         pair averages of 500 pairs
 ================  =================  ============================  ================================
 
 In burst-toggle the clock changes from 80 us to 10 us at sample 500, and a
@@ -370,16 +371,27 @@ change (section 8), so ``make burst-toggle`` also runs samples 496 to 515
 on the four extracted blocks, once with the toggle and once with FAST high
 from the excerpt's start, with the same input and noise. The transistors
 lose no sample either: the first fast sample, read 9 us after FAST rises,
-differs from the reference by less than 0.00001 mV, and so does every
-later one. With the slices switched at their gates, a scratch run of the
-same kind of excerpt lost 2 samples. The sampled noise is about
-0.43 mV rms in the fast range and 0.42 mV in the slow range, because the
-closed-loop transfer to HOLD falls only as the gain-bandwidth over
-frequency and noise up to about 20 MHz reaches the sample. The PWL source
-carries the amplifier's noise only; the whole .noise at HOLD, with the
-string, the sensor and reference resistors and the sampler switch, is
-0.641 mV (fast) and 0.583 mV (slow) on the model. The error histogram of
-burst-fast is given below.
+differs from the reference by less than 0.00002 mV, and so does every
+later one. The sampled noise is about 0.31 mV rms in the fast range and
+0.34 mV in the slow range, because the closed-loop transfer to HOLD falls
+only as the gain-bandwidth over frequency and noise up to about 20 MHz
+reaches the sample. The PWL source carries the amplifier's noise only; the
+whole .noise at HOLD, with the string, the sensor and reference resistors
+and the sampler switch, is 0.615 mV (fast) and 0.576 mV (slow) on the
+model.
+
+burst-chop runs the slow range with CHOP flipped between conversions, each
+input level held for a pair of samples, the first with CHOP low. Its model
+carries the offset of the worst of the offset bench's 30 samples at tt on
+the extracted blocks (sample 25: -3.18 mV with CHOP low, +3.47 mV with
+CHOP high), split into the part that CHOP flips (-3.32 mV) and the part
+that it keeps (+0.15 mV). Referred to the input, the single samples err
+with a standard deviation of 3.32 mV (3.77 mV worst), the offset of each
+state, and the pair averages with 0.083 mV about a mean of 0.151 mV
+(0.356 mV worst), the kept part with the noise. The model's noise source sits in series with
+the sensor, so CHOP does not flip its 1/f part, which the chopped
+transistors would cancel, and the model flips its offset without the
+switches' charge. The error histogram of burst-fast is given below.
 
 .. image:: img/burst_hist.png
 
