@@ -389,6 +389,11 @@ reached, so the peak search stops at its floor of -0.3 V without raising
 the peak. OUT1's slower recovery is not in the model, and the row stays
 unmet on the schematic at fast_hot until it is.
 
+The sign-off runs on the extraction, where the row is met. In the CI run
+of commit 8e7537d, with the fourth offset attempt's larger Miller
+capacitor, model_slow reads 0.18 % at fast_hot and 13.1 % at slow_cold,
+its worst corner, against 15 %.
+
 4 Crossed corners
 =================
 
