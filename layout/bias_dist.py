@@ -75,15 +75,9 @@ class Stack(Device):
         self.switch_l = 0.15
         self.height = 2 * STRIP + SHARED + 2 * 0.15
 
-    def draw(self, x0, y0, flip=False):
-        # Five contacts put the strips' li 0.005 past a 1.68 um diffusion,
-        # 0.165 from the gate pads, so the pads move out by 0.01 here.
-        spacing = kit.PAD_TO_DIFF
-        kit.PAD_TO_DIFF = spacing + 0.01
-        try:
-            return super().draw(x0, y0, flip)
-        finally:
-            kit.PAD_TO_DIFF = spacing
+    # Five contacts put the strips' li 0.005 past a 1.68 um diffusion,
+    # 0.165 from the gate pads, so the pads move out by 0.01 here.
+    pad = kit.PAD_TO_DIFF + 0.01
 
 
 def pmos_decode():

@@ -74,6 +74,8 @@ SIDE = CONTACT + PAD_TO_DIFF + 0.1
 
 class Device:
 
+    pad = PAD_TO_DIFF       # gate pad to diffusion
+
     def __init__(self, name, kind, w, l, nf, drain, gate, source, switch=None, right=None):
         self.name, self.kind = name, kind
         self.w, self.l, self.nf = w, l, nf
@@ -108,7 +110,7 @@ class Device:
         box("diff", x0, y0, x1, y0 + self.height)
         box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + self.height + 0.125)
         at = {"s": x0 + 0.25, "d": x1 - 0.25,
-              "g": x0 - PAD_TO_DIFF - CONTACT / 2, "e": x1 + PAD_TO_DIFF + CONTACT / 2}
+              "g": x0 - self.pad - CONTACT / 2, "e": x1 + self.pad + CONTACT / 2}
         count = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
         span = (count - 1) * 0.34
         first = x0 + w / 2 - span / 2

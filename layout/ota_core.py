@@ -58,13 +58,7 @@ class Switch(Device):
     0.015 um past the diffusion, 0.155 um from the gate pad, so the pad
     moves out by 0.02 um."""
 
-    def draw(self, x0, y0, flip=False):
-        spacing = kit.PAD_TO_DIFF
-        kit.PAD_TO_DIFF = spacing + 0.02
-        try:
-            return super().draw(x0, y0, flip)
-        finally:
-            kit.PAD_TO_DIFF = spacing
+    pad = kit.PAD_TO_DIFF + 0.02
 
 
 def switches(names, node_left=False):
