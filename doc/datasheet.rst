@@ -197,7 +197,7 @@ ports face the core's INN and OUT trunks. bias_dist sits above the core
 with its line stubs on the core's trunks, and bias_ref above bias_dist.
 The remaining straps meet in a channel of metal-2 tracks above the core,
 where a VSS track runs between FB and OUT. The macro measures 222.6 um by
-276.2 um (61489 um2), and its pins lie on metal at its edge, as listed in
+275.4 um (61311 um2), and its pins lie on metal at its edge, as listed in
 the table below.
 
 ===============  =======  ===============================
@@ -220,7 +220,7 @@ The blocks and their matching are given in the table below.
 =========  =================  ==============================================
 block      size               matching
 =========  =================  ==============================================
-ota_core   122.2 x 156.6 um   input pair as a 2 by 4 common centroid in its
+ota_core   122.2 x 155.8 um   input pair as a 2 by 4 common centroid in its
                               own well on TAIL; slice 0 near the middle of
                               every sliced array, a dummy at each end; each
                               slice unit shares its diffusion with its

@@ -247,7 +247,7 @@ above the core with its line stubs on the core's trunks, and bias_ref above
 bias_dist with IREF, VDD and VSS on its trunks. Those straps are straight
 metal-3 segments. The others meet in a channel of six metal-2 tracks
 between the core and the bias blocks, with VSS between FB and OUT. The
-macro is 222.6 um by 276.2 um (61489 um2). Its pins are
+macro is 222.6 um by 275.4 um (61311 um2). Its pins are
 labelled on metal at its edge, as listed in the table below.
 
 | pin | layer | edge |
@@ -270,7 +270,7 @@ The blocks and their matching are listed in the table below.
 
 | block | script | size | matching |
 |---|---|---|---|
-| ota_core | `ota_core.py` | 122.2 um by 156.6 um | section 4.3 |
+| ota_core | `ota_core.py` | 122.2 um by 155.8 um | section 4.3 |
 | fb_string | `fb_string.py` | 96.7 um by 122.8 um | 16 units of 150 kOhm in one row in the order A A A B B A A A A A A B B A A A, each folded into three strips of 105 um over a well of its own on its leg's far end (OUT or REF), one pitch for all, a dummy at each end; the four MIM units in one row (REF, OUT, REF, REF); a p-tap ring on VSS |
 | bias_ref | `bias_ref.py` | 60.3 um by 63.3 um | the 1 : 8 NMOS pair as a 3 by 3 array with the unit in the middle; the PMOS mirror devices side by side with a dummy at each end; R_S as 40 strips in one row with a dummy strip at each end; the start-up devices and their MIM apart |
 | bias_dist | `bias_dist.py` | 77.0 um by 49.3 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates and the CHOP buffer apart; the lines and phases leave on the bottom edge at the core's trunks |
