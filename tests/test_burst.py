@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import burst  # noqa: E402
 import burst_figures  # noqa: E402
 import burst_results  # noqa: E402
+from stand_in import install_ngspice, signoff_run  # noqa: E402
 
 # The stand-in reads the model card and the stimulus of its run, and writes
 # HOLD = REF + 4 (INP - REF + vres_slow +/- vos_slow), plus for CHOP low and
@@ -69,11 +70,7 @@ OFFSETS = {1: (0.5, -0.25), 2: (1.0, -3.0), 3: (-2.0, 1.5)}
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
-    fake.chmod(0o755)
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     fit = tmp_path / "fit" / "spec" / "model" / "tt"
     shutil.copytree(CASES / "burst_fit", fit)
 
@@ -92,11 +89,8 @@ def stand_in(tmp_path, monkeypatch):
     folder = tmp_path / "chop" / "spec" / "burst_chop" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* fb_string\n.subckt fb_string OUT FB REF VSS\n.ends\n")
-    for name, value in (("DIR", str(folder)), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"),
-                        ("CORNER", "tt"), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    signoff_run(monkeypatch, folder)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     return tmp_path, folder
 
 

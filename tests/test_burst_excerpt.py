@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -19,6 +18,7 @@ import burst_excerpt  # noqa: E402
 import burst_figures  # noqa: E402
 import burst_plan  # noqa: E402
 import burst_results  # noqa: E402
+from stand_in import install_ngspice, signoff_run  # noqa: E402
 
 
 @pytest.mark.parametrize("first, samples", [(500, 20), (480, 20), (490, 10), (496, 40), (980, 30)])
@@ -60,21 +60,14 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
-    fake.chmod(0o755)
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     shutil.copytree(CASES / "burst_fit", tmp_path / "fit" / "spec" / "model" / "tt")
     folder = tmp_path / "run" / "spec" / "burst_toggle_excerpt" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* The cells of bench burst_toggle_excerpt\n"
                                         "* ota_core, extracted by Magic\n.subckt ota_core VDD VSS\n.ends\n"
                                         "* fb_string\n.subckt fb_string OUT FB REF VSS\n.ends\n")
-    for name, value in (("DIR", str(folder)), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"),
-                        ("CORNER", "tt"), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    signoff_run(monkeypatch, folder)
     return tmp_path, folder
 
 
