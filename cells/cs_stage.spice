@@ -10,14 +10,57 @@
 * at 0 V, which leaves the unit 0.6 V or more at 1.62 V.
 
 * ----------------------------------------------------------------------------
-* Driver and output source
+* Driver
 * ----------------------------------------------------------------------------
 
-* W/L about 40 keeps Vgs above 0.37 V at ff, 85 C, slow range. Three
-* fingers of 7 um, the width of its replica, so both use one model bin
-xdrv_a    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
-xdrv_b    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
-xdrv_c    OUT    OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=1.35 as=1.35 pd=9.7 ps=9.7
+* One unit a slice at the fast range's density (W/L 5.25 at 0.75 uA), so
+* OUT1 sits at one level in every range. Three fingers of 0.875 um, the
+* replica units' finger width, so both use one model bin. The NMOS drain
+* switch passes 0.75 uA at a few mV and a falling step's peak at tens of mV.
+
+xdrv0a    d0     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv0b    d0     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv0c    d0     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv0_sw   OUT    VDD    d0     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv1a    d1     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv1b    d1     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv1c    d1     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv1_sw   OUT    ENM    d1     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv2a    d2     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv2b    d2     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv2c    d2     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv2_sw   OUT    ENM    d2     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv3a    d3     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv3b    d3     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv3c    d3     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv3_sw   OUT    ENM    d3     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv4a    d4     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv4b    d4     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv4c    d4     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv4_sw   OUT    ENF    d4     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv5a    d5     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv5b    d5     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv5c    d5     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv5_sw   OUT    ENF    d5     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv6a    d6     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv6b    d6     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv6c    d6     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv6_sw   OUT    ENF    d6     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+xdrv7a    d7     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv7b    d7     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv7c    d7     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrv7_sw   OUT    ENF    d7     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
+* ----------------------------------------------------------------------------
+* Output source
+* ----------------------------------------------------------------------------
 
 * three PMOS units a slice
 xsrc0a      o0a    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
@@ -91,14 +134,58 @@ xrsrc6_sw   RZG    ENFB   r6     VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 
 xrsrc7      r7     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xrsrc7_sw   RZG    ENFB   r7     VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
-* a third of the driver at a third of its current, so both sit at the same Vgs
-xrdrv     RDRV   RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* one finger a slice, at the driver units' density, so RDRV equals OUT1 in
+* every range and Rz follows 1/gm2
+xrdrv0     rd0    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv0_sw  RDRV   VDD    rd0    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv1     rd1    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv1_sw  RDRV   ENM    rd1    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv2     rd2    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv2_sw  RDRV   ENM    rd2    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv3     rd3    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv3_sw  RDRV   ENM    rd3    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv4     rd4    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv4_sw  RDRV   ENF    rd4    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv5     rd5    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv5_sw  RDRV   ENF    rd5    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv6     rd6    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv6_sw  RDRV   ENF    rd6    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv7     rd7    RDRV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xrdrv7_sw  RDRV   ENF    rd7    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
 xrzrep    RZG    RZG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * triode with its source near OUT1, so Rz follows 1/gm2 in both ranges. W/L 3
 * sets Rz near 8/gm2, which puts the zero in the left half-plane, below
 * the output pole
 xrz       OUT1   RZG    CZ     VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ----------------------------------------------------------------------------
+* Output clamp
+* ----------------------------------------------------------------------------
+
+* A follower on OUT1 keeps the driver near its threshold while a rising step
+* slews OUT. Its gate sits one replica Vgs above RDRV, the rest level of
+* OUT1. The replica has 512 times the clamp's W/L at about 14 nA, so the
+* clamp leaks some 30 pA at rest and takes hold about 0.4 V below OUT1.
+xclsrc    CLG    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclrep0   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep1   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep2   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep3   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep4   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep5   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep6   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep7   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep8   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep9   CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep10  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep11  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep12  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep13  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep14  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclrep15  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclamp    VDD    CLG    OUT1   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Miller capacitor, about 1 pF, sized with the wider input pair
 xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
