@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py    settling, supply, loop margin, noise and gain figures
+# measure.py    settling, excursion, supply, loop, noise and gain figures
 # ----------------------------------------------------------------------------
 """Figures from ngspice ``wrdata`` files.
 
@@ -310,6 +310,96 @@ def ranges(path, signal, stretches, band, expect, expect_tol, current):
 
 
 # ----------------------------------------------------------------------------
+# Excursion after a pin change
+# ----------------------------------------------------------------------------
+
+# final value, the mean over the last window
+FINAL_WINDOW = 1e-6
+FINAL_POINTS = 3
+
+
+def _final_mean(time, value, stop, window, what):
+    count = np.count_nonzero((time >= stop - window) & (time <= stop))
+    if count < FINAL_POINTS:
+        raise MeasureError(f"{what} holds {count} samples in its final {window:g} s, "
+                           f"at least {FINAL_POINTS} needed")
+    return float(window_means(time, value, [stop - window], window)[0])
+
+
+def _from(time, value, start, stop):
+    """Samples from start to stop, both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([np.interp(start, time, value)], value[inside],
+                           [np.interp(stop, time, value)]))
+
+
+def excursion(path, signal, stretches, window=FINAL_WINDOW):
+    if not window > 0:
+        raise MeasureError("window must be positive")
+    if not stretches:
+        raise MeasureError("no stretch given")
+    names = [name for name, _, _ in stretches]
+    if len(set(names)) != len(names):
+        raise MeasureError("stretch names repeat")
+    previous = None
+    for name, start, stop in stretches:
+        if not start < stop - window:
+            raise MeasureError(f"stretch {name} is no longer than its final window of {window:g} s")
+        if previous is not None and start < previous:
+            raise MeasureError(f"stretch {name} starts before the one ahead of it ends")
+        previous = stop
+
+    record = read_wrdata(path, min_rows=3)
+    time = record.scale
+    value = record.real(signal)
+    if not (time[0] <= stretches[0][1] and stretches[-1][2] <= time[-1]):
+        raise MeasureError(f"stretches run from {stretches[0][1]:g} to {stretches[-1][2]:g} s, "
+                           f"outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+    figures = Figures()
+    for name, start, stop in stretches:
+        early = np.count_nonzero((time > start) & (time < stop - window))
+        if early < FINAL_POINTS:
+            raise MeasureError(f"stretch {name} holds {early} samples between its edge and its final "
+                               f"window, at least {FINAL_POINTS} needed")
+        final = _final_mean(time, value, stop, window, f"stretch {name}")
+        distance = np.max(np.abs(_from(time, value, start, stop) - final))
+        figures[f"{name}_excursion_mv"] = distance * 1e3
+    figures["excursion_mv"] = max(figures.values())
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Overshoot of a rising step
+# ----------------------------------------------------------------------------
+
+def overshoot(path, signal, start, expect, expect_tol=0.02, window=FINAL_WINDOW):
+    if not (window > 0 and expect_tol > 0):
+        raise MeasureError("window and tolerance must be positive")
+    record = read_wrdata(path, min_rows=3)
+    time = record.scale
+    value = record.real(signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if not start < time[-1] - window:
+        raise MeasureError(f"the final window of {window:g} s reaches back to the start")
+    final = _final_mean(time, value, time[-1], window, "the record")
+
+    # The final window lies after the start, so the peak is never below the
+    # final value. A dead, stuck or falling output withholds the figure.
+    figures = Figures()
+    figures["final_error_mv"] = abs(final - expect) * 1e3
+    if abs(final - expect) > expect_tol:
+        figures.withheld.append(f"final value {final:.6g} is not within {expect_tol:g} of {expect:g}")
+    rise = final - float(np.interp(start, time, value))
+    if rise <= expect_tol:
+        figures.withheld.append(f"'{signal}' rises by {rise:.4g} V from the start, not a rising step")
+    if not figures.withheld:
+        figures["overshoot_mv"] = (np.max(_from(time, value, start, time[-1])) - final) * 1e3
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Supply current held after a range change
 # ----------------------------------------------------------------------------
 
@@ -516,6 +606,23 @@ def _parser():
     command.add_argument("--current", required=True)
     command.add_argument("--name", default="worst_us")
 
+    command = commands.add_parser("excursion")
+    command.add_argument("file")
+    command.add_argument("--signal", required=True)
+    command.add_argument("--stretch", nargs=3, action="append", required=True,
+                         metavar=("NAME", "START", "STOP"))
+    command.add_argument("--window", type=float, default=FINAL_WINDOW)
+    command.add_argument("--name", default="excursion_mv")
+
+    command = commands.add_parser("overshoot")
+    command.add_argument("file")
+    command.add_argument("--signal", required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--expect", type=float, required=True)
+    command.add_argument("--expect-tol", type=float, default=0.02)
+    command.add_argument("--window", type=float, default=FINAL_WINDOW)
+    command.add_argument("--name", default="overshoot_mv")
+
     command = commands.add_parser("held")
     command.add_argument("file")
     command.add_argument("--current", required=True)
@@ -550,11 +657,11 @@ def _parser():
 
 def _stretches(given):
     stretches = []
-    for name, start, stop, current_min in given:
+    for name, *numbers in given:
         try:
-            stretches.append((name, float(start), float(stop), float(current_min)))
+            stretches.append((name, *map(float, numbers)))
         except ValueError:
-            raise MeasureError(f"stretch {name}: start, stop and current minimum must be numbers")
+            raise MeasureError(f"stretch {name}: {', '.join(numbers)} are not all numbers")
     return stretches
 
 
@@ -572,6 +679,14 @@ def run(argv):
         figures = ranges(args.file, args.signal, _stretches(args.stretch), args.band, args.expect,
                          args.expect_tol, args.current)
         main_name = "worst_us"
+    elif args.command == "excursion":
+        figures = excursion(args.file, args.signal, _stretches(args.stretch), args.window)
+        main_name = "excursion_mv"
+    elif args.command == "overshoot":
+        figures = overshoot(args.file, args.signal, args.start, args.expect, args.expect_tol,
+                            args.window)
+        main_name = "overshoot_mv"
+        prefix = (args.name[:-3] if args.name.endswith("_mv") else args.name) + "_"
     elif args.command == "held":
         figures = held(args.file, args.current, args.edge, args.stop, args.reference_min,
                        args.delay, args.window)

@@ -627,6 +627,182 @@ def test_ranges_needs_its_guards(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# excursion
+# ----------------------------------------------------------------------------
+
+# OUT rests at 0.80 V until the first edge, then at 0.85 V; each change adds
+# a bump of the given height that peaks tau after its edge
+EDGES = [("up", 10e-6, 60e-6), ("down", 60e-6, 110e-6)]
+
+
+def bump(t, height, tau):
+    return height * (t / tau) * np.exp(1 - t / tau)
+
+
+def excursion_record(tmp_path, heights, taus=(0.5e-6, 0.8e-6), points=11001, early=0.0):
+    time = np.linspace(0, 110e-6, points)
+    value = np.where(time < EDGES[0][1], 0.80, 0.85)
+    for (_, start, _), height, tau in zip(EDGES, heights, taus):
+        value = value + np.where(time > start, bump(np.clip(time - start, 0, None), height, tau), 0)
+
+    # a spike 5 us ahead of the first edge, which no stretch covers
+    value = value + early * np.exp(-((time - 5e-6) / 0.2e-6) ** 2)
+    return write_wrdata(tmp_path / "toggle.txt", "time", time,
+                        [("v(hold)", value), ("i(vdd)", -3.5e-6 + 0 * time), ("v(out)", value)])
+
+
+def excursion_args(path, edges=EDGES):
+    args = ["excursion", path, "--signal", "v(out)"]
+    for name, start, stop in edges:
+        args += ["--stretch", name, start, stop]
+    return args
+
+
+def test_excursion_known_answers(tmp_path):
+    code, stdout, _ = cli(*excursion_args(excursion_record(tmp_path, (-0.067, 0.204), early=0.3)))
+    assert code == 0
+    result = figures(stdout)
+    assert list(result) == ["up_excursion_mv", "down_excursion_mv", "excursion_mv"]
+    assert result["up_excursion_mv"] == pytest.approx(67, abs=0.05)
+    assert result["down_excursion_mv"] == pytest.approx(204, abs=0.05)
+    assert result["excursion_mv"] == pytest.approx(204, abs=0.05)
+
+
+def test_excursion_final_value_is_the_stretch_end(tmp_path):
+    # the first stretch starts 50 mV below its final value, which counts
+    path = excursion_record(tmp_path, (0.02, 0.01))
+    result = measure.excursion(path, "v(out)", [("up", 9e-6, 60e-6), ("down", 60e-6, 110e-6)])
+    assert result["up_excursion_mv"] == pytest.approx(50, abs=0.01)
+    assert result["down_excursion_mv"] == pytest.approx(10, abs=0.05)
+
+
+@pytest.mark.parametrize("heights, worst", [((0.03, -0.12), 120), ((-0.12, 0.03), 120)])
+def test_excursion_worst_either_order(tmp_path, heights, worst):
+    result = measure.excursion(excursion_record(tmp_path, heights), "v(out)", EDGES)
+    assert result["excursion_mv"] == pytest.approx(worst, abs=0.05)
+    assert min(result["up_excursion_mv"], result["down_excursion_mv"]) == pytest.approx(30, abs=0.05)
+
+
+def test_excursion_final_window_mean(tmp_path):
+    # the last 2 us ramp up by 4 mV a microsecond
+    time = np.linspace(0, 20e-6, 2001)
+    value = 0.85 + 0.004e6 * np.clip(time - 18e-6, 0, None)
+    path = write_wrdata(tmp_path / "ramp.txt", "time", time, [("v(out)", value)])
+    assert measure.excursion(path, "v(out)", [("a", 0, 20e-6)])["a_excursion_mv"] == pytest.approx(6, rel=1e-6)
+    result = measure.excursion(path, "v(out)", [("a", 0, 20e-6)], window=2e-6)
+    assert result["a_excursion_mv"] == pytest.approx(4, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    [("up", 10e-6, 60e-6), ("down", 50e-6, 110e-6)],
+    [("up", 10e-6, 60e-6), ("up", 60e-6, 110e-6)],
+    [("up", 10e-6, 120e-6)],
+    [("up", -1e-6, 60e-6)],
+    [("up", 10e-6, 10.5e-6)],
+    [("up", 60e-6, 10e-6)],
+    [("up", 10e-6, "sixty")],
+])
+def test_excursion_bad_stretches_fail(tmp_path, edges):
+    assert_fails(*excursion_args(excursion_record(tmp_path, (0.05, 0.05)), edges))
+
+
+def test_excursion_too_few_points_fails(tmp_path):
+    # 5 us steps leave no sample in a 1 us final window
+    path = excursion_record(tmp_path, (0.05, 0.05), points=23)
+    assert "samples" in assert_fails(*excursion_args(path))
+
+
+def test_excursion_needs_a_stretch(tmp_path):
+    assert_fails("excursion", excursion_record(tmp_path, (0.05, 0.05)), "--signal", "v(out)")
+
+
+# ----------------------------------------------------------------------------
+# overshoot
+# ----------------------------------------------------------------------------
+
+def second_order(zeta, omega=2 * math.pi * 1e6):
+    """0.35 V to 0.85 V step response; its peak is 0.5 exp(-pi zeta / sqrt(1 - zeta^2)) over 0.85."""
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    ratio = zeta / math.sqrt(1 - zeta ** 2)
+    return lambda t: 0.85 - 0.5 * np.exp(-zeta * omega * t) * (np.cos(damped * t) + ratio * np.sin(damped * t))
+
+
+@pytest.mark.parametrize("zeta", [0.456, 0.7])
+def test_overshoot_ringing_step(tmp_path, zeta):
+    path = step_record(tmp_path, second_order(zeta), points=200001)
+    code, stdout, _ = cli("overshoot", path, "--signal", "v(out)", "--start", 2e-6, "--expect", 0.85)
+    assert code == 0
+    result = figures(stdout)
+    expected = 500 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert result["overshoot_mv"] == pytest.approx(expected, abs=0.01)
+    assert result["overshoot_final_error_mv"] < 0.01
+
+
+def test_overshoot_decaying_exponential(tmp_path):
+    # a 10 ns rise to 1.05 V, then back to 0.85 V with tau
+    shape = lambda t: np.where(t < 10e-9, 0.35 + 0.7 * t / 10e-9, 0.85 + 0.2 * np.exp(-(t - 10e-9) / TAU))
+    path = step_record(tmp_path, shape, points=200001)
+    assert measure.overshoot(path, "v(out)", 2e-6, 0.85)["overshoot_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_overshoot_first_order_is_none(tmp_path):
+    path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU))
+    assert measure.overshoot(path, "v(out)", 2e-6, 0.85)["overshoot_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_overshoot_counts_from_the_start(tmp_path):
+    # a glitch to 1.15 V at 1 us lies ahead of the step
+    shape = second_order(0.7)
+    glitch = lambda time: 0.8 * np.exp(-((time - 1e-6) / 0.1e-6) ** 2)
+    time = np.linspace(0, 20e-6, 20001)
+    value = shape(np.clip(time - 2e-6, 0, None)) + glitch(time)
+    path = write_wrdata(tmp_path / "glitch.txt", "time", time, [("v(out)", value)])
+    expected = 500 * math.exp(-math.pi * 0.7 / math.sqrt(1 - 0.49))
+    assert measure.overshoot(path, "v(out)", 2e-6, 0.85)["overshoot_mv"] == pytest.approx(expected, abs=0.05)
+    assert measure.overshoot(path, "v(out)", 0.5e-6, 0.85)["overshoot_mv"] == pytest.approx(300, abs=0.5)
+
+
+def test_overshoot_final_window(tmp_path):
+    # a 10 ns rise, and the last 2 us ramp up by 4 mV a microsecond, so the peak is the end
+    shape = lambda t: np.where(t < 10e-9, 0.35 + 0.5 * t / 10e-9, 0.85 + 0.004e6 * np.clip(t - 16e-6, 0, None))
+    path = step_record(tmp_path, shape)
+    assert measure.overshoot(path, "v(out)", 2e-6, 0.85)["overshoot_mv"] == pytest.approx(2, rel=1e-6)
+    assert measure.overshoot(path, "v(out)", 2e-6, 0.85, window=2e-6)["overshoot_mv"] == pytest.approx(4, rel=1e-6)
+
+
+@pytest.mark.parametrize("shape, error_mv", [
+    (lambda t: 0.6 + 0 * t, 250),
+    (lambda t: 0.85 + 0 * t, 0),
+    (lambda t: 0.35 + 0.5 * np.exp(-t / TAU), 500),
+    (lambda t: 0.75 - 0.4 * np.exp(-t / TAU), 100),
+])
+def test_overshoot_dead_stuck_short_or_falling_withholds(tmp_path, shape, error_mv):
+    path = step_record(tmp_path, shape)
+    code, stdout, stderr = cli("overshoot", path, "--signal", "v(out)", "--start", 2e-6, "--expect", 0.85,
+                               "--expect-tol", 0.02)
+    assert code == 0
+    assert figures(stdout) == {"overshoot_final_error_mv": pytest.approx(error_mv, abs=1e-6)}
+    assert "withheld" in stderr
+
+
+@pytest.mark.parametrize("start, window", [(-1e-6, 1e-6), (20e-6, 1e-6), (2e-6, 18.5e-6), (2e-6, 0)])
+def test_overshoot_bad_times_fail(tmp_path, start, window):
+    path = step_record(tmp_path, second_order(0.5))
+    assert_fails("overshoot", path, "--signal", "v(out)", "--start", start, "--expect", 0.85,
+                 "--window", window)
+
+
+def test_overshoot_too_few_points_fails(tmp_path):
+    path = step_record(tmp_path, second_order(0.5), points=11)
+    assert "samples" in assert_fails("overshoot", path, "--signal", "v(out)", "--start", 2e-6,
+                                     "--expect", 0.85)
+
+
+def test_overshoot_needs_expect(tmp_path):
+    assert_fails("overshoot", step_record(tmp_path, second_order(0.5)), "--signal", "v(out)", "--start", 2e-6)
+
+
+# ----------------------------------------------------------------------------
 # Broken inputs, every subcommand
 # ----------------------------------------------------------------------------
 
@@ -639,28 +815,42 @@ def commands(path):
         ("held", path, "--current", "i(vdd)", "--edge", 5e-6, "--stop", 15e-6, "--reference-min", 1e-6),
         ("ranges", path, "--signal", "v(out)", "--current", "i(vdd)", "--band", BAND, "--expect", 0.85,
          "--stretch", "up", 2e-6, 10e-6, 1e-6),
+        ("excursion", path, "--signal", "v(out)", "--stretch", "up", 2e-6, 10e-6),
+        ("overshoot", path, "--signal", "v(out)", "--start", 2e-6, "--expect", 0.85),
     ]
 
 
-@pytest.mark.parametrize("index", range(6))
+COMMANDS = len(commands(None))
+
+
+@pytest.mark.parametrize("index", range(COMMANDS))
 def test_missing_file_fails(tmp_path, index):
     assert "cannot read" in assert_fails(*commands(tmp_path / "absent.txt")[index])
 
 
-@pytest.mark.parametrize("index", range(6))
+@pytest.mark.parametrize("index", range(COMMANDS))
 def test_missing_column_fails(tmp_path, index):
     path = write_wrdata(tmp_path / "other.txt", "time", np.linspace(0, 1, 50),
                         [("v(other)", np.zeros(50))])
     assert "no column" in assert_fails(*commands(path)[index])
 
 
-@pytest.mark.parametrize("index", range(6))
+@pytest.mark.parametrize("index", range(COMMANDS))
 def test_garbled_line_fails(tmp_path, index):
     path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU))
     text = path.read_text().splitlines()
     text[500] = text[500][:20] + "x" + text[500][21:]
     path.write_text("\n".join(text) + "\n")
     assert "not numeric" in assert_fails(*commands(path)[index])
+
+
+@pytest.mark.parametrize("index", range(COMMANDS))
+def test_nan_fails(tmp_path, index):
+    path = step_record(tmp_path, lambda t: 0.85 - 0.5 * np.exp(-t / TAU))
+    text = path.read_text().splitlines()
+    text[500] = text[500].replace(text[500].split()[1], "nan")
+    path.write_text("\n".join(text) + "\n")
+    assert "non-finite" in assert_fails(*commands(path)[index])
 
 
 def test_short_row_fails(tmp_path):
