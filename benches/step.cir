@@ -14,7 +14,7 @@ Vmid     midsrc   0  {vdd*mid}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hold) i(vdd)
+save v(hold) i(vdd) v(out)
 tran $&t_print $&t_stop 0 $&t_max
-wrdata step.dat v(hold) i(vdd)
+wrdata step.dat v(hold) i(vdd) v(out)
 .endc

@@ -15,8 +15,8 @@ Vmid     midsrc   0  0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hold) i(vdd)
+save v(hold) i(vdd) v(out)
 tran 20n 310u 0 100n
-wrdata toggle.dat v(hold) i(vdd)
+wrdata toggle.dat v(hold) i(vdd) v(out)
 .endc
 .end

@@ -29,8 +29,8 @@ Vmid     midsrc   0  pwl(0 0 20u 0 20.01u {vdd} 60u {vdd} 60.01u 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hold) i(vdd)
+save v(hold) i(vdd) v(out)
 tran 20n 260u 0 100n
-wrdata toggle_ranges.dat v(hold) i(vdd)
+wrdata toggle_ranges.dat v(hold) i(vdd) v(out)
 .endc
 .end
