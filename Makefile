@@ -67,7 +67,7 @@ signoff: layout views model
 	exit $$status
 
 # datasheet curves; needs matplotlib, which CI does not install
-PLOTTED := model loop_fast loop_mid loop_slow noise_slow
+PLOTTED := model loop_fast loop_mid loop_slow noise_slow toggle_ranges step_fast
 
 plots: layout model
 	for bench in $(PLOTTED); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

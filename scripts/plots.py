@@ -64,6 +64,41 @@ def step_plot():
     figure.savefig(IMAGES / "step.png", dpi=90)
 
 
+def range_plot():
+    record = measure.read_wrdata(run_file("toggle_ranges", "toggle_ranges.dat"))
+    changes = ((20, "slow to medium"), (60, "medium to fast"), (100, "fast to slow"),
+               (140, "slow to fast"), (180, "fast to medium"), (220, "medium to slow"))
+    time_us = record.scale * 1e6
+    out = record.real("v(out)")
+    figure, axes = plt.subplots(1, 6, figsize=(12, 3.0), sharey=True)
+    for axis, (edge, title) in zip(axes, changes):
+        inside = (time_us >= edge - 1) & (time_us <= edge + 10)
+        axis.plot(time_us[inside] - edge, out[inside] * 1e3, color="tab:blue")
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("time from first pin edge (us)", fontsize=7)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("V(OUT) (mV)")
+    figure.suptitle(f"OUT through the six range changes of toggle_ranges ({note('toggle_ranges')})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "ranges.png", dpi=90)
+
+
+def overshoot_plot():
+    record = measure.read_wrdata(run_file("step_fast", "step.dat"))
+    time_us = (record.scale - 2e-6) * 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time_us, record.real("v(out)"), color="tab:blue", label="OUT")
+    axis.plot(time_us, record.real("v(hold)"), color="tab:orange", linestyle="--", label="HOLD")
+    axis.set_xlim(-0.2, 4)
+    axis.set_xlabel("time from input step (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Rising step 0.35 V to 0.85 V, fast range ({note('step_fast')})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "overshoot.png", dpi=90)
+
+
 def loop_plot():
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for bench, color in (("loop_fast", "tab:red"), ("loop_mid", "tab:green"), ("loop_slow", "tab:blue")):
@@ -102,6 +137,8 @@ def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     try:
         step_plot()
+        range_plot()
+        overshoot_plot()
         loop_plot()
         noise_plot()
     except measure.MeasureError as error:
