@@ -76,20 +76,35 @@ class Device:
 
     pad = PAD_TO_DIFF       # gate pad to diffusion
 
-    def __init__(self, name, kind, w, l, nf, drain, gate, source, switch=None, right=None):
+    def __init__(self, name, kind, w, l, nf, drain, gate, source, switch=None, right=None,
+                 inner=None):
         self.name, self.kind = name, kind
         self.w, self.l, self.nf = w, l, nf
-        self.nets = {"d": drain, "g": gate, "s": source, "e": switch}
+        self.nets = {"d": drain, "g": gate, "s": source, "e": switch, "i": inner}
         if switch:
             self.switch_l = SWITCH[kind]
-            self.height = 2 * STRIP + SHARED + l + self.switch_l
-        else:
-            self.height = (nf + 1) * STRIP + nf * l
+        self.height = sum(length for _, length in self.layers(False))
         self.left = SIDE
         self.right = right or (SIDE if switch else ENDCAP)
 
+    def contact_x(self, term, x0, x1):
+        """x of the metal-1 contact on a source, drain or inner strip."""
+        return x0 + 0.25 if term == "s" else x1 - 0.25
+
     def layers(self, flip):
-        """(terminal, length) from the bottom: strips s, d or None, gates g or e."""
+        """(terminal, length) from the bottom: strips s, d, i or None, gates g
+        or e. A unit of several fingers with a drain switch has its inner
+        drain strips (i) contacted and joined in metal 1, and the widest of
+        them next to the switch gate."""
+        if self.nets["e"] and self.nf > 1:
+            stack = []
+            for i in range(self.nf + 1):
+                inner = (self.nf - i) % 2 == 0
+                stack.append(("i" if inner else "s", SHARED if i == self.nf else STRIP))
+                if i < self.nf:
+                    stack.append(("g", self.l))
+            stack += [("e", self.switch_l), ("d", STRIP)]
+            return stack[::-1] if flip else stack
         if self.nets["e"]:
             stack = [("s", STRIP), ("g", self.l), (None, SHARED), ("e", self.switch_l), ("d", STRIP)]
             return stack[::-1] if flip else stack
@@ -109,24 +124,27 @@ class Device:
         implant = "nsdm" if self.kind == "n" else "psdm"
         box("diff", x0, y0, x1, y0 + self.height)
         box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + self.height + 0.125)
-        at = {"s": x0 + 0.25, "d": x1 - 0.25,
-              "g": x0 - self.pad - CONTACT / 2, "e": x1 + self.pad + CONTACT / 2}
+        at = {term: self.contact_x(term, x0, x1) for term in "sdi"}
+        at.update(g=x0 - self.pad - CONTACT / 2, e=x1 + self.pad + CONTACT / 2)
         count = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
         span = (count - 1) * 0.34
         first = x0 + w / 2 - span / 2
-        pins, gates = [], []
+        pins, gates, inner = [], [], []
         y = y0
         for term, length in self.layers(flip):
             yc = y + length / 2
             y += length
-            if term in ("s", "d"):
+            if term in ("s", "d", "i"):
                 for k in range(count):
                     square("licon", first + k * 0.34, yc, CONTACT)
                 xr = at[term]
                 right = max(first + span + CONTACT / 2 + 0.08, xr + CONTACT / 2)
                 box("li", first - CONTACT / 2 - 0.08, yc - CONTACT / 2, right, yc + CONTACT / 2)
                 square("mcon", xr, yc, CONTACT)
-                pins.append((self.nets[term], xr, yc))
+                if term == "i" and not self.nets["i"]:
+                    inner.append(yc)
+                else:
+                    pins.append((self.nets[term], xr, yc))
             elif term is None:
                 self.shared = (x0 + w / 2, yc)
             else:
@@ -149,6 +167,11 @@ class Device:
             xg = at["g"]
             box("poly", xg - 0.165, min(gates), xg + 0.165, max(gates))
             box("npc", xg - 0.185, min(gates) - 0.185, xg + 0.185, max(gates) + 0.185)
+
+        # inner drain strips joined without a track
+        if inner:
+            xi = at["i"]
+            box("met1", xi - RISER / 2, min(inner) - 0.145, xi + RISER / 2, max(inner) + 0.145)
         return pins
 
 

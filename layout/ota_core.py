@@ -5,7 +5,7 @@
 
 import kit
 from kit import (PITCH, RISER, SIDE, Device, box, dummy, label, mim, nets_of,
-                 place, row_width, square, tap_strip, tie, Tracks)
+                 place, place_from, row_width, square, tap_strip, tie, Tracks)
 
 
 # CH and CHB switch at every CHOP flip, so they run with the enables, and
@@ -105,19 +105,75 @@ def sink_rows():
 def nmos_row():
     # Each cascode's source is its left strip, so the four switches on
     # FOLDP sit left of xcasnp with FOLDP on their right strip, and the
-    # four on FOLDN right of xcasnn with FOLDN on their left strip. The
-    # driver follows them, so OUT1 runs from xcasnp to Rz alone.
+    # four on FOLDN right of xcasnn with FOLDN on their left strip.
     return [
-        Device("xrdrv", "n", 7, 0.5, 1, "RDRV", "RDRV", "VSS"),
-        Device("xrzrep", "n", 4, 0.5, 1, "RZG", "RZG", "RDRV"),
         *switches(["xchsnp", "xchspp", "xchdnp", "xchdpp"]),
         Device("xcasnp", "n", 8, 0.5, 1, "OUT1", "VCN", "FOLDP"),
         Device("xcasnn", "n", 8, 0.5, 1, "MIRD", "VCN", "FOLDN"),
         *switches(["xchdnn", "xchdpn", "xchsnn", "xchspn"], node_left=True),
-        Device("xdrv", "n", 7, 0.5, 3, "OUT", "OUT1", "VSS"),
         # last in the row, so CZ to the Miller capacitor stays short
         Device("xrz", "n", 1.5, 0.5, 1, "OUT1", "RZG", "CZ"),
     ]
+
+
+# ----------------------------------------------------------------------------
+# Second stage
+# ----------------------------------------------------------------------------
+# Sizes as in cs_stage: (W, L, fingers)
+
+DRIVER        = (0.875, 0.5, 3)
+REPLICA       = (0.875, 0.5, 1)
+RZ_REPLICA    = (4, 0.5, 1)
+CLAMP         = (0.5, 4, 1)
+CLAMP_REPLICA = (8, 0.5, 16)
+CLAMP_SOURCE  = (0.5, 20, 1)
+
+
+class Unit(Device):
+    """A driver or replica unit with its drain switch. At 0.875 um a strip
+    has no room for two risers side by side, so the VSS strips and the
+    switch's drain take their contacts at the left edge and the inner
+    drain strips theirs at the right."""
+
+    def contact_x(self, term, x0, x1):
+        return x1 - 0.19 if term == "i" else x0 + 0.19
+
+
+class SideSource(Device):
+    """A device too narrow for two risers, whose source contact sits on
+    local interconnect just right of the diffusion."""
+
+    def contact_x(self, term, x0, x1):
+        return x1 + 0.35 if term == "s" else super().contact_x(term, x0, x1)
+
+
+def drive_row():
+    """Driver and replica units slice by slice, each replica unit beside
+    its driver unit, mirrored about slice 0, with a dummy unit at each end."""
+    def driver(k):
+        w, l, nf = DRIVER
+        return Unit("xdrv%d" % k, "n", w, l, nf, "OUT", "OUT1", "VSS", enable("n", k))
+
+    def replica(k):
+        w, l, nf = REPLICA
+        return Unit("xrdrv%d" % k, "n", w, l, nf, "RDRV", "RDRV", "VSS", enable("n", k))
+    w, l, nf = DRIVER
+    edge = Unit("dummy", "n", w, l, nf, "VSS", "VSS", "VSS", "VSS", inner="VSS")
+    row = [edge]
+    for i, k in enumerate(ORDER):
+        row += [replica(k), driver(k)] if i < len(ORDER) / 2 else [driver(k), replica(k)]
+    return row + [edge]
+
+
+def clamp_devices():
+    """The clamp, its replica array and its source, left to right."""
+    w, l, nf = CLAMP
+    clamp = SideSource("xclamp", "n", w, l, nf, "VDD", "CLG", "OUT1", right=0.6)
+    w, l, nf = CLAMP_REPLICA
+    replica = Device("xclrep", "n", w, l, nf, "CLG", "CLG", "RDRV")
+    w, l, nf = CLAMP_SOURCE
+    source = Device("xclsrc", "p", w, l, nf, "CLG", "VBP", "VDD")
+    return clamp, replica, source
 
 
 def pair_rows():
@@ -176,10 +232,13 @@ def pmos_row():
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Track order of the single rows, upwards. CH and CHB lie between quiet
-# nets, and OUT1 between VCN and RZG.
-NMOS_TRACKS = ["VSS", "CH", "CHB", "RDRV", "FOLDP", "FOLDN", "DRP", "DRN",
-               "SKP", "SKN", "VCN", "OUT1", "RZG", "MIRD", "OUT", "CZ"]
+# Track order of the single rows, upwards. In the driver row the enables
+# lie farthest from OUT1, with VDD between them and the clamp's nodes. In
+# the cascode row CH and CHB lie next to the rail, and OUT1 between VCN
+# and RZG.
+DRIVE_TRACKS = ["ENM", "ENF", "VDD", "VBP", "CLG", "RDRV", "RZG", "OUT1", "OUT"]
+NMOS_TRACKS = ["CH", "CHB", "FOLDP", "FOLDN", "DRP", "DRN",
+               "SKP", "SKN", "VCN", "OUT1", "RZG", "MIRD", "CZ"]
 PMOS_TRACKS = ["VDD", "MIRD", "ENFB", "MRP", "MRN", "VSS", "CH", "CHB",
                "ENMB", "MIRP", "MIRN", "VCP", "OUT1"]
 
@@ -194,13 +253,14 @@ def double_row(lower, upper, x_center, y):
     return y_upper + max(d.height for d in upper)
 
 
-def single_row(devices, x_center, y, order, rail=None):
+def single_row(devices, x_center, y, order, rail=None, net="VDD", extra=()):
     """A row with its zone above it, tracks in the given order upwards.
-    With rail, the VDD pins drop straight to the tap rail at that y."""
+    With rail, the pins of net drop straight to the tap rail at that y.
+    Pins in extra, from devices placed apart, share the zone."""
     pins = place(devices, x_center, y)
     if rail is not None:
-        pins = tie(pins, "VDD", rail)
-    pins = sorted(pins, key=lambda pin: order.index(pin[0]))
+        pins = tie(pins, net, rail)
+    pins = sorted(pins + list(extra), key=lambda pin: order.index(pin[0]))
     return routing.zone(pins, y + max(d.height for d in devices) + 0.6, +1)
 
 
@@ -240,12 +300,48 @@ def gate_row(x_center, y):
     return level["GTP"]
 
 
+def clamp_island(x_left, y_top, y_rail, x_rail):
+    """The clamp devices hang from y_top right of the trunks, below the
+    Miller capacitor, with their own taps; returns their pins for the
+    driver row's zone. The p-tap reaches the driver row's VSS rail at
+    y_rail through a metal-1 jog past the rail's end at x_rail."""
+    clamp, replica, source = clamp_devices()
+    pins = []
+    x = x_left
+    for device in (clamp, replica):
+        pins += place_from([device], x, y_top - device.height)
+        x += row_width([device]) + kit.GAP
+
+    # p-tap under both, joined to the VSS rail
+    y_tap = y_top - replica.height - 1.0
+    tap_strip("p", x_left, y_tap, x, y_tap + 0.5)
+    x_jog = x_rail + 0.55
+    box("met1", x_jog - 0.17, y_tap + 0.08, x_left + 0.3, y_tap + 0.42)
+    box("met1", x_jog - 0.17, y_tap + 0.08, x_jog + 0.17, y_rail + 0.42)
+    box("met1", x_rail - 0.3, y_rail + 0.08, x_jog + 0.17, y_rail + 0.42)
+
+    # PMOS source in an n-well of its own, source tied down to the well tap
+    x_well = x + 1.0
+    y_bottom = y_top - source.height
+    source_pins = place_from([source], x_well + 0.5, y_bottom)
+    x_diff = x_well + 0.5 + source.left
+    x_end = x_diff + source.w
+    # The tap runs up the device's whole length too, because the top of a
+    # 20 um diffusion is over 15 um from the tap below it (LU.3).
+    tap_strip("n", x_diff - 0.4, y_bottom - 1.0, x_end + 0.85, y_bottom - 0.5)
+    tap_strip("n", x_end + 0.45, y_bottom - 0.5, x_end + 0.85, y_top)
+    box("nwell", x_well, y_bottom - 1.3, x_end + 1.2, y_top + 0.3)
+    pins += tie(source_pins, "VDD", y_bottom - 1.0)
+    pins.append(("VDD", x_end + 0.65, y_top))
+    return pins
+
+
 def draw():
     trunk_x = routing.trunk_x
     routing.trunks(LEFT, 0.7)
-    sinks, nmos, pair = sink_rows(), nmos_row(), pair_rows()
+    sinks, drive, nmos, pair = sink_rows(), drive_row(), nmos_row(), pair_rows()
     tails, sources, pmos = tail_rows(), source_rows(), pmos_row()
-    width = max(row_width(r) for r in [*sinks, nmos, *pair, *tails, *sources, pmos])
+    width = max(row_width(r) for r in [*sinks, drive, nmos, *pair, *tails, *sources, pmos])
     x0 = trunk_x[LEFT[-1]] + 1.2
     x1 = x0 + width + 1.2
     middle = (x0 + x1) / 2
@@ -254,10 +350,18 @@ def draw():
     for net, offset in verticals.items():
         routing.trunks([net, net[:-1] + "N"], middle - offset, 2 * offset)
 
-    # NMOS: sinks, then cascodes, driver and Rz
+    # NMOS: sinks, then driver and replica units, then cascodes and Rz
     y = 0.5
     routing.rail("VSS", x0, x1, y)
     y = double_row(*sinks, middle, y + 1.3)
+    y_rail = y + 0.8
+    routing.rail("VSS", x0, x1, y_rail)
+    y = y_rail + 1.3
+    rzrep = Device("xrzrep", "n", *RZ_REPLICA, "RZG", "RZG", "RDRV")
+    x_rzrep = middle + row_width(drive) / 2 + 1.2
+    extra = place_from([rzrep], x_rzrep, y)
+    extra += clamp_island(trunk_x["OUT"] + 1.2, y + max(d.height for d in drive), y_rail, x1)
+    y = single_row(drive, middle, y, DRIVE_TRACKS, rail=y_rail, net="VSS", extra=extra)
     routing.rail("VSS", x0, x1, y + 0.8)
     y = single_row(nmos, middle, y + 2.1, NMOS_TRACKS)
     routing.rail("VSS", x0, x1, y + 0.8)
@@ -321,6 +425,11 @@ def draw():
     # with the schematic's name.
     probe = next(d for d in tails[0] if d.name == "xtail0a")
     label("diff", "TAIL_UNIT", *probe.shared)
+
+    # second-stage nodes named as in the schematic, for the benches' probes
+    for net in ("OUT1", "RDRV", "CLG"):
+        y_track, _, xs = next(t for t in routing.tracks if t[1] == net)
+        label("met2", net, min(xs), y_track)
 
     routing.draw_tracks()
 
