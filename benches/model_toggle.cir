@@ -15,7 +15,7 @@ Vmid     midsrc   0  pwl(0 0 {t_mid} 0 {t_mid+10n} {vdd} {t_down} {vdd} {t_down+
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hold) i(vdd)
+save v(hold) v(out) i(vdd)
 tran 20n $&t_stop 0 100n
-wrdata toggle.dat v(hold) i(vdd)
+wrdata toggle.dat v(hold) v(out) i(vdd)
 .endc

@@ -15,7 +15,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
     inout vdd, vss, inp, inn, out, fast, mid, chop;
     electrical vdd, vss, inp, inn, out, fast, mid, chop;
-    electrical fold, mirror, x, cz, lag, fstate, mstate;
+    electrical fold, mirror, x, cz, lag, fstate, mstate, mcharge, fcharge;
 
     // ------------------------------------------------------------------------
     // First stage
@@ -116,11 +116,31 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real iq_fast      = 17.0e-6  from [0:inf);
     parameter real trange       = 50.0e-9  from (0:inf);    // slices switching on or off
 
+    // ------------------------------------------------------------------------
+    // Switching charge of the enable groups
+    // ------------------------------------------------------------------------
+    // Group M (slices 1 to 3) is on while FAST or MID is high, group F
+    // (slices 4 to 7) while FAST is high. Each charge is the one that lands
+    // on its node as the group turns on or off, positive into the node.
+    parameter real qx_m_on      = 0.0      from (-inf:inf);
+    parameter real qx_m_off     = 0.0      from (-inf:inf);
+    parameter real qout_m_on    = 0.0      from (-inf:inf);
+    parameter real qout_m_off   = 0.0      from (-inf:inf);
+    parameter real tq_m_on      = 20.0e-9  from (0:inf);    // delay of the charge
+    parameter real tq_m_off     = 20.0e-9  from (0:inf);
+    parameter real qx_f_on      = 0.0      from (-inf:inf);
+    parameter real qx_f_off     = 0.0      from (-inf:inf);
+    parameter real qout_f_on    = 0.0      from (-inf:inf);
+    parameter real qout_f_off   = 0.0      from (-inf:inf);
+    parameter real tq_f_on      = 20.0e-9  from (0:inf);
+    parameter real tq_f_off     = 20.0e-9  from (0:inf);
+
     real high_fast, high_mid, wslow, wmid, wfast;
     real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh, chop_sign, vos;
     real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
     real cin, cdiff, clag, tlag, en, fcorner, iq;
     real i1, idrv, rest;
+    real enable_m, enable_f, tq_m, tq_f, rate_m, rate_f;
 
     analog begin
 
@@ -134,6 +154,23 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         wfast = V(fstate);
         wmid  = V(mstate);
         wslow = 1.0 - wfast - wmid;
+
+        // switching charge: each group's state follows its enable behind
+        // the group's delay, and the charge arrives at the state's rate
+        enable_m = high_fast + high_mid - high_fast * high_mid;
+        enable_f = high_fast;
+        tq_m = (enable_m > V(mcharge)) ? tq_m_on : tq_m_off;
+        tq_f = (enable_f > V(fcharge)) ? tq_f_on : tq_f_off;
+        rate_m = (enable_m - V(mcharge)) / tq_m;
+        rate_f = (enable_f - V(fcharge)) / tq_f;
+        I(mcharge) <+ -rate_m;
+        I(mcharge) <+ ddt(V(mcharge));
+        I(fcharge) <+ -rate_f;
+        I(fcharge) <+ ddt(V(fcharge));
+        I(vss, x)   <+ qx_m_on * max(rate_m, 0.0) - qx_m_off * min(rate_m, 0.0)
+                     + qx_f_on * max(rate_f, 0.0) - qx_f_off * min(rate_f, 0.0);
+        I(vss, out) <+ qout_m_on * max(rate_m, 0.0) - qout_m_off * min(rate_m, 0.0)
+                     + qout_f_on * max(rate_f, 0.0) - qout_f_off * min(rate_f, 0.0);
 
         // parameters of the present range
         gm1     = `mix(gm1_slow, gm1_mid, gm1_fast);

@@ -49,6 +49,29 @@ SETTLE_BAND = 5e-4
 # MID rises at t_mid, FAST at t_up, and both fall at t_down
 TOGGLE = {"t_mid": 5e-6, "t_up": 25e-6, "t_down": 45e-6, "t_stop": 65e-6}
 
+# the follower of the charge fit, one enable group switched at a time
+CHARGE = {"t_mid_on": 5e-6, "t_fast_on": 15e-6, "t_fast_off": 25e-6, "t_mid_off": 35e-6, "t_stop": 50e-6}
+CHARGE_EDGES = (("t_mid_on", "t_fast_on"), ("t_fast_on", "t_fast_off"),
+                ("t_fast_off", "t_mid_off"), ("t_mid_off", "t_stop"))
+CHARGES = ("qx_m_on", "qx_m_off", "qout_m_on", "qout_m_off",
+           "qx_f_on", "qx_f_off", "qout_f_on", "qout_f_off")
+DELAYS = ("tq_m_on", "tq_m_off", "tq_f_on", "tq_f_off")
+
+# charge fit in fC and in the logarithm of the delay
+CHARGE_UNIT = 1e-15
+CHARGE_LIMIT = 5000.0
+CHARGE_STEP = 5.0
+DELAY_START = 20e-9
+DELAY_RANGE = (2e-9, 1e-6)
+DELAY_STEP = 0.1
+CHARGE_ROUNDS = 8
+EXCURSION_FLOOR = 20e-3
+
+# OUT1 counts for less than OUT, because the model's X keeps one level in
+# every range while OUT1 moves with the range; it keeps the fit from
+# cancelling a large charge on X against one on OUT.
+OUT1_WEIGHT = 0.3
+
 # A slice draws 2 unit currents in the first stage, 4 in the second and
 # 2 in the tail, so the tail current is a quarter of the supply current
 # that the slices add.
@@ -191,6 +214,12 @@ def toggle_job(view, amp_text=None):
             "navy_amp range toggle")
 
 
+def charge_job(name, amp_text=None):
+    params = dict(CHARGE, model=0 if amp_text is None else 1)
+    return (name, "benches/model_charge.cir", amp_text, params,
+            "navy_amp follower toggled one enable group at a time")
+
+
 def offset_job(view, amp_text=None):
     return (f"{view}/offset", "benches/model_offset.cir", amp_text, None,
             "navy_amp input offset in both CHOP states")
@@ -242,6 +271,33 @@ def read_toggle(folder):
         "trange": model_fit.recovery_time(time, supply, down, stop),
         "excursion": model_fit.largest_excursion(time, hold, rest, middle, stop),
     }
+
+
+def read_charge(folder):
+    """Time, OUT and OUT1 (X of the model) of the follower record."""
+    record = measure.read_wrdata(folder / "charge.dat", min_rows=3)
+    return record.scale, record.real("v(out)"), record.real("out1")
+
+
+def toggle_excursions(folder):
+    """OUT's largest distance from its final value after FAST rises and
+    after it falls, in the toggle record."""
+    record = measure.read_wrdata(folder / "toggle.dat", min_rows=3)
+    time, out = record.scale, record.real("v(out)")
+    up, down, stop = TOGGLE["t_up"], TOGGLE["t_down"], TOGGLE["t_stop"]
+    return {"up": model_fit.excursion(time, out, up, down),
+            "down": model_fit.excursion(time, out, down, stop)}
+
+
+def toggle_errors(model, transistors):
+    """Excursion error of each edge of the toggle, in percent, and the
+    worse of the two."""
+    errors = {}
+    for edge in ("up", "down"):
+        if edge not in model or edge not in transistors:
+            raise BenchError(f"no excursion after the '{edge}' edge")
+        errors[edge] = model_fit.excursion_error(model[edge], transistors[edge], EXCURSION_FLOOR)
+    return errors, max(errors.values())
 
 
 def read_offset(output):
@@ -339,13 +395,17 @@ def fit(bench, temperature, vdd):
     """Parameters of every range from the transistor records."""
     cc = miller_capacitor(bench)
     records = bench.run_all(open_loop_jobs("transistors") + [toggle_job("transistors"), offset_job("transistors")]
-                            + step_jobs("transistors"))
+                            + step_jobs("transistors") + [charge_job("transistors/charge")])
 
     params = dict(FIXED)
     report = {"cc_ff": cc * 1e15}
     toggle = read_toggle(records["transistors/toggle"][0])
     params["trange"] = max(toggle["trange"], MIN_TRANGE)
     report["transistors_toggle_excursion_mv"] = toggle["excursion"] * 1e3
+    excursions = toggle_excursions(records["transistors/toggle"][0])
+    report["transistors_excursion_up_mv"] = excursions["up"] * 1e3
+    report["transistors_excursion_down_mv"] = excursions["down"] * 1e3
+    charge = read_charge(records["transistors/charge"][0])
 
     # The unchopped part is kept however small, because it is what the
     # average of a CHOP pair leaves.
@@ -395,7 +455,7 @@ def fit(bench, temperature, vdd):
         _set_knee(params, speed)
 
     steps = {speed: read_step(records[f"transistors/step_{speed}"][0], speed) for speed in RANGES}
-    return params, targets, steps, report
+    return params, targets, steps, charge, excursions, report
 
 
 def _set_knee(params, speed):
@@ -424,6 +484,53 @@ def calibrate(bench, params, targets):
     return params
 
 
+def fit_charge(bench, params, record):
+    """Switching charges and delays of the enable groups against the
+    transistors' OUT in the follower record, by model runs.
+
+    Each edge's stretch is compared as the distance from its own final
+    value, because the model's levels need not match the transistors' to
+    the millivolt.
+    """
+    time, out, out1 = record
+    stretches = [model_fit.stretch_grid(CHARGE[start], CHARGE[end]) for start, end in CHARGE_EDGES]
+    targets = [model_fit.deviation_from_final(time, out, grid) for grid, _ in stretches]
+    targets += [model_fit.deviation_from_final(time, out1, grid) for grid, _ in stretches]
+    scales = [np.sqrt(weight) / 1e-3 for _, weight in stretches]
+    scales += [OUT1_WEIGHT * scale for scale in scales]
+    runs = iter(range(1000000))
+
+    def with_point(point):
+        fitted = dict(params)
+        for name, value in zip(CHARGES, point[:len(CHARGES)]):
+            fitted[name] = value * CHARGE_UNIT
+        for name, value in zip(DELAYS, point[len(CHARGES):]):
+            fitted[name] = math.exp(value)
+        return fitted
+
+    def evaluate(points):
+        names = [f"model/charge/run_{next(runs)}" for _ in points]
+        jobs = [charge_job(name, model_text(with_point(point))) for name, point in zip(names, points)]
+        records = bench.run_all(jobs)
+        residuals = []
+        for name in names:
+            model_time, model_out, model_x = read_charge(records[name][0])
+            deviations = [model_fit.deviation_from_final(model_time, model_out, grid) for grid, _ in stretches]
+            deviations += [model_fit.deviation_from_final(model_time, model_x, grid) for grid, _ in stretches]
+            parts = [(deviation - target) * scale for deviation, target, scale in zip(deviations, targets, scales)]
+            residuals.append(np.concatenate(parts))
+        return residuals
+
+    count = len(CHARGES)
+    start = [0.0] * count + [math.log(DELAY_START)] * len(DELAYS)
+    step = [CHARGE_STEP] * count + [DELAY_STEP] * len(DELAYS)
+    lower = [-CHARGE_LIMIT] * count + [math.log(DELAY_RANGE[0])] * len(DELAYS)
+    upper = [CHARGE_LIMIT] * count + [math.log(DELAY_RANGE[1])] * len(DELAYS)
+    point, cost = model_fit.fit_by_runs(evaluate, start, step, lower, upper, CHARGE_ROUNDS)
+    total = sum(float(np.sum(target ** 2 * scale ** 2)) for target, scale in zip(targets, scales))
+    return with_point(point), math.sqrt(cost / total) if total > 0 else 0.0
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -441,8 +548,9 @@ def main():
 
     try:
         bench = Bench(folder, header, netlist, jobs=int(os.environ.get("MODEL_JOBS", "2")))
-        params, targets, steps, report = fit(bench, temperature, vdd)
+        params, targets, steps, charge, transistor_excursions, report = fit(bench, temperature, vdd)
         params = calibrate(bench, params, targets)
+        params, report["charge_fit_residual"] = fit_charge(bench, params, charge)
 
         amp = model_text(params)
         (folder / "navy_amp_model.spice").write_text(
@@ -453,6 +561,8 @@ def main():
         records = bench.run_all(step_jobs("model", amp) + [toggle_job("model", amp), offset_job("model", amp)])
         model_steps = {speed: read_step(records[f"model/step_{speed}"][0], speed) for speed in RANGES}
         model_toggle = read_toggle(records["model/toggle"][0])
+        model_excursions = toggle_excursions(records["model/toggle"][0])
+        errors, worst = toggle_errors(model_excursions, transistor_excursions)
         model_offsets = read_offset(records["model/offset"][1])
     except (BenchError, model_fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
@@ -469,6 +579,10 @@ def main():
         figures[f"peak_{speed}_v"] = model["peak_v"]
         figures[f"transistors_peak_{speed}_v"] = transistors["peak_v"]
     figures["toggle_excursion_mv"] = model_toggle["excursion"] * 1e3
+    figures["error_toggle_pct"] = worst
+    for edge in ("up", "down"):
+        figures[f"error_toggle_{edge}_pct"] = errors[edge]
+        figures[f"excursion_{edge}_mv"] = model_excursions[edge] * 1e3
     for speed in RANGES:
         figures[f"offset_{speed}_low_mv"] = model_offsets[speed][0] * 1e3
         figures[f"offset_{speed}_high_mv"] = model_offsets[speed][1] * 1e3
@@ -495,6 +609,10 @@ def main():
         figures[f"iq_{speed}_ua"] = params[f"iq_{speed}"] * 1e6
         figures[f"vos_{speed}_uv"] = params[f"vos_{speed}"] * 1e6
         figures[f"vres_{speed}_uv"] = params[f"vres_{speed}"] * 1e6
+    for name in CHARGES:
+        figures[f"{name}_fc"] = params[name] / CHARGE_UNIT
+    for name in DELAYS:
+        figures[f"{name}_ns"] = params[name] * 1e9
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"model_bench.py: {name} is not finite", file=sys.stderr)

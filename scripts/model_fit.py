@@ -380,6 +380,122 @@ def next_clamp(points, target, low, high, step=0.1):
 
 
 # ----------------------------------------------------------------------------
+# Switching charge
+# ----------------------------------------------------------------------------
+
+def stretch_grid(t_edge, t_end, fine=1e-6, fine_points=500, coarse_points=200):
+    """Times after an edge, dense over its first microsecond, and the share
+    of the stretch that each stands for."""
+    if not t_end > t_edge:
+        raise FitError(f"stretch from {t_edge:g} s to {t_end:g} s is empty")
+    split = min(t_edge + fine, t_end)
+    grid = np.linspace(t_edge, split, fine_points)
+    if t_end > split:
+        grid = np.concatenate([grid, np.linspace(split, t_end, coarse_points + 1)[1:]])
+    weight = np.gradient(grid) / (t_end - t_edge)
+    return grid, weight
+
+
+def final_value(time, value, t_edge, t_end, tail=0.05):
+    """Mean of the signal over the last share tail of the stretch."""
+    return mean_between(time, value, t_end - tail * (t_end - t_edge), t_end)
+
+
+def deviation_from_final(time, value, grid, tail=0.05):
+    """Signal at the grid's times less its final value."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if len(time) != len(value) or len(time) < 2:
+        raise FitError("record is empty or its columns differ in length")
+    if not np.all(np.isfinite(value)):
+        raise FitError("record holds a value that is not finite")
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise FitError(f"record from {time[0]:g} s to {time[-1]:g} s does not cover "
+                       f"{grid[0]:g} s to {grid[-1]:g} s")
+    final = final_value(time, value, grid[0], grid[-1], tail)
+    return np.interp(grid, time, value) - final
+
+
+def excursion(time, value, t_edge, t_end, tail=0.05):
+    """Largest distance of the signal from its final value between t_edge
+    and t_end."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    window = (time >= t_edge) & (time <= t_end)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"fewer than 2 points between {t_edge:g} and {t_end:g} s")
+    if not np.all(np.isfinite(value[window])):
+        raise FitError("record holds a value that is not finite")
+    final = final_value(time, value, t_edge, t_end, tail)
+    return float(np.max(np.abs(value[window] - final)))
+
+
+def excursion_error(model, transistors, floor=20e-3):
+    """Model's excursion less the transistors', over the larger of the
+    transistors' excursion and floor, in percent."""
+    for value in (model, transistors):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise FitError(f"excursion {value!r} is not a finite distance")
+    return abs(model - transistors) / max(transistors, floor) * 100
+
+
+def fit_by_runs(evaluate, start, step, lower, upper, iterations=8):
+    """Levenberg-Marquardt on parameters whose residual comes from
+    simulation runs.
+
+    evaluate takes a list of parameter vectors and returns a residual vector
+    for each, so that the runs of one Jacobian go out together. The
+    Jacobian is a forward difference of step. Parameters stay between lower
+    and upper. Returns the best vector and its cost.
+    """
+    start = np.asarray(start, float)
+    step = np.asarray(step, float)
+    lower = np.asarray(lower, float)
+    upper = np.asarray(upper, float)
+    if not (start.shape == step.shape == lower.shape == upper.shape):
+        raise FitError("start, step and bounds differ in length")
+    if np.any(step == 0) or np.any(start < lower) or np.any(start > upper):
+        raise FitError("zero step, or start outside its bounds")
+
+    def checked(residuals, count):
+        if len(residuals) != count:
+            raise FitError(f"{len(residuals)} residuals for {count} runs")
+        for residual in residuals:
+            if not np.all(np.isfinite(residual)):
+                raise FitError("a run gave a residual that is not finite")
+        return residuals
+
+    point = start.copy()
+    residual = checked(evaluate([point]), 1)[0]
+    cost = float(residual @ residual)
+    damping = 1e-2
+    for _ in range(iterations):
+        # point and one forward step a parameter
+        shifted = [point + step * np.eye(len(point))[k] for k in range(len(point))]
+        columns = checked(evaluate(shifted), len(point))
+        jacobian = np.column_stack([(column - residual) / step[k] for k, column in enumerate(columns)])
+        normal = jacobian.T @ jacobian
+        rhs = jacobian.T @ residual
+
+        # a few dampings tried in one batch, the best kept
+        dampings = [damping * factor for factor in (0.1, 1.0, 10.0, 100.0)]
+        trials = []
+        for value in dampings:
+            scale = np.diag(normal) + 1e-9 * max(np.max(np.diag(normal)), 1e-30)
+            delta = np.linalg.solve(normal + value * np.diag(scale), -rhs)
+            trials.append(np.clip(point + delta, lower, upper))
+        results = checked(evaluate(trials), len(trials))
+        costs = [float(result @ result) for result in results]
+        best = int(np.argmin(costs))
+        if costs[best] >= cost:
+            damping *= 100
+            continue
+        point, residual, cost = trials[best], results[best], costs[best]
+        damping = max(dampings[best], 1e-6)
+    return point, cost
+
+
+# ----------------------------------------------------------------------------
 # Driver knee
 # ----------------------------------------------------------------------------
 

@@ -436,3 +436,166 @@ def test_clamp_stays_within_its_limits():
 def test_clamp_without_points_fails():
     with pytest.raises(FitError):
         model_fit.next_clamp([], 1.05, -0.3, 0.45)
+
+
+# ----------------------------------------------------------------------------
+# Switching charge and toggle excursion
+# ----------------------------------------------------------------------------
+
+def _kicked(time, edge, final, kick, width=50e-9, start=0.85):
+    """A level that steps from start to final at edge, with a kick that
+    decays behind it."""
+    after = time >= edge
+    lag = np.clip(time - edge, 0, None)
+    return np.where(after, final + kick * np.exp(-lag / width), start)
+
+
+def test_stretch_grid_covers_the_stretch_and_weighs_to_one():
+    grid, weight = model_fit.stretch_grid(5e-6, 15e-6)
+    assert grid[0] == 5e-6 and grid[-1] == pytest.approx(15e-6)
+    assert np.all(np.diff(grid) > 0)
+    assert np.sum(weight) == pytest.approx(1.0, rel=0.01)
+    assert np.count_nonzero(grid < 6e-6) > np.count_nonzero(grid > 6e-6)
+
+
+def test_empty_stretch_fails():
+    with pytest.raises(FitError):
+        model_fit.stretch_grid(5e-6, 5e-6)
+
+
+@pytest.mark.parametrize("kick", [0.04, -0.04])
+def test_excursion_is_measured_from_the_final_value(kick):
+    time = np.linspace(0, 20e-6, 20001)
+    value = _kicked(time, 5e-6, 0.86, kick)
+    assert model_fit.excursion(time, value, 5e-6, 20e-6) == pytest.approx(0.04, rel=0.02)
+
+
+def test_excursion_of_a_settled_step_is_the_step_itself():
+    time = np.linspace(0, 20e-6, 20001)
+    value = _kicked(time, 5e-6, 0.86, 0.0)
+    assert model_fit.excursion(time, value, 4e-6, 20e-6) == pytest.approx(0.01, rel=1e-6)
+
+
+def test_excursion_of_a_garbled_record_fails():
+    time = np.linspace(0, 20e-6, 201)
+    value = _kicked(time, 5e-6, 0.86, 0.04)
+    value[100] = np.nan
+    with pytest.raises(FitError):
+        model_fit.excursion(time, value, 5e-6, 20e-6)
+    with pytest.raises(FitError):
+        model_fit.excursion(time, value, 30e-6, 40e-6)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [
+    (0.06, 0.04, 50.0),
+    (0.04, 0.06, 100 / 3),
+    (0.005, 0.010, 25.0),
+    (0.010, 0.005, 25.0),
+])
+def test_excursion_error_known_answer_with_its_floor(model, transistors, expected):
+    assert model_fit.excursion_error(model, transistors, 20e-3) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, transistors", [(float("nan"), 0.02), (0.02, -0.01), ("0.02", 0.02)])
+def test_excursion_error_refuses_a_garbled_value(model, transistors):
+    with pytest.raises(FitError):
+        model_fit.excursion_error(model, transistors)
+
+
+@pytest.mark.parametrize("model, expected", [
+    ({"up": 0.030, "down": 0.050}, 50.0),
+    ({"up": 0.060, "down": 0.040}, 100.0),
+])
+def test_toggle_error_is_the_worse_edge_in_either_order(model, expected):
+    errors, worst = model_bench.toggle_errors(model, {"up": 0.030, "down": 0.100})
+    assert errors["up"] == pytest.approx(abs(model["up"] - 0.03) / 0.03 * 100)
+    assert worst == pytest.approx(expected)
+
+
+def test_toggle_error_without_an_edge_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.toggle_errors({"up": 0.03}, {"up": 0.03, "down": 0.1})
+
+
+def _out_record(path, up_kick, down_kick):
+    time = np.linspace(0, model_bench.TOGGLE["t_stop"], 65001)
+    out = _kicked(time, model_bench.TOGGLE["t_up"], 0.85, up_kick)
+    out = np.where(time >= model_bench.TOGGLE["t_down"],
+                   _kicked(time, model_bench.TOGGLE["t_down"], 0.85, down_kick), out)
+    return write_wrdata(path / "toggle.dat", "time", time,
+                        [("v(hold)", out), ("v(out)", out), ("i(vdd)", np.full_like(time, -5e-6))])
+
+
+def test_toggle_excursions_read_each_edge_of_out(tmp_path):
+    _out_record(tmp_path, 0.03, -0.08)
+    excursions = model_bench.toggle_excursions(tmp_path)
+    assert excursions["up"] == pytest.approx(0.03, rel=0.02)
+    assert excursions["down"] == pytest.approx(0.08, rel=0.02)
+
+
+def test_toggle_record_without_out_fails(tmp_path):
+    time = np.linspace(0, model_bench.TOGGLE["t_stop"], 101)
+    write_wrdata(tmp_path / "toggle.dat", "time", time, [("v(hold)", np.full_like(time, 0.85))])
+    with pytest.raises(measure.MeasureError):
+        model_bench.toggle_excursions(tmp_path)
+
+
+def test_missing_charge_record_fails(tmp_path):
+    with pytest.raises((measure.MeasureError, OSError)):
+        model_bench.read_charge(tmp_path)
+
+
+def test_deviation_from_final_known_answer_and_coverage():
+    time = np.linspace(0, 10e-6, 10001)
+    value = _kicked(time, 2e-6, 0.9, 0.05)
+    grid, _ = model_fit.stretch_grid(2e-6, 10e-6)
+    deviation = model_fit.deviation_from_final(time, value, grid)
+    assert deviation[-1] == pytest.approx(0.0, abs=1e-9)
+    assert deviation[0] == pytest.approx(0.05, rel=1e-3)
+    with pytest.raises(FitError):
+        model_fit.deviation_from_final(time, value, grid + 5e-6)
+
+
+def _charge_runs(truth):
+    """Evaluator of a charge landing on a node through a first-order delay:
+    a charge q and log delay d give q (1 - e^(-t/e^d)) on a 1 pF node."""
+    time = np.linspace(0, 1e-6, 400)
+
+    def shape(point):
+        charge, delay = point
+        return charge * 1e-15 / 1e-12 * (1 - np.exp(-time / math.exp(delay)))
+
+    target = shape(truth)
+    return lambda points: [(shape(point) - target) / 1e-3 for point in points]
+
+
+def test_fit_by_runs_recovers_a_charge_and_its_delay():
+    truth = (150.0, math.log(40e-9))
+    point, cost = model_fit.fit_by_runs(_charge_runs(truth), [20.0, math.log(10e-9)], [1.0, 0.05],
+                                        [-1000, math.log(1e-9)], [1000, math.log(1e-6)], iterations=30)
+    assert point[0] == pytest.approx(150.0, rel=0.01)
+    assert math.exp(point[1]) == pytest.approx(40e-9, rel=0.02)
+    assert cost < 1e-3
+
+
+def test_fit_by_runs_keeps_its_bounds():
+    truth = (150.0, math.log(40e-9))
+    point, _ = model_fit.fit_by_runs(_charge_runs(truth), [20.0, math.log(10e-9)], [1.0, 0.05],
+                                     [-100, math.log(1e-9)], [100, math.log(1e-6)], iterations=20)
+    assert point[0] <= 100.0
+
+
+def test_fit_by_runs_fails_on_a_run_that_is_not_finite():
+    def broken(points):
+        return [np.array([np.nan, 1.0]) for _ in points]
+
+    with pytest.raises(FitError):
+        model_fit.fit_by_runs(broken, [0.0], [1.0], [-1.0], [1.0])
+
+
+def test_fit_by_runs_fails_on_a_missing_run():
+    def short(points):
+        return [np.ones(3)]
+
+    with pytest.raises(FitError):
+        model_fit.fit_by_runs(short, [0.0, 0.0], [1.0, 1.0], [-1.0, -1.0], [1.0, 1.0])
