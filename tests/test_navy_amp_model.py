@@ -68,3 +68,82 @@ def test_chop_high_subtracts_the_chopped_part(outputs):
 
 def test_each_range_has_its_own_offset(outputs):
     assert outputs[2] - 0.6 == pytest.approx(4 * (0.5e-3 + 2e-3), abs=4e-6)
+
+
+# ----------------------------------------------------------------------------
+# Switching charge
+# ----------------------------------------------------------------------------
+# Two open-loop instances alike but for the charge terms, each with 10 pF on
+# OUT and the driver's coupling to X cut (cc of an attofarad), so that the
+# difference of their outputs is the charge over the load. A second pair
+# holds OUT and sees X alone, 1 pF to OUT with rz at zero. FAST rises at
+# 1 us and falls at 3 us.
+
+OPEN = ("ro_slow=1e12 ro_mid=1e12 ro_fast=1e12 cc_slow=1e-18 cc_mid=1e-18 cc_fast=1e-18 "
+        "co_slow=0 co_mid=0 co_fast=0")
+
+CHARGE_DECK = """\
+navy_amp switching charge
+.model plain navy_amp {open}
+.model charged navy_amp {open} qout_f_on=1e-12 qout_f_off=-0.4e-12 tq_f_on=5n tq_f_off=20n
+.model held navy_amp c1_fast=50f c1_slow=50f cc_fast=0.95p cc_slow=0.95p rz_fast=0 rz_slow=0
+.model kicked navy_amp c1_fast=50f c1_slow=50f cc_fast=0.95p cc_slow=0.95p rz_fast=0 rz_slow=0
++ qx_f_on=0.1e-12 tq_f_on=5n
+Vdd   vdd  0  1.8
+Vin   in   0  0.6
+Vchop chop 0  0
+Vmid  mid  0  0
+Vfast fast 0  pwl(0 0 1u 0 1.01u 1.8 3u 1.8 3.01u 0)
+Nplain   vdd 0 in in plain_out fast mid chop plain
+Ncharged vdd 0 in in charged_out fast mid chop charged
+Cplain   plain_out   0  10p
+Ccharged charged_out 0  10p
+Vout     held_out    0  0.6
+Nheld    vdd 0 in in held_out fast mid chop held
+Nkicked  vdd 0 in in held_out fast mid chop kicked
+.control
+set num_threads=1
+pre_osdi {osdi}
+tran 1n 4u 0 2n
+let step = v(charged_out) - v(plain_out)
+let kick = v(nkicked#x) - v(nheld#x)
+meas tran early find step at=1.010u
+meas tran on find step at=1.2u
+meas tran off find step at=3.3u
+meas tran kick find kick at=1.1u
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def charge(tmp_path_factory):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    folder = tmp_path_factory.mktemp("navy_amp_charge")
+    osdi = folder / "navy_amp.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "navy_amp.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (folder / "run.sp").write_text(CHARGE_DECK.format(osdi=osdi, open=OPEN))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
+    names = ("early", "on", "off", "kick")
+    assert all(name in values for name in names), result.stdout
+    return {name: float(values[name]) for name in names}
+
+
+def test_charge_on_out_as_the_group_turns_on_is_q_over_c(charge):
+    assert charge["on"] == pytest.approx(1e-12 / 10e-12, rel=0.02)
+
+
+def test_charge_on_out_as_the_group_turns_off_is_its_own(charge):
+    assert charge["off"] == pytest.approx((1e-12 - 0.4e-12) / 10e-12, rel=0.02)
+
+
+def test_charge_arrives_behind_its_delay(charge):
+    assert 0.2 * 0.1 < charge["early"] < 0.9 * 0.1
+
+
+def test_charge_on_x_is_q_over_its_capacitance(charge):
+    assert charge["kick"] == pytest.approx(0.1e-12 / 1e-12, rel=0.05)
