@@ -36,6 +36,33 @@ def difference_lines(differences, per_line=4):
             for start in range(0, len(pairs), per_line)]
 
 
+def excursion_lines(fit):
+    """OUT's excursion after each FAST edge of the model bench's toggle, on
+    the fitted model and on the transistors, from the fit's figures."""
+    path = Path(fit) / "navy_amp_figures.json"
+    try:
+        figures = json.loads(path.read_text())
+        values = {name: float(figures[name]) for name in (
+            "excursion_up_mv", "transistors_excursion_up_mv", "excursion_down_mv",
+            "transistors_excursion_down_mv", "error_toggle_pct")}
+        cells = run_cells.describe(run_cells.cells_of(Path(fit) / "cells.spice"))
+    except OSError as error:
+        raise BurstError(f"{path}: cannot read ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise BurstError(f"{path}: not JSON ({error.msg})")
+    except (KeyError, TypeError, ValueError) as error:
+        raise BurstError(f"{path}: incomplete figures ({error})")
+    except run_cells.CellsError as error:
+        raise BurstError(str(error))
+    return [
+        f"{'excursion':<10}after FAST rises {values['excursion_up_mv']:.4g} mV on the model, "
+        f"{values['transistors_excursion_up_mv']:.4g} mV on the transistors",
+        f"{'':<10}after FAST falls {values['excursion_down_mv']:.4g} mV on the model, "
+        f"{values['transistors_excursion_down_mv']:.4g} mV on the transistors",
+        f"{'':<10}model_toggle {values['error_toggle_pct']:.3g} % in the fit, where {cells}",
+    ]
+
+
 def offset_lines(offset, config, options):
     """The mismatch sample that a chopped record carries, and its run."""
     folder = Path(offset["folder"])
@@ -95,6 +122,8 @@ def results(target, command, folders, config="sweeps/burst.toml", options=""):
                 block.append(f"{'lost':<10}" + (" ".join(str(index) for index in summary["lost"]) or "none"))
             if "toggle_mv" in summary:
                 block += difference_lines(summary["toggle_mv"])
+            if summary["kind"] == "toggle":
+                block += excursion_lines(fit)
             kinds.add(summary["kind"])
         except (KeyError, TypeError, IndexError, ValueError, AttributeError) as error:
             raise BurstError(f"{path}: incomplete summary ({error})")
@@ -121,6 +150,11 @@ def results(target, command, folders, config="sweeps/burst.toml", options=""):
             "the chunk that starts at the toggle, with the same input and noise but FAST high from its",
             "operating point on, so the noise cancels in the difference. Later chunks start in the fast",
             "range, so a recovery longer than half that chunk stops the run.",
+            "",
+            "The model carries the switching charge of each enable group, fitted to a follower toggled",
+            "one group at a time. excursion is OUT's largest distance from its final value after each",
+            "FAST edge of the model bench's toggle (gain of 4, MID high before FAST rises, both falling",
+            "together), on the fitted model and on the transistors of the fit.",
         ]
     if "toggle_excerpt" in kinds:
         lines += [

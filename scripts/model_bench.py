@@ -617,6 +617,8 @@ def main():
         if not math.isfinite(value):
             print(f"model_bench.py: {name} is not finite", file=sys.stderr)
             return 1
+    (folder / "navy_amp_figures.json").write_text(json.dumps(figures, indent=2))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
