@@ -151,8 +151,8 @@ def results(target, command, folders, config="sweeps/burst.toml", options=""):
             "operating point on, so the noise cancels in the difference. Later chunks start in the fast",
             "range, so a recovery longer than half that chunk stops the run.",
             "",
-            "The model carries the switching charge of each enable group, fitted to a follower toggled",
-            "one group at a time. excursion is OUT's largest distance from its final value after each",
+            "The model carries the switching charge of each enable group, fitted to the amplifier closed",
+            "at a gain of 2 and toggled one group at a time. excursion is OUT's largest distance from its final value after each",
             "FAST edge of the model bench's toggle (gain of 4, MID high before FAST rises, both falling",
             "together), on the fitted model and on the transistors of the fit.",
         ]

@@ -49,21 +49,29 @@ SETTLE_BAND = 5e-4
 # MID rises at t_mid, FAST at t_up, and both fall at t_down
 TOGGLE = {"t_mid": 5e-6, "t_up": 25e-6, "t_down": 45e-6, "t_stop": 65e-6}
 
-# the follower of the charge fit, one enable group switched at a time
-CHARGE = {"t_mid_on": 5e-6, "t_fast_on": 15e-6, "t_fast_off": 25e-6, "t_mid_off": 35e-6, "t_stop": 50e-6}
+# the gain-of-2 record of the charge fit, one enable group switched at a time,
+# then both together
+CHARGE = {"t_mid_on": 5e-6, "t_fast_on": 15e-6, "t_fast_off": 25e-6, "t_mid_off": 35e-6,
+          "t_both_on": 50e-6, "t_both_off": 60e-6, "t_stop": 75e-6}
 CHARGE_EDGES = (("t_mid_on", "t_fast_on"), ("t_fast_on", "t_fast_off"),
-                ("t_fast_off", "t_mid_off"), ("t_mid_off", "t_stop"))
+                ("t_fast_off", "t_mid_off"), ("t_mid_off", "t_both_on"),
+                ("t_both_on", "t_both_off"), ("t_both_off", "t_stop"))
 CHARGES = ("qx_m_on", "qx_m_off", "qout_m_on", "qout_m_off",
            "qx_f_on", "qx_f_off", "qout_f_on", "qout_f_off")
 DELAYS = ("tq_m_on", "tq_m_off", "tq_f_on", "tq_f_off")
+
+# group and direction of the edges that switch one group, in CHARGE_EDGES'
+# order
+CHARGE_TERMS = (("m", "on"), ("f", "on"), ("f", "off"), ("m", "off"))
 
 # charge fit in fC and in the logarithm of the delay
 CHARGE_UNIT = 1e-15
 CHARGE_LIMIT = 5000.0
 CHARGE_STEP = 5.0
 DELAY_START = 20e-9
-DELAY_RANGE = (2e-9, 1e-6)
+DELAY_RANGE = (10e-9, 200e-9)
 DELAY_STEP = 0.1
+DELAY_GRID = (10e-9, 20e-9, 40e-9, 100e-9, 200e-9)
 CHARGE_ROUNDS = 8
 EXCURSION_FLOOR = 20e-3
 
@@ -71,6 +79,11 @@ EXCURSION_FLOOR = 20e-3
 # every range while OUT1 moves with the range; it keeps the fit from
 # cancelling a large charge on X against one on OUT.
 OUT1_WEIGHT = 0.3
+
+# The highest and lowest point of OUT after each edge count besides the
+# waveform, a millivolt off either as much as a millivolt rms over the
+# stretch, because the toggle row judges the excursion.
+PEAK_WEIGHT = 1.0
 
 # A slice draws 2 unit currents in the first stage, 4 in the second and
 # 2 in the tail, so the tail current is a quarter of the supply current
@@ -217,7 +230,7 @@ def toggle_job(view, amp_text=None):
 def charge_job(name, amp_text=None):
     params = dict(CHARGE, model=0 if amp_text is None else 1)
     return (name, "benches/model_charge.cir", amp_text, params,
-            "navy_amp follower toggled one enable group at a time")
+            "navy_amp at a gain of 2 toggled one enable group at a time")
 
 
 def offset_job(view, amp_text=None):
@@ -274,7 +287,7 @@ def read_toggle(folder):
 
 
 def read_charge(folder):
-    """Time, OUT and OUT1 (X of the model) of the follower record."""
+    """Time, OUT and OUT1 (X of the model) of the gain-of-2 record."""
     record = measure.read_wrdata(folder / "charge.dat", min_rows=3)
     return record.scale, record.real("v(out)"), record.real("out1")
 
@@ -486,7 +499,7 @@ def calibrate(bench, params, targets):
 
 def fit_charge(bench, params, record):
     """Switching charges and delays of the enable groups against the
-    transistors' OUT in the follower record, by model runs.
+XX
 
     Each edge's stretch is compared as the distance from its own final
     value, because the model's levels need not match the transistors' to
@@ -508,7 +521,8 @@ def fit_charge(bench, params, record):
             fitted[name] = math.exp(value)
         return fitted
 
-    def evaluate(points):
+    def edge_residuals(points):
+        """Residual of each edge, OUT then OUT1, for each point."""
         names = [f"model/charge/run_{next(runs)}" for _ in points]
         jobs = [charge_job(name, model_text(with_point(point))) for name, point in zip(names, points)]
         records = bench.run_all(jobs)
@@ -518,16 +532,46 @@ def fit_charge(bench, params, record):
             deviations = [model_fit.deviation_from_final(model_time, model_out, grid) for grid, _ in stretches]
             deviations += [model_fit.deviation_from_final(model_time, model_x, grid) for grid, _ in stretches]
             parts = [(deviation - target) * scale for deviation, target, scale in zip(deviations, targets, scales)]
-            residuals.append(np.concatenate(parts))
+            edges = len(CHARGE_EDGES)
+            peaks = [PEAK_WEIGHT / 1e-3 * np.array([np.max(deviation) - np.max(target),
+                                                   np.min(deviation) - np.min(target)])
+                     for deviation, target in zip(deviations[:edges], targets[:edges])]
+            residuals.append([np.concatenate(parts[k::edges] + [peaks[k]]) for k in range(edges)])
         return residuals
 
+    def evaluate(points):
+        return [np.concatenate(parts) for parts in edge_residuals(points)]
+
+    # Starting point: the charges by linear least squares at each delay of
+    # a grid, each edge of one group on its own, and the delay of the best.
+    # The edges lie far enough apart that one run serves all of them.
     count = len(CHARGES)
-    start = [0.0] * count + [math.log(DELAY_START)] * len(DELAYS)
+    trial = CHARGE_STEP * 10
+    points = [[0.0] * count + [math.log(DELAY_START)] * len(DELAYS)]
+    for delay in DELAY_GRID:
+        for prefix in ("qx_", "qout_"):
+            points.append([trial if name.startswith(prefix) else 0.0 for name in CHARGES]
+                          + [math.log(delay)] * len(DELAYS))
+    base, *shifted = edge_residuals(points)
+    start = {}
+    for k, (group, direction) in enumerate(CHARGE_TERMS):
+        best = None
+        for index, delay in enumerate(DELAY_GRID):
+            columns = np.column_stack([(shifted[2 * index + j][k] - base[k]) / trial for j in range(2)])
+            charges, cost = model_fit.linear_fit(base[k], columns)
+            if best is None or cost < best[0]:
+                best = (cost, charges, delay)
+        _, (charge_x, charge_out), delay = best
+        start[f"qx_{group}_{direction}"] = float(np.clip(charge_x, -CHARGE_LIMIT, CHARGE_LIMIT))
+        start[f"qout_{group}_{direction}"] = float(np.clip(charge_out, -CHARGE_LIMIT, CHARGE_LIMIT))
+        start[f"tq_{group}_{direction}"] = math.log(delay)
+    start = [start[name] for name in CHARGES + DELAYS]
+
     step = [CHARGE_STEP] * count + [DELAY_STEP] * len(DELAYS)
     lower = [-CHARGE_LIMIT] * count + [math.log(DELAY_RANGE[0])] * len(DELAYS)
     upper = [CHARGE_LIMIT] * count + [math.log(DELAY_RANGE[1])] * len(DELAYS)
     point, cost = model_fit.fit_by_runs(evaluate, start, step, lower, upper, CHARGE_ROUNDS)
-    total = sum(float(np.sum(target ** 2 * scale ** 2)) for target, scale in zip(targets, scales))
+    total = float(sum(np.sum(part ** 2) for part in base))
     return with_point(point), math.sqrt(cost / total) if total > 0 else 0.0
 
 

@@ -439,6 +439,20 @@ def excursion_error(model, transistors, floor=20e-3):
     return abs(model - transistors) / max(transistors, floor) * 100
 
 
+def linear_fit(residual, columns):
+    """Coefficients c that minimise |residual + columns c|, and that least
+    sum of squares."""
+    residual = np.asarray(residual, float)
+    columns = np.asarray(columns, float)
+    if columns.ndim != 2 or columns.shape[0] != len(residual):
+        raise FitError("columns do not match the residual")
+    if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(columns))):
+        raise FitError("residual or columns not finite")
+    coefficients, *_ = np.linalg.lstsq(columns, -residual, rcond=None)
+    left = residual + columns @ coefficients
+    return coefficients, float(left @ left)
+
+
 def fit_by_runs(evaluate, start, step, lower, upper, iterations=8):
     """Levenberg-Marquardt on parameters whose residual comes from
     simulation runs.

@@ -599,3 +599,18 @@ def test_fit_by_runs_fails_on_a_missing_run():
 
     with pytest.raises(FitError):
         model_fit.fit_by_runs(short, [0.0, 0.0], [1.0, 1.0], [-1.0, -1.0], [1.0, 1.0])
+
+
+def test_linear_fit_known_answer():
+    columns = np.column_stack([np.linspace(0, 1, 20), np.linspace(1, -1, 20) ** 2])
+    residual = -(columns @ np.array([3.0, -0.5]))
+    coefficients, cost = model_fit.linear_fit(residual, columns)
+    assert coefficients == pytest.approx([3.0, -0.5], rel=1e-9)
+    assert cost == pytest.approx(0.0, abs=1e-18)
+
+
+def test_linear_fit_refuses_garbled_columns():
+    with pytest.raises(FitError):
+        model_fit.linear_fit(np.ones(5), np.ones((4, 2)))
+    with pytest.raises(FitError):
+        model_fit.linear_fit(np.array([1.0, np.nan, 0.0]), np.ones((3, 1)))
