@@ -187,7 +187,8 @@ xclrep14  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as
 xclrep15  CLG    CLG    RDRV   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xclamp    VDD    CLG    OUT1   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Miller capacitor, about 1 pF, sized with the wider input pair
-xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+* Miller capacitor, about 1.5 pF. At 1 pF, sized with the wider input pair,
+* a rising 0.5 V step overshot by 0.11 V on the extraction, 0.13 V at fast_hot
+xcc       OUT    CZ     sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 .ends cs_stage

@@ -408,7 +408,7 @@ def draw():
     # Miller capacitor beside the arrays, bottom plate on CZ, top on OUT
     y_cz = next(t[0] for t in routing.tracks if t[1] == "CZ")
     x_cc = trunk_x[RIGHT[-1]] + 2.6
-    side = 22.5
+    side = 27.5
     mim(x_cc, y_cz - 2.0, side)
     box("met3", x_cc - 1.0, y_cz - 0.25, x_cc, y_cz + 0.25)
     square("via2", x_cc - 0.7, y_cz, 0.2)
