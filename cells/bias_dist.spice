@@ -97,4 +97,40 @@ xpcp      VCP    VCP    PSTACK VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as
 * weak device puts 0.25 V to 0.4 V across the mirror slices
 xpsp      PSTACK VCP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ----------------------------------------------------------------------------
+* Line charge
+* ----------------------------------------------------------------------------
+* When a group turns on, its units' drains leave the rail and the drain-end
+* channel charge returns to the line (VBP down and VBN up by 40 to 70 mV on
+* the extraction, and the other way when the group turns off). Each dummy
+* below has its gate on the line and its channel on the enable that reaches
+* the units' rail as the group turns on, so it takes up about that charge
+* at the same edge.
+
+* ENM group: 12 sinks, 18 PMOS units
+xdvbn_m   ENMB   VBN    ENMB   VSS  sky130_fd_pr__nfet_01v8 w=9  l=12 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdvbp_ma  ENM    VBP    ENM    VDD  sky130_fd_pr__pfet_01v8 w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdvbp_mb  ENM    VBP    ENM    VDD  sky130_fd_pr__pfet_01v8 w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* ENF group: 16 sinks, 24 PMOS units
+xdvbn_f   ENFB   VBN    ENFB   VSS  sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdvbp_fa  ENF    VBP    ENF    VDD  sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdvbp_fb  ENF    VBP    ENF    VDD  sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+* The dummies' charge arrives one gate delay off the units' and rises with
+* the enable's own edge, so about 4.8 pF on VBN and 3 pF on VBP keep the
+* remaining spikes of 10 to 20 ns near 20 mV. More slows the lines' recovery.
+
+* VBN to VSS, NMOS at the sinks' inversion level
+xcvbn_a   VSS    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbn_b   VSS    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbn_c   VSS    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbn_d   VSS    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VBP to VDD, PMOS in the well on VDD
+xcvbp_a   VDD    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10 l=15.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbp_b   VDD    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10 l=15.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbp_c   VDD    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10 l=15.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvbp_d   VDD    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10 l=15.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .ends bias_dist

@@ -66,6 +66,18 @@ def nmos_decode():
             gate("xchinvn", "CHB", "CHOP"), gate("xchbufn", "CH", "CHB")]
 
 
+def nmos_line():
+    caps = [Device(f"xcvbn_{k}", "n", 10, 18, 1, "VSS", "VBN", "VSS") for k in "abcd"]
+    return caps + [Device("xdvbn_m", "n", 9, 12, 1, "ENMB", "VBN", "ENMB"),
+                   Device("xdvbn_f", "n", 12, 12, 1, "ENFB", "VBN", "ENFB")]
+
+
+def pmos_line():
+    caps = [Device(f"xcvbp_{k}", "p", 10, 15.5, 1, "VDD", "VBP", "VDD") for k in "abcd"]
+    return caps + [Device("xdvbp_m", "p", 14, 2, 2, "ENM", "VBP", "ENM"),
+                   Device("xdvbp_f", "p", 20, 2, 2, "ENF", "VBP", "ENF")]
+
+
 class Stack(Device):
     """The NOR's series PMOS pair on one diffusion, xnormfp at VDD and
     xnormmp at ENMB; norm is the bare strip between the gates."""
@@ -121,25 +133,27 @@ def draw():
 
     units_n, stack_n, decode_n = nmos_units(), nmos_stack(), nmos_decode()
     units_p, stack_p, decode_p = pmos_units(), pmos_stack(), pmos_decode()
+    line_n, line_p = nmos_line(), pmos_line()
     x0 = IREF_X + 2.4
     x_stack = x0 + max(row_width(units_n), row_width(units_p)) + 1.0
     x_decode = x_stack + max(row_width(stack_n), row_width(stack_p)) + 2.0
-    x1 = x_decode + max(row_width(decode_n), row_width(decode_p)) + 0.3
+    x_line = x_decode + max(row_width(decode_n), row_width(decode_p)) + 2.0
+    x1 = x_line + max(row_width(line_n), row_width(line_p)) + 0.3
     routing.trunks(["FAST", "MID", "CHOP"], x1 + 1.2)
 
-    # NMOS: link, generator units, VCN stack, decode
+    # NMOS: link, generator units, VCN stack, decode, VBN charge
     y = 0.5
     routing.rail("VSS", x0, x1, y)
     draw_link(IREF_X + 0.9, y + 2.0)
-    groups = [(units_n, x0), (stack_n, x_stack), (decode_n, x_decode)]
+    groups = [(units_n, x0), (stack_n, x_stack), (decode_n, x_decode), (line_n, x_line)]
     y = band(groups, y + 1.3, "VSS", y)
     routing.rail("VSS", x0, x1, y)
 
-    # PMOS in one well: generator units, VCP stack, decode
+    # PMOS in one well: generator units, VCP stack, decode, VBP charge
     well0 = y + 0.8
     y = well0 + 0.3
     routing.rail("VDD", x0, x1, y)
-    groups = [(units_p, x0), (stack_p, x_stack), (decode_p, x_decode)]
+    groups = [(units_p, x0), (stack_p, x_stack), (decode_p, x_decode), (line_p, x_line)]
     y = band(groups, y + 1.3, "VDD", y)
     routing.rail("VDD", x0, x1, y)
     well1 = y + 0.8
