@@ -58,6 +58,21 @@ xdrv7b    d7     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.2
 xdrv7c    d7     OUT1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
 xdrv7_sw   OUT    ENF    d7     VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33
 
+* OUT1 charge dummies, one finger of each switched driver unit, beside
+* their groups. A driver unit's drain rests at VSS while its switch is open,
+* so the unit sits in triode and holds its full channel charge from OUT1;
+* when the switch closes it saturates and returns the drain-end share to
+* OUT1, which rose 64 mV and threw OUT by -61 mV on the extraction (tt).
+* Each dummy forms its channel on the group's complementary enable as the
+* group turns on, and takes up about that charge.
+xdrvdm1   ENMB   OUT1   ENMB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdm2   ENMB   OUT1   ENMB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdm3   ENMB   OUT1   ENMB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdf4   ENFB   OUT1   ENFB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdf5   ENFB   OUT1   ENFB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdf6   ENFB   OUT1   ENFB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+xdrvdf7   ENFB   OUT1   ENFB   VSS  sky130_fd_pr__nfet_01v8 w=0.875 l=0.5 ad=0.254 as=0.254 pd=2.33 ps=2.33
+
 * ----------------------------------------------------------------------------
 * Output source
 * ----------------------------------------------------------------------------
