@@ -73,6 +73,7 @@ DELAY_RANGE = (10e-9, 200e-9)
 DELAY_STEP = 0.1
 DELAY_GRID = (10e-9, 20e-9, 40e-9, 100e-9, 200e-9)
 CHARGE_ROUNDS = 8
+CHARGE_RESIDUAL_LIMIT = 0.8
 EXCURSION_FLOOR = 20e-3
 
 # OUT1 counts for less than OUT, because the model's X keeps one level in
@@ -177,6 +178,11 @@ def run_deck(folder, text):
     for line in output.splitlines():
         if re.match(r"\s*(error|fatal)", line, re.IGNORECASE):
             raise BenchError(f"{folder}/run.log: {line.strip()}")
+
+        # ngspice only warns when a compiled model lacks a parameter, which
+        # happens when the OSDI file is older than model/navy_amp.va
+        if re.search(r"unrecognized parameter", line, re.IGNORECASE):
+            raise BenchError(f"{folder}/run.log: {line.strip()} (is build/model/navy_amp.osdi out of date?)")
     return output
 
 
@@ -499,7 +505,7 @@ def calibrate(bench, params, targets):
 
 def fit_charge(bench, params, record):
     """Switching charges and delays of the enable groups against the
-XX
+    transistors' OUT and OUT1 in the gain-of-2 record, by model runs.
 
     Each edge's stretch is compared as the distance from its own final
     value, because the model's levels need not match the transistors' to
@@ -572,7 +578,7 @@ XX
     upper = [CHARGE_LIMIT] * count + [math.log(DELAY_RANGE[1])] * len(DELAYS)
     point, cost = model_fit.fit_by_runs(evaluate, start, step, lower, upper, CHARGE_ROUNDS)
     total = float(sum(np.sum(part ** 2) for part in base))
-    return with_point(point), math.sqrt(cost / total) if total > 0 else 0.0
+    return with_point(point), model_fit.relative_residual(cost, total, CHARGE_RESIDUAL_LIMIT)
 
 
 # ----------------------------------------------------------------------------

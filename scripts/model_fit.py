@@ -488,6 +488,8 @@ def fit_by_runs(evaluate, start, step, lower, upper, iterations=8):
         shifted = [point + step * np.eye(len(point))[k] for k in range(len(point))]
         columns = checked(evaluate(shifted), len(point))
         jacobian = np.column_stack([(column - residual) / step[k] for k, column in enumerate(columns)])
+        if not np.any(jacobian):
+            raise FitError("no parameter moves the residual; the runs ignore them")
         normal = jacobian.T @ jacobian
         rhs = jacobian.T @ residual
 
@@ -507,6 +509,20 @@ def fit_by_runs(evaluate, start, step, lower, upper, iterations=8):
         point, residual, cost = trials[best], results[best], costs[best]
         damping = max(dampings[best], 1e-6)
     return point, cost
+
+
+def relative_residual(cost, reference, limit):
+    """Root of a fitted cost over the cost it started from; a fit that
+    leaves limit or more of it has not found the effect it fits."""
+    for value in (cost, reference, limit):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"cost {value!r} is not a finite number")
+    if not reference > 0 or cost < 0:
+        raise FitError(f"costs {cost!r} and {reference!r} cannot be compared")
+    ratio = math.sqrt(cost / reference)
+    if ratio >= limit:
+        raise FitError(f"fit left {ratio:.3g} of its starting residual (limit {limit:g})")
+    return ratio
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
+from stand_in import install_ngspice  # noqa: E402
 from wrdata import write_wrdata  # noqa: E402
 
 KNOWN = {"gm1": 33e-6, "r1": 60e6, "c1": 80e-15, "gm2": 130e-6, "ro": 0.7e6,
@@ -614,3 +615,43 @@ def test_linear_fit_refuses_garbled_columns():
         model_fit.linear_fit(np.ones(5), np.ones((4, 2)))
     with pytest.raises(FitError):
         model_fit.linear_fit(np.array([1.0, np.nan, 0.0]), np.ones((3, 1)))
+
+
+def test_fit_by_runs_fails_when_the_runs_ignore_the_parameters():
+    # a compiled model without the fitted parameters gives the same run for
+    # every point, and the fit must not return its start as a result
+    def ignored(points):
+        return [np.linspace(-1.0, 1.0, 50) for _ in points]
+
+    with pytest.raises(FitError):
+        model_fit.fit_by_runs(ignored, [0.0, 0.0], [1.0, 1.0], [-10.0, -10.0], [10.0, 10.0])
+
+
+@pytest.mark.parametrize("cost, reference, expected", [(1.0, 4.0, 0.5), (0.04, 1.0, 0.2)])
+def test_relative_residual_known_answer(cost, reference, expected):
+    assert model_fit.relative_residual(cost, reference, 0.8) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("cost, reference", [(4.0, 4.0), (3.0, 4.0), (5.0, 4.0)])
+def test_fit_that_cannot_improve_fails(cost, reference):
+    with pytest.raises(FitError):
+        model_fit.relative_residual(cost, reference, 0.8)
+
+
+@pytest.mark.parametrize("cost, reference", [(1.0, 0.0), (float("nan"), 1.0), (-1.0, 1.0), ("1", 1.0)])
+def test_relative_residual_refuses_garbled_costs(cost, reference):
+    with pytest.raises(FitError):
+        model_fit.relative_residual(cost, reference, 0.8)
+
+
+def test_ignored_model_parameter_fails_the_run(tmp_path, monkeypatch):
+    install_ngspice(tmp_path, monkeypatch,
+                    "print('Warning: Model issue on line 13 :')\n"
+                    "print('unrecognized parameter (qx_f_off) - ignored')\n")
+    with pytest.raises(model_bench.BenchError, match="qx_f_off"):
+        model_bench.run_deck(tmp_path / "run", "title\n.end\n")
+
+
+def test_clean_run_passes(tmp_path, monkeypatch):
+    install_ngspice(tmp_path, monkeypatch, "print('Circuit: title')\n")
+    assert "Circuit" in model_bench.run_deck(tmp_path / "run", "title\n.end\n")
