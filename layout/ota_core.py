@@ -123,6 +123,7 @@ def nmos_row():
 
 DRIVER        = (0.875, 0.5, 3)
 REPLICA       = (0.875, 0.5, 1)
+DRIVER_DUMMY  = (0.875, 0.5, 1)
 RZ_REPLICA    = (4, 0.5, 1)
 CLAMP         = (0.5, 4, 1)
 CLAMP_REPLICA = (8, 0.5, 16)
@@ -130,10 +131,11 @@ CLAMP_SOURCE  = (0.5, 20, 1)
 
 
 class Unit(Device):
-    """A driver or replica unit with its drain switch. At 0.875 um a strip
-    has no room for two risers side by side, so the VSS strips and the
-    switch's drain take their contacts at the left edge and the inner
-    drain strips theirs at the right."""
+    """A driver or replica unit with its drain switch, or a charge dummy.
+    At 0.875 um a strip has no room for two risers side by side, so the VSS
+    strips and the switch's drain take their contacts at the left edge and
+    the inner drain strips theirs at the right. A dummy's source and drain
+    share one riser at the left edge."""
 
     def contact_x(self, term, x0, x1):
         return x1 - 0.19 if term == "i" else x0 + 0.19
@@ -147,9 +149,22 @@ class SideSource(Device):
         return x1 + 0.35 if term == "s" else super().contact_x(term, x0, x1)
 
 
+def charge_dummy(prefix, kind, size, gate, k):
+    """Dummy of slice k whose channel lies on its group's complementary
+    enable. Slice 0 never switches, so its place holds an off filler of the
+    same size, all terminals on the rail, which keeps the row mirrored."""
+    w, l, nf = size
+    channel = enable("p" if kind == "n" else "n", k)
+    if k == 0:
+        return Unit("dummy", kind, w, l, nf, channel, channel, channel)
+    group = "m" if k <= 3 else "f"
+    return Unit("%s%s%d" % (prefix, group, k), kind, w, l, nf, channel, gate, channel)
+
+
 def drive_row():
-    """Driver and replica units slice by slice, each replica unit beside
-    its driver unit, mirrored about slice 0, with a dummy unit at each end."""
+    """Driver and replica units slice by slice, mirrored about slice 0, with
+    a dummy unit at each end. Each driver unit has its replica unit on the
+    outer side and its OUT1 charge dummy on the inner side."""
     def driver(k):
         w, l, nf = DRIVER
         return Unit("xdrv%d" % k, "n", w, l, nf, "OUT", "OUT1", "VSS", enable("n", k))
@@ -161,7 +176,8 @@ def drive_row():
     edge = Unit("dummy", "n", w, l, nf, "VSS", "VSS", "VSS", "VSS", inner="VSS")
     row = [edge]
     for i, k in enumerate(ORDER):
-        row += [replica(k), driver(k)] if i < len(ORDER) / 2 else [driver(k), replica(k)]
+        slot = [charge_dummy("xdrvd", "n", DRIVER_DUMMY, "OUT1", k), driver(k), replica(k)]
+        row += slot[::-1] if i < len(ORDER) / 2 else slot
     return row + [edge]
 
 
@@ -233,10 +249,10 @@ def pmos_row():
 # ----------------------------------------------------------------------------
 
 # Track order of the single rows, upwards. In the driver row the enables
-# lie farthest from OUT1, with VDD between them and the clamp's nodes. In
-# the cascode row CH and CHB lie next to the rail, and OUT1 between VCN
-# and RZG.
-DRIVE_TRACKS = ["ENM", "ENF", "VDD", "VBP", "CLG", "RDRV", "RZG", "OUT1", "OUT"]
+# lie farthest from OUT1, each beside its complement, with VDD between them
+# and the clamp's nodes. In the cascode row CH and CHB lie next to the
+# rail, and OUT1 between VCN and RZG.
+DRIVE_TRACKS = ["ENM", "ENMB", "ENF", "ENFB", "VDD", "VBP", "CLG", "RDRV", "RZG", "OUT1", "OUT"]
 NMOS_TRACKS = ["CH", "CHB", "FOLDP", "FOLDN", "DRP", "DRN",
                "SKP", "SKN", "VCN", "OUT1", "RZG", "MIRD", "CZ"]
 PMOS_TRACKS = ["VDD", "MIRD", "ENFB", "MRP", "MRN", "VSS", "CH", "CHB",
