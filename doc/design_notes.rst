@@ -128,8 +128,8 @@ after ``op`` must be read back as ``op1.name`` once a later analysis has
 made its own plot. ``.noise`` refused to run with a save list until
 ``delete all`` was given first.
 
-1.12 Overshoot after a rising full-scale step (cs_stage, open)
---------------------------------------------------------------
+1.12 Overshoot after a rising full-scale step (cs_stage)
+--------------------------------------------------------
 
 A rising output step of 0.5 V overshoots to about 1.05 V in both ranges
 (``step_fast`` and ``step_slow`` at tt, see the step plot of the README).
@@ -140,7 +140,9 @@ When FB passes INP, OUT1 needs about 0.1 us to climb back to the driver's
 Vgs, and OUT keeps rising meanwhile. Settling to 0.5 mV still meets its
 limit at every corner (2.88 us against 5 us fast, 11.1 us against 40 us
 slow). A clamp that keeps OUT1 near the driver's threshold, or a larger Cc,
-would remove the overshoot. Neither was tried in this cut.
+would remove the overshoot. Neither was tried in this cut. Section 10.2
+gives the attempts that followed and the fix, a Miller capacitor of
+about 1.5 pF.
 
 1.13 A withheld figure is no catch for a planted fault (benches)
 ----------------------------------------------------------------
@@ -639,3 +641,163 @@ power rows judge each range's own current. A scratch run of the faulted
 copy gave ``model_settle_fast`` 9.22 us at tt, and the CI run of commit
 8e7537d catches the fault.
 
+
+10 Quiet range changes
+======================
+
+Before this work a range change threw OUT by 176 mV to 338 mV (``toggle``
+with OUT written, on the four extracted blocks of commit 8e7537d, rerun
+outside the sign-off). The driver kept one Vgs in every range, so OUT1
+sat 96 mV lower in the slow range than in the fast range, and the bias
+lines and the first stage dumped their switching charge on OUT1. The
+driver and its Rz replica are now built of 8 unit slices that switch with
+the first stage, the lines carry charge dummies and MOS capacitance, an
+output clamp holds OUT1 during a rising step, and the Miller capacitor is
+about 1.5 pF. Unless a note names the schematic, every figure below is
+from ``signoff sim signoff/navy_slice.toml BENCH --corner CORNER`` on the
+four extracted blocks, at the commit the note names, or from a scratch
+copy of such a run folder with its netlist edited.
+
+10.1 Driver and replica in slices
+---------------------------------
+
+Each driver unit is three fingers of 0.875/0.5 with a drain switch of
+0.875/0.15 on OUT, and each replica unit one finger of the same width
+with its own switch, so the driver's and the replica's densities follow
+the slices' source current in every range. In the drive level bench
+(OUT1 at OUT = 0.85 V in each range) OUT1 reads 590.8 mV, 596.2 mV and
+597.0 mV in the slow, medium and fast ranges at tt (commit e0b6ebe),
+against 487 mV and 583 mV before. The 6 mV that stays comes from the
+string's 0.1 uA, which is a larger share of the slow range's current. The
+own row ``drive_level_spread`` (10 mV) guards this, and the planted fault
+``driver_unit_wrong_group`` (the switch of unit 3 on ENF, in the schematic
+and the layout alike) moves the spread to 19.2 mV at tt.
+
+10.2 Overshoot of a rising step
+-------------------------------
+
+With the driver sliced and Cc at 1 pF, ``step_fast`` overshot by
+110.8 mV at tt and 126.6 mV at fast_hot against the own row's 100 mV
+(commit 01e7163), about as before (103 mV and 118 mV at commit 8e7537d).
+The class-A source still slews OUT more slowly than the first stage pulls
+OUT1 down, the driver is cut off, and OUT runs on while OUT1 climbs back.
+The attempts are listed below, each on scratch copies of the tt and
+fast_hot records.
+
+1. The output clamp alone, a follower of 0.5/4 from VDD into OUT1 with
+   its gate at CLG, set by 16 replica diodes of 8/0.5 above RDRV and
+   14 nA from a 0.5/20 PMOS on VBP. It sits about 0.41 V below OUT1 at
+   rest and leaks some 30 pA, far inside the gain budget's 10 nS. It
+   left 110.8 mV, because OUT1 falls only 0.13 V to 0.18 V in these
+   records and never reaches it.
+2. A clamp four times as strong (2/0.5) and so shallower: 105.8 mV.
+3. The Rz replica at W = 3 um (148 mV) and at W = 0.75 um (72 mV at tt,
+   but with less phase margin in the fast range).
+4. A feedback string of MIM units in the ratio 2 : 3 to add a zero in
+   the feedback factor. ``beta_flat`` rose to 40 % against 25 %, so the
+   change was reverted.
+5. Cc at 25 um square: 55 mV at tt and 68 mV at fast_hot.
+6. Cc at 27.5 um square (about 1.5 pF, commit 618afd5): 11.7 mV at tt,
+   29.9 mV at fast_hot and none at slow_hot and slow_cold. The phase
+   margins grew (77.6, 80.7 and 81.2 deg fast, medium and slow at
+   fast_hot), the fast range's loop gain stayed at 88.1 dB, and
+   ``settle_fast`` reads 2.25 us at tt and 3.11 us at slow_hot.
+
+The sixth attempt was taken into the design. The clamp stays, because it
+bounds OUT1 when the sensor overdrives the input. With INP held at 0.95 V
+for 6 us in a scratch tt record, OUT1 fell to 0.099 V with the clamp and
+0.037 V without it, OUT recovered in 2.62 us against 2.83 us, and its
+undershoot on recovery was 34 mV against 68 mV. In the sign-off records
+the clamp does not act.
+
+10.3 Kicks of the bias lines
+----------------------------
+
+Each change moved VBP by -65 mV and +60 mV and VBN by +47 mV and -39 mV,
+because the switched units' channels and the enables' coupling land on
+the lines. Each enable group now has dummy switches on its complementary
+enable beside the decode in bias_dist (NMOS 9/12 and 12/12 on VBN, PMOS
+2 x 14/2 and 2 x 20/2 on VBP), and the lines carry 4 x 10/18 NMOS
+(about 4.8 pF) and 4 x 10/15.5 PMOS (about 3 pF) of gate capacitance
+(commit 874aefa). The kicks fell to -21.5 mV and +8.1 mV on VBP and
++4.2 mV and +29.5 mV on VBN at tt. The enables' slowest edge (own row
+``enable_edge``, loaded by the core's switch gates) grew from 8.1 ns to
+8.74 ns at its worst corner, against 100 ns. No supply current changed,
+because the dummies and capacitors carry none.
+
+10.4 Channel charge of the driver units
+---------------------------------------
+
+A scratch split of the tt record showed about -61 mV and +15 mV of the
+excursion after FAST rose coming from the output stage on the extraction,
+most of it the driver units' channel charge on OUT1. Each switched driver
+unit now has a one-finger dummy of 0.875/0.5 beside it, its gate on OUT1
+and its channel on the group's complementary enable (ENMB or ENFB), so the
+unit's channel and the dummy's trade charge at the edge (schematic commit
+c60d31a, drawn at commit 8a65f0d). The output stage's share fell to
+-23.5 mV and +15.6 mV, and ``toggle_excursion`` to 95.5 mV at tt
+(87.8 mV on the schematic).
+
+10.5 Share of each path
+-----------------------
+
+The scratch record below switches the stages apart. It copies the
+``toggle`` run folder at tt of commit a947c4b and gives every switch and
+dummy of the output stage (the driver and replica switches and dummies,
+and the source switches on OUT and on the Rz feed) ideal enables that
+change 10 us after the pin. The lines are held in a third copy by 100 pF
+each. Each entry gives OUT's lowest and highest distance from the final
+value of its stretch.
+
+=============================  ===================  ===================
+record                         FAST rises           FAST falls
+=============================  ===================  ===================
+as built                       -95.5 / +64.7 mV     -19.8 / +45.9 mV
+lines held                     -99.2 / +66.4 mV     -18.1 / +46.7 mV
+first stage alone              -141.2 / +138.7 mV   -39.6 / +38.4 mV
+first stage alone, lines held  -150.3 / +143.0 mV   -22.8 / +42.2 mV
+output stage alone             -13.8 / +21.0 mV     -7.6 / +0.9 mV
+=============================  ===================  ===================
+
+The first stage's switching charge is now nearly the whole excursion. The
+shares do not add, because between the two edges of the split record the
+first stage runs at one range and the output stage at the other, which
+slows the recovery. The lines now take about 4 mV off the rising change.
+
+10.6 First stage's switching charge (toggle_excursion, open)
+------------------------------------------------------------
+
+OUT moves by about the net charge that reaches OUT1 over Cc, so at
+1.5 pF each 30 fC is 20 mV. When FAST rises at tt, the new sink units and
+their switches pull about 131 fC to 136 fC from FOLDP and FOLDN within
+50 ns, TAIL rises 88 mV (about 190 fC on 2.2 pF) while the new tail units
+charge their drains, the mirror's switches push about 37 fC, and MIRD
+dips 160 mV, so the mirror overshoots and adds 286 fC by 0.3 us. OUT first
+rises 61.5 mV at 50 ns while OUT1 dips to 0.49 V, falls to -95.6 mV at
+0.2 us and recovers in about 1 us. A charge budget of 75 fC net at OUT1
+would meet 50 mV. The attempts are listed below. Attempts 1 to 5 ran on
+scratch records at tt with the line dummies in and before the output
+stage's dummies, when the tt record read -96.7 / +50.9 mV after FAST rose
+and -10.4 / +48.0 mV after it fell. Which view they ran on, schematic or
+extraction, was not kept with their figures. Attempts 6 and 7 ran on
+scratch copies of the extracted tt record as built then (-95.6 mV).
+
+1. Capacitors of 60 fF from ENF and ENM to TAIL: rise -92 / +19 mV, but
+   the fall grew. At 120 fF both grew.
+2. Half the mirror's units switched at their sources instead of their
+   drains: rise -70 mV, fall -90 / +27 mV.
+3. Half of every family switched at the source: ``toggle`` read 143 mV
+   and 48 mV at tt and 195 mV and 71 mV at fast_hot with the real
+   enables, the rise worse than as built.
+4. Half-size dummy switches on TAIL, SKP, SKN, MRP and MRN: within a few
+   mV of as built.
+5. A PMOS dummy on MIRD: rise -82 mV, fall -51 / +6 mV.
+6. Sink units at 6/6 instead of their present size: -93.4 mV.
+7. Mirror units at 1.5/6: -81.7 / +43.1 mV, but the offset grows with
+   the smaller gate area (section 6).
+
+None of them reaches 50 mV, and the better ones cost offset or the fall.
+The row stays in ``signoff/pending`` with its figure. Meeting it needs the
+first stage's charge to cancel within the loop's response, for example a
+first stage whose switched units keep their channels formed in every
+range, which is a redesign of the folded cascode.

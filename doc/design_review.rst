@@ -199,8 +199,8 @@ toggle records of a sign-off run on the extracted core at every corner,
 and the plan for series-switched slices and a medium range was checked case
 by case. The findings that the range work covers are listed in the table
 below. The findings on the drawn string and the macro are in section 5.
-Those on the chopped input stage and the output clamp belong to later work
-and are not listed yet.
+Those on the chopped input stage are in section 6, and R13 on the output
+clamp is in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,112 @@ in the table below.
      - ``chop_settle_slow_mismatch`` and ``chop_settle_fast_mismatch``,
        beside ``chop_settle_slow`` and ``chop_settle_fast`` at every
        corner
+
+7 Review of the range changes and of the sliced second stage
+============================================================
+
+The range changes of the landed design were read from the toggle records
+of a clean-clone sign-off run at four corners, from a rerun of the tt
+record with the inner nodes saved, and from short trials on copies of the
+cells. The plan for the sliced second stage was then checked case by case.
+The findings that this work covers are listed in the table below, with R9
+and R13 of the earlier reviews, which it closes. Two rows stay open, and
+``signoff/pending`` carries them with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - A rising full-scale step overshoots by about 0.1 V to 0.2 V, and
+       with the driver sliced by 110.8 mV at tt and 126.6 mV at fast_hot
+       in the fast range.
+     - minor
+     - Miller capacitor of about 1.5 pF, after six recorded attempts
+       (design notes, section 10.2). The overshoot is now 11.7 mV at tt
+       and 29.9 mV at fast_hot.
+     - own row ``step_overshoot_fast`` (100 mV at every corner), with
+       ``settle_fast`` and the phase-margin rows
+   * - R13
+     - An output clamp that does not switch with the range breaks the
+       slow range's gain or never acts in the fast range, because OUT1
+       sat at different levels in the two ranges.
+     - serious
+     - The driver is sliced, so OUT1 keeps one level in every range, and
+       the clamp is referenced to 16 replica diodes at the driver units'
+       density, about 0.41 V below OUT1. It leaks some 30 pA at rest.
+     - ``gain_slow`` and ``gain_fast`` at fast_hot with mismatch,
+       ``drive_level_spread``, ``step_overshoot_fast``
+   * - R17
+     - A range change throws OUT by 176 mV to 338 mV at tt, fast_hot,
+       slow_hot and slow_cold, because OUT1 sat 96 mV lower in the slow
+       range and the lines and the first stage dumped their switching
+       charge on OUT1.
+     - serious
+     - The driver and Rz replica in slices, charge dummies and MOS
+       capacitance on the lines, charge dummies beside the driver units.
+       The excursion fell to 95.5 mV at tt and 129 mV at fast_hot, still
+       above 50 mV (design notes, sections 10.4 to 10.6).
+     - own rows ``toggle_excursion`` and ``toggle_ranges_excursion``,
+       both open in ``signoff/pending``; ``model_toggle``
+   * - R19
+     - A fixed Rz replica beside a sliced driver leaves Rz far too large in
+       the slow range, and the loop turns unstable.
+     - serious
+     - The replica is sliced with the driver, one finger of 0.875/0.5 a
+       slice with its own drain switch, so RDRV equals OUT1 in every
+       range.
+     - ``pm_slow``, ``pm_mid`` and ``pm_fast`` on the extracted core
+   * - R20
+     - A clamp 0.15 V below OUT1 loads OUT1 and costs about 8 % of gain in
+       the slow range at fast_hot.
+     - serious
+     - The clamp sits about 0.41 V below OUT1, inside the gain budget's
+       line of 10 nS at fast_hot in the slow range.
+     - ``gain_slow`` and ``gain_fast`` at fast_hot with mismatch,
+       ``step_overshoot_fast``
+   * - R21
+     - Slow enable edges put the N switches ahead of the P switches, and
+       the lines kick by 40 mV to 65 mV on every change.
+     - serious
+     - Charge dummies on the complementary enables and 4.8 pF and 3 pF of
+       MOS capacitance on VBN and VBP in bias_dist. The kicks fell to
+       -21.5 / +8.1 mV on VBP and +4.2 / +29.5 mV on VBN at tt, and the
+       slowest enable edge is 8.74 ns.
+     - own row ``enable_edge`` (100 ns) in ``signoff/bias_dist.toml``,
+       ``toggle_excursion``
+   * - R22
+     - The first stage's own switching charge moves OUT by 45 mV to
+       85 mV.
+     - serious
+     - A charge budget of 75 fC net at OUT1 for 50 mV, the share of each
+       path from a record that switches the stages apart, and seven
+       recorded attempts at the first stage's charge (design notes,
+       sections 10.5 and 10.6). None met the budget, and the first stage
+       is now nearly the whole excursion.
+     - ``toggle_excursion`` and ``toggle_ranges_excursion``, open
+   * - R23
+     - A model whose parameters only follow the range cannot show the
+       transistors' excursion after a change.
+     - serious
+     - A charge step on X and on OUT for each enable group, with the
+       groups' delay, fitted to the amplifier closed at a gain of 2 and
+       toggled one group at a time (``benches/model_charge.cir``), a
+       record other than the compared one.
+     - own row ``model_toggle``
+   * - R24
+     - A driver of 2.625 um units falls into another model bin than a 7 um
+       replica, and a dummy switch returns charge to its own terminals, not
+       to the lines.
+     - minor
+     - One finger width of 0.875 um for the driver (three fingers a unit)
+       and the replica (one finger a unit). Each dummy is placed at the
+       node it serves, on the lines in bias_dist and on OUT1 in the
+       driver row.
+     - ``pm_fast`` and ``pm_slow`` on the extracted core, LVS of
+       ``ota_core``, ``toggle_excursion``
