@@ -50,9 +50,9 @@ file in `cells/`.
 | cell | contents |
 |---|---|
 | `bias_ref` | beta-multiplier constant-gm reference (K = 8, res_high_po R_S), start-up latch, four PMOS copies of 250 nA |
-| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB), and two inverters that make the chopper phases CH and CHB from CHOP |
+| `bias_dist` | unit-density generators of VBP, VBN, VCP and VCN, the static CMOS decode of FAST and MID into the enables of slices 1 to 3 (ENM, ENMB) and 4 to 7 (ENF, ENFB), charge dummies and MOS capacitors that keep VBP and VBN still through a range change, and two inverters that make the chopper phases CH and CHB from CHOP |
 | `fc_stage` | PMOS-input folded cascode, four finger groups of 90/0.25 a side, tail, sinks and mirror in 8 slices, each unit with a drain switch; four choppers of four switches at the pair's gates, the pair's drains, the sinks' drains and the mirror's drains |
-| `cs_stage` | NMOS common-source driver, sliced PMOS source with drain switches, 1.0 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica |
+| `cs_stage` | NMOS common-source driver and PMOS source, both in 8 slices with drain switches, so OUT1 keeps one level in every range; a charge dummy beside each switched driver unit; 1.5 pF MIM Cc with a triode-NMOS Rz biased from a sliced replica of the driver; an output clamp that holds OUT1 about 0.41 V below its rest level |
 | `fb_string` | 16 res_high_po units of 150 kOhm, 12 over 4, interdigitated, with 1 and 3 MIM units across the legs, a p-tap ring on VSS |
 | `ota_core` | `fc_stage` and `cs_stage` |
 | `navy_amp` | bias_ref, bias_dist and ota_core, the amplifier that the model stands for |
@@ -247,7 +247,7 @@ above the core with its line stubs on the core's trunks, and bias_ref above
 bias_dist with IREF, VDD and VSS on its trunks. Those straps are straight
 metal-3 segments. The others meet in a channel of six metal-2 tracks
 between the core and the bias blocks, with VSS between FB and OUT. The
-macro is 222.6 um by 275.4 um (61311 um2). Its pins are
+macro is 227.6 um by 285.2 um (64925 um2). Its pins are
 labelled on metal at its edge, as listed in the table below.
 
 | pin | layer | edge |
@@ -270,10 +270,10 @@ The blocks and their matching are listed in the table below.
 
 | block | script | size | matching |
 |---|---|---|---|
-| ota_core | `ota_core.py` | 122.2 um by 155.8 um | section 4.3 |
+| ota_core | `ota_core.py` | 127.2 um by 165.6 um | section 4.3 |
 | fb_string | `fb_string.py` | 96.7 um by 122.8 um | 16 units of 150 kOhm in one row in the order A A A B B A A A A A A B B A A A, each folded into three strips of 105 um over a well of its own on its leg's far end (OUT or REF), one pitch for all, a dummy at each end; the four MIM units in one row (REF, OUT, REF, REF); a p-tap ring on VSS |
 | bias_ref | `bias_ref.py` | 60.3 um by 63.3 um | the 1 : 8 NMOS pair as a 3 by 3 array with the unit in the middle; the PMOS mirror devices side by side with a dummy at each end; R_S as 40 strips in one row with a dummy strip at each end; the start-up devices and their MIM apart |
-| bias_dist | `bias_dist.py` | 77.0 um by 49.3 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates and the CHOP buffer apart; the lines and phases leave on the bottom edge at the core's trunks |
+| bias_dist | `bias_dist.py` | 158.9 um by 49.3 um | the generator units in rows by type, each with its always-on switch on its own diffusion; the decode gates and the CHOP buffer apart; the lines' charge dummies and MOS capacitors in rows of their own beside the decode; the lines and phases leave on the bottom edge at the core's trunks |
 
 Each block has its own configuration of kind analog, which `make test`
 runs at tt, slow_cold and fast_hot: DRC (the kit's KLayout deck and
@@ -317,13 +317,14 @@ below, from the bottom.
 | row | contents | matching |
 |---|---|---|
 | 1 | NMOS sinks, 32 of 3/12, two half-rows facing each other | P and N units of each slice cross-coupled between the half-rows, slice 0 near the middle, a dummy at each end |
-| 2 | NMOS cascodes, the pair-drain and sink choppers (8 NMOS switches of 2/0.15), driver (3 fingers of 7 um), Rz replica, Rz | cascodes side by side, the four switches on FOLDP at the left and the four on FOLDN at the right as mirror images, Rz next to Cc |
-| 3 | gate chopper, 4 NMOS switches of 1/0.15 | centred on the pair's axis in the order xchgpp xchgnp xchgpn xchgnn, each switch opposite its mirror image |
-| 4 | input pair, 8 groups of 12 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
-| 5 | PMOS mirror, 16 of 0.75/12 with their sources dropped to the VDD tap rail below, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
-| 6 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
-| 7 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
-| beside | Cc, one cap_mim_m3_1 of 22.5 um by 22.5 um, bottom plate on CZ | |
+| 2 | driver, 8 units of 3 fingers of 0.875/0.5, and Rz replica, 8 units of one finger, each with its drain switch of 0.875/0.15; a charge dummy of one finger beside each switched driver unit; the Rz replica's NMOS (4/0.5) at the right end; the clamp (0.5/4), its 16 replica diodes (8/0.5) and its source (PMOS 0.5/20) on an island beside the row | driver and replica units slice by slice, mirrored about slice 0 in the middle, each driver unit with its replica unit on the outer side and its dummy on the inner side, a dummy unit at each end |
+| 3 | NMOS cascodes, the pair-drain and sink choppers (8 NMOS switches of 2/0.15), Rz | cascodes side by side, the four switches on FOLDP at the left and the four on FOLDN at the right as mirror images, Rz next to Cc |
+| 4 | gate chopper, 4 NMOS switches of 1/0.15 | centred on the pair's axis in the order xchgpp xchgnp xchgpn xchgnn, each switch opposite its mirror image |
+| 5 | input pair, 8 groups of 12 fingers of 7.5/0.25, in a well on TAIL with an n-tap ring | common centroid A B B A over B A A B, a dummy group at each end |
+| 6 | PMOS mirror, 16 of 0.75/12 with their sources dropped to the VDD tap rail below, mirror chopper (4 PMOS switches of 2/0.15), PMOS cascodes | P and N units interleaved, a dummy at each end; the two switches on MIRP and the two on MIRN flank the cascodes as mirror images |
+| 7 | output sources, 24 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| 8 | tail units, 16 of 4/2, and Rz replica sources, 8 of 4/2, two half-rows | slice 0 near the middle, a dummy at each end |
+| beside | Cc, one cap_mim_m3_1 of 27.5 um by 27.5 um, bottom plate on CZ | |
 
 INP and INN reach the gate chopper on one track, each from its own trunk
 to the middle and as long as the other's mirror image. FOLDP, FOLDN, MIRP
@@ -331,7 +332,10 @@ and MIRN stay within the track zone of their cascodes' row. Each NMOS row
 has p-taps on VSS above and below it, and the PMOS rows share one n-well
 with n-taps on VDD between rows. The drain of tail unit 0a is labelled
 TAIL_UNIT, its net name in the schematic, so that the gain benches read
-the unit's own Vsd on the schematic and on every extraction.
+the unit's own Vsd on the schematic and on every extraction. OUT1, RDRV
+and CLG are labelled on their tracks too. The extraction keeps OUT1's
+name, which the drive level bench reads, but names RDRV and CLG after
+cs_stage's instance (`xcs_rdrv`, `xcs_clg`), so no bench probes them.
 
 ![ota_core](doc/img/ota_core.png)
 
@@ -379,7 +383,7 @@ module (pytest for the tests); CI installs these three from PyPI.
 | `layout/` | `kit.py`, the shared device functions, one klayout.db script a block (`ota_core.py`, `fb_string.py`, `bias_ref.py`, `bias_dist.py`) and `navy_slice.py`, which places them and draws the straps |
 | `views/` | `navy_slice.v`, the macro's Verilog module, and `lef.tcl`, Magic's script for the LEF |
 | `benches/` | ngspice decks, one for each figure, with the sampler and sensor fixture (`fixture.spice`, `adc_sampler.spice`); `model_*.cir` for the model fit, `char_*` for characterisation, `burst*` for the long records |
-| `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), the long records (`burst.py` on the model, `burst_excerpt.py` on the transistors, with `burst_plan.py`, `burst_noise.py`, `burst_run.py`, `burst_figures.py`, `burst_offset.py` and `burst_results.py`), `characterise.py`, the table generators and `plots.py` |
+| `scripts/` | `measure.py` (settling, settling through a sequence of range changes, supply current held after a change, OUT's excursion after each pin change, a step's overshoot, Tian's loop gain, integrated noise, per-range gain fit), `model_bench.py` and `model_fit.py` (the model bench), the long records (`burst.py` on the model, `burst_excerpt.py` on the transistors, with `burst_plan.py`, `burst_noise.py`, `burst_run.py`, `burst_figures.py`, `burst_offset.py` and `burst_results.py`), `characterise.py`, the table generators and `plots.py` |
 | `sweeps/` | configurations of the make targets outside CI (characterisation and bursts) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs the project wrote itself, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`navy_slice.toml` for the amplifier, one for each drawn block, `navy_slice_macro.toml` for the macro), the copy of the locked limits, and `pending` |
