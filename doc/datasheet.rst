@@ -22,7 +22,10 @@ current source is split into 8 equal slices of 250 nA. The slow range runs
 on one slice for always-on monitoring, the medium range on four, and the
 fast range, eight times quicker than the slow one, on all eight. Every
 unit keeps its gate on its bias line and is switched by a series device at
-its drain, so the amplifier keeps running through a range change. Four
+its drain, so the amplifier keeps running through a range change. The
+driver and its Rz replica are sliced with the source, so OUT1 keeps one
+level in every range, and an output clamp referenced to the replica holds
+OUT1 about 0.41 V below that level when the input is overdriven. Four
 choppers in the first stage, set by the pin CHOP, flip the sign of its
 offset between conversions (section 2.1). The block diagram is given
 below.
@@ -196,8 +199,8 @@ the lower left and the string beside it, mirrored so that its FB and OUT
 ports face the core's INN and OUT trunks. bias_dist sits above the core
 with its line stubs on the core's trunks, and bias_ref above bias_dist.
 The remaining straps meet in a channel of metal-2 tracks above the core,
-where a VSS track runs between FB and OUT. The macro measures 222.6 um by
-275.4 um (61311 um2), and its pins lie on metal at its edge, as listed in
+where a VSS track runs between FB and OUT. The macro measures 227.6 um by
+285.2 um (64925 um2), and its pins lie on metal at its edge, as listed in
 the table below.
 
 ===============  =======  ===============================
@@ -220,11 +223,14 @@ The blocks and their matching are given in the table below.
 =========  =================  ==============================================
 block      size               matching
 =========  =================  ==============================================
-ota_core   122.2 x 155.8 um   input pair as a 2 by 4 common centroid in its
+ota_core   127.2 x 165.6 um   input pair as a 2 by 4 common centroid in its
                               own well on TAIL; slice 0 near the middle of
                               every sliced array, a dummy at each end; each
                               slice unit shares its diffusion with its
-                              drain switch; the gate chopper centred on the
+                              drain switch; driver and Rz replica units in
+                              one row mirrored about slice 0, each driver
+                              unit between its replica unit and its charge
+                              dummy; the gate chopper centred on the
                               pair's axis, the other choppers as mirror
                               images about it
 fb_string  96.7 x 122.8 um    16 units in one row (A A A B B A A A A A A B
@@ -236,8 +242,10 @@ bias_ref   60.3 x 63.3 um     1 : 8 NMOS pair as a 3 by 3 array with the
                               unit in the middle; mirror devices side by
                               side with dummies; R_S as 40 strips in a row
                               with a dummy strip at each end
-bias_dist  77.0 x 49.3 um     generator units in rows by type, each with its
-                              always-on switch; decode and CHOP buffer apart
+bias_dist  158.9 x 49.3 um    generator units in rows by type, each with its
+                              always-on switch; decode and CHOP buffer apart;
+                              the lines' charge dummies and MOS capacitors
+                              in rows beside the decode
 =========  =================  ==============================================
 
 Each block and the macro have a sign-off configuration of kind analog,
@@ -294,7 +302,11 @@ without the string. ``make model`` compiles it with OpenVAF into
 - white and 1/f input noise (en, corner frequency) for .noise;
 - two range states, internal nodes with ddt, follow FAST and MID with the
   time constant trange and weigh the slow, medium and fast value of every
-  parameter, so one instance runs every range change.
+  parameter, so one instance runs every range change;
+- switching charge: each enable group (slices 1 to 3, slices 4 to 7) has
+  a state that follows its enable with the group's delay tq, and while it
+  moves it carries the charge qx into X and qout into OUT, each with its
+  own value for the group switching on and off.
 
 The ``model`` bench of the sign-off fits the model at each corner to the
 transistors at navy_amp's terminals: open-loop gain and output impedance
@@ -303,9 +315,13 @@ closed-loop current into INN (C_in, C_diff, C_lag, t_lag), .noise (en,
 corner), a record through slow, medium, fast and slow (supply currents,
 I1, trange) and the 0.35 V to 0.85 V step (Isrc from the rising slope, X's
 lower clamp from the peak) and the operating points at INP = REF in both
-CHOP states (vos and vres, as half the difference and half the sum). It
-then runs ``step_fast``, ``step_mid`` and
-``step_slow`` on both views in the same fixture (real string, sensor and
+CHOP states (vos and vres, as half the difference and half the sum). The
+switching charges and delays come from a record of their own
+(``benches/model_charge.cir``), in which the amplifier is closed at a gain
+of 2 and the enable groups are switched one at a time and then together,
+so the record that judges the model is not the one it was fitted to. The
+bench then runs ``step_fast``, ``step_mid``, ``step_slow`` and the range
+toggle on both views in the same fixture (real string, sensor and
 reference sources, kit sampler). The tables below are generated by
 ``scripts/model_table.py`` from the command logs of the sign-off run named
 in their first lines.
