@@ -99,10 +99,10 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real cdiff_slow   = 50.0e-15 from [0:inf);    // capacitance between the inputs
     parameter real cdiff_mid    = 50.0e-15 from [0:inf);
     parameter real cdiff_fast   = 50.0e-15 from [0:inf);
-    parameter real clag_slow    = 0.0      from [0:inf);    // between the inputs, above the TAIL corner
-    parameter real clag_mid     = 0.0      from [0:inf);
-    parameter real clag_fast    = 0.0      from [0:inf);
-    parameter real tlag_slow    = 0.5e-6   from (0:inf);    // TAIL's time constant
+    parameter real clag_slow    = 0.0      from (-inf:inf); // between the inputs, change above tlag
+    parameter real clag_mid     = 0.0      from (-inf:inf);
+    parameter real clag_fast    = 0.0      from (-inf:inf);
+    parameter real tlag_slow    = 0.5e-6   from (0:inf);    // corner of that change
     parameter real tlag_mid     = 0.5e-6   from (0:inf);
     parameter real tlag_fast    = 0.5e-6   from (0:inf);
     parameter real en_slow      = 60.0e-9  from [0:inf);    // white input noise, V/sqrt(Hz)

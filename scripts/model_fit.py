@@ -192,11 +192,14 @@ def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=3e6):
 
         i = s c_in v_inn + s (c_diff + c_lag s t_lag / (1 + s t_lag)) (v_inn - v_inp)
 
-    c_in runs to ground and the rest between the inputs. TAIL follows the
-    inputs' common mode below 1 / (2 pi t_lag), which hides c_lag there.
-    In closed loop v_inn - v_inp grows with frequency as the loop gain
-    falls, so the terms part above the audio band. t_lag is searched on a
-    grid; the three capacitances follow from linear least squares.
+    c_in runs to ground and the rest between the inputs. c_lag is the change
+    of the capacitance between the inputs above 1 / (2 pi t_lag). It is
+    positive where TAIL follows the inputs' common mode only below its
+    corner, and negative where the pair's gates sit behind the chopper's
+    switches. In closed loop v_inn - v_inp grows with frequency as the loop
+    gain falls, so the terms part above the audio band. t_lag is searched
+    on a grid; the capacitances follow from least squares bounded by
+    c_diff >= 0 and c_diff + c_lag >= 0, so that the model stays passive.
     """
     frequency = np.asarray(frequency)
     band = (frequency >= lo) & (frequency <= hi)
@@ -218,15 +221,45 @@ def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=3e6):
         columns = np.column_stack([s * v_inn, s * (v_inn - v_inp), s * lag * (v_inn - v_inp)])
         columns = columns * scale[:, None]
         rows = np.vstack([columns.real, columns.imag])
-        solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
-        cost = float(np.sum((rows @ solution - target) ** 2))
+        solution, cost = bounded_capacitances(rows, target)
         if best is None or cost < best[0]:
             best = (cost, solution, t_lag)
     _, (c_in, c_diff, c_lag), t_lag = best
     if c_in <= 0:
         raise FitError("input admittance is not capacitive")
-    return {"cin": float(c_in), "cdiff": float(max(c_diff, 0.0)),
-            "clag": float(max(c_lag, 0.0)), "tlag": float(t_lag)}
+    return {"cin": float(c_in), "cdiff": float(c_diff), "clag": float(c_lag), "tlag": float(t_lag)}
+
+
+def bounded_capacitances(rows, target):
+    """Least squares of rows (c_in, c_diff, c_lag) = target under
+    c_diff >= 0 and c_diff + c_lag >= 0.
+
+    Each face of the bounds is solved as a plain least-squares problem and
+    the best solution that keeps the bounds is taken, so that a bound that
+    holds refits the other terms instead of clipping one.
+    """
+    rows = np.asarray(rows, float)
+    target = np.asarray(target, float)
+    if rows.ndim != 2 or rows.shape != (len(target), 3):
+        raise FitError("rows do not match the target")
+
+    # each face as a map from its free terms to (c_in, c_diff, c_lag)
+    faces = (np.eye(3),
+             np.array([[1.0, 0.0], [0.0, 1.0], [0.0, 0.0]]),
+             np.array([[1.0, 0.0], [0.0, 1.0], [0.0, -1.0]]),
+             np.array([[1.0, 0.0], [0.0, 0.0], [0.0, 0.0]]))
+    best = None
+    for face in faces:
+        free, *_ = np.linalg.lstsq(rows @ face, target, rcond=None)
+        solution = face @ free
+        c_diff, c_lag = solution[1], solution[2]
+        tolerance = 1e-9 * max(np.max(np.abs(solution)), 1e-30)
+        if c_diff < -tolerance or c_diff + c_lag < -tolerance:
+            continue
+        cost = float(np.sum((rows @ solution - target) ** 2))
+        if best is None or cost < best[1]:
+            best = (solution, cost)
+    return best
 
 
 def fit_noise(frequency, density, lo=1.0, hi=1e5):

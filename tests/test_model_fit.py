@@ -119,6 +119,44 @@ def test_input_capacitance_without_lag_has_none():
     assert fit["clag"] < 1e-15
 
 
+def test_input_capacitance_behind_a_resistance_is_a_negative_lag():
+    fit = model_fit.input_capacitance(*_admittance(63e-15, 164e-15, -86e-15, 35e-9))
+    assert fit["cdiff"] == pytest.approx(164e-15, rel=0.03)
+    assert fit["clag"] == pytest.approx(-86e-15, rel=0.05)
+    assert fit["tlag"] == pytest.approx(35e-9, rel=0.15)
+
+
+def test_input_capacitance_keeps_the_high_frequency_part_passive():
+    fit = model_fit.input_capacitance(*_admittance(63e-15, 50e-15, -120e-15, 35e-9))
+    assert fit["cdiff"] >= 0
+    assert fit["cdiff"] + fit["clag"] >= -1e-18
+
+
+def _faces_case(solution):
+    rows = np.random.default_rng(3).normal(size=(40, 3))
+    return rows, rows @ np.asarray(solution)
+
+
+@pytest.mark.parametrize("solution", [(1.0, 2.0, -0.5), (1.0, 0.5, 2.0)])
+def test_bounded_capacitances_inside_the_bounds_is_plain_least_squares(solution):
+    found, cost = model_fit.bounded_capacitances(*_faces_case(solution))
+    assert found == pytest.approx(solution, abs=1e-9)
+    assert cost == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bounded_capacitances_refits_the_rest_on_a_bound():
+    rows, target = _faces_case((1.0, 1.0, -3.0))
+    found, _ = model_fit.bounded_capacitances(rows, target)
+    assert found[1] + found[2] == pytest.approx(0.0, abs=1e-9)
+    clipped = np.array([1.0, 1.0, -1.0])
+    assert np.sum((rows @ found - target) ** 2) < np.sum((rows @ clipped - target) ** 2)
+
+
+def test_bounded_capacitances_refuse_garbled_rows():
+    with pytest.raises(FitError):
+        model_fit.bounded_capacitances(np.ones((5, 2)), np.ones(5))
+
+
 def test_input_capacitance_with_reversed_current_fails():
     frequency, v_inn, v_inp, current = _admittance(36e-15, 50e-15)
     with pytest.raises(FitError):
