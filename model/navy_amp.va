@@ -87,6 +87,9 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real rz_slow      = 400.0e3  from [0:inf);    // nulling resistor
     parameter real rz_mid       = 120.0e3  from [0:inf);
     parameter real rz_fast      = 60.0e3   from [0:inf);
+    parameter real icz_slow     = 0.1      from (0:inf);    // inversion of Rz's channel at rest
+    parameter real icz_mid      = 0.4      from (0:inf);
+    parameter real icz_fast     = 0.8      from (0:inf);
     parameter real vsat         = 0.1      from (0:inf);    // swing knee at either rail
     parameter real vrest        = 0.6      from (-inf:inf); // OUT where the driver sinks isrc
 
@@ -137,7 +140,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
     real high_fast, high_mid, wslow, wmid, wfast;
     real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh, chop_sign, vos;
-    real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
+    real gm2, isrc, x0, vk, vt, ro, co, cc, rz, icz, charge0, pinch0, pinch, charge, channel;
     real cin, cdiff, clag, tlag, en, fcorner, iq;
     real i1, idrv, rest;
     real enable_m, enable_f, tq_m, tq_f, rate_m, rate_f;
@@ -190,6 +193,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         co      = `mix(co_slow, co_mid, co_fast);
         cc      = `mix(cc_slow, cc_mid, cc_fast);
         rz      = `mix(rz_slow, rz_mid, rz_fast);
+        icz     = `mix(icz_slow, icz_mid, icz_fast);
         cin     = `mix(cin_slow, cin_mid, cin_fast);
         cdiff   = `mix(cdiff_slow, cdiff_mid, cdiff_fast);
         clag    = `mix(clag_slow, clag_mid, clag_fast);
@@ -219,8 +223,19 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         I(x, vss) <+ gclamp * vclamp * `softplus((V(x, vss) - xhigh) / vclamp);
         I(x, vss) <+ -gclamp * vclamp * `softplus((xlow - V(x, vss)) / vclamp);
 
-        // Miller capacitor behind its nulling resistor
-        I(x, cz) <+ V(x, cz) / max(rz, 1.0);
+        // Miller capacitor behind its nulling resistor. Rz is a triode nfet
+        // whose gate sits one replica Vgs above OUT1's rest, so its
+        // conductance follows the channel's charge as X and CZ move (EKV,
+        // q = ln(1 + e^(v/2)), g ~ q (1 - e^-q)). It grows about sevenfold
+        // while OUT1 falls 0.12 V in a rising step, which holds OUT1 up.
+        // The pinch-off level is kept within 6 kT/q below its rest.
+        charge0 = sqrt(icz);
+        pinch0  = 2.0 * ln(exp(charge0) - 1.0);
+        pinch   = pinch0 + (x0 - 0.5 * (V(x, vss) + V(cz, vss))) / $vt;
+        pinch   = pinch0 - 6.0 + `softplus(pinch - pinch0 + 6.0);
+        charge  = `softplus(0.5 * pinch);
+        channel = charge * (1.0 - exp(-charge)) / (charge0 * (1.0 - exp(-charge0)));
+        I(x, cz) <+ V(x, cz) * channel / max(rz, 1.0);
         I(cz, out) <+ ddt(cc * V(cz, out));
 
         // driver, off below its knee, and class-A source

@@ -94,13 +94,23 @@ MIN_TRANGE = 10e-9
 
 # the driver's knee width, n kT/q with n = 1.4
 KNEE_N = 1.4
+
+# Rz's gate replica (W/L 8) carries one source unit a slice, and a driver
+# unit (W/L 5.25) three, so Rz's channel runs at this share of the driver's
+# current density times the slice count.
+RZ_DENSITY = 5.25 / (3 * 8)
+SLICES = {"slow": 1, "mid": 4, "fast": 8}
+
 X_REST = 0.5
 X_HIGH_BELOW_VDD = 0.3
 
 # X rests at X_REST and not at OUT1's own level, so its fitted lower clamp
 # may lie below ground. Past about -0.2 V the clamp is no longer reached.
+# Points of the peak search count only while the source current stays
+# within SOURCE_SHARE of the present one.
 XLOW_FLOOR = -0.3
-CALIBRATION_ROUNDS = 6
+CALIBRATION_ROUNDS = 10
+SOURCE_SHARE = 0.03
 
 # fixed model parameters; the driver sinks exactly isrc at OUT = vrest,
 # which is where the open-loop bench holds OUT, so gm2 is fitted there
@@ -442,7 +452,7 @@ def fit(bench, temperature, vdd):
     unsliced = low - (high - low) / 7
 
     targets = {}
-    knee = KNEE_N * 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
+    knee = KNEE_N * model_fit.thermal_voltage(temperature)
     for speed in RANGES:
         record = read_open_loop(records[f"transistors/open_loop_{speed}"][0])
         small, error_db = model_fit.fit_small_signal(record["frequency"], record["gain"],
@@ -470,21 +480,24 @@ def fit(bench, temperature, vdd):
         params[f"isrc_{speed}"] = targets[speed]["slope"] * (load + cc)
         params[f"i1_{speed}"] = TAIL_SHARE * (toggle[f"iq_{speed}"] - unsliced)
         params[f"xlow_{speed}"] = 0.1
-        params[f"vk_{speed}"] = knee
-        _set_knee(params, speed)
+        _set_knee(params, speed, knee)
 
     steps = {speed: read_step(records[f"transistors/step_{speed}"][0], speed) for speed in RANGES}
-    return params, targets, steps, charge, excursions, report
+    return params, targets, steps, charge, excursions, report, knee
 
 
-def _set_knee(params, speed):
+def _set_knee(params, speed, knee):
+    # from the nominal knee every time, because driver_knee narrows it
+    # while the source current is still low
     vt, vk = model_fit.driver_knee(params[f"gm2_{speed}"], params[f"isrc_{speed}"],
-                                   params[f"x0_{speed}"], params[f"vk_{speed}"])
+                                   params[f"x0_{speed}"], knee)
+    driver = model_fit.inversion_coefficient(params[f"gm2_{speed}"] / params[f"isrc_{speed}"], knee)
+    params[f"icz_{speed}"] = driver * RZ_DENSITY * SLICES[speed]
     params[f"vt_{speed}"] = vt
     params[f"vk_{speed}"] = vk
 
 
-def calibrate(bench, params, targets):
+def calibrate(bench, params, targets, knee):
     """Source current and X's lower clamp against the transistors' rising
     slope and peak, by model runs."""
     history = {speed: [] for speed in RANGES}
@@ -494,12 +507,14 @@ def calibrate(bench, params, targets):
         for speed in RANGES:
             got = read_edge(records[f"model/step_{speed}_{round_}"][0], speed)
             want = targets[speed]
-            history[speed].append((params[f"xlow_{speed}"], got["peak"]))
+            history[speed].append((params[f"xlow_{speed}"], got["peak"], params[f"isrc_{speed}"]))
             params[f"isrc_{speed}"] *= want["slope"] / got["slope"]
 
-            params[f"xlow_{speed}"] = model_fit.next_clamp(history[speed], want["peak"], XLOW_FLOOR,
-                                                           params[f"x0_{speed}"] - 0.05)
-            _set_knee(params, speed)
+            points = model_fit.same_source(history[speed], params[f"isrc_{speed}"], SOURCE_SHARE)
+            if points:
+                params[f"xlow_{speed}"] = model_fit.next_clamp(points, want["peak"], XLOW_FLOOR,
+                                                               params[f"x0_{speed}"] - 0.05)
+            _set_knee(params, speed, knee)
     return params
 
 
@@ -598,8 +613,8 @@ def main():
 
     try:
         bench = Bench(folder, header, netlist, jobs=int(os.environ.get("MODEL_JOBS", "2")))
-        params, targets, steps, charge, transistor_excursions, report = fit(bench, temperature, vdd)
-        params = calibrate(bench, params, targets)
+        params, targets, steps, charge, transistor_excursions, report, knee = fit(bench, temperature, vdd)
+        params = calibrate(bench, params, targets, knee)
         params, report["charge_fit_residual"] = fit_charge(bench, params, charge)
 
         amp = model_text(params)
@@ -650,6 +665,7 @@ def main():
         figures[f"i1_{speed}_ua"] = params[f"i1_{speed}"] * 1e6
         figures[f"isrc_{speed}_ua"] = params[f"isrc_{speed}"] * 1e6
         figures[f"xlow_{speed}_v"] = params[f"xlow_{speed}"]
+        figures[f"icz_{speed}"] = params[f"icz_{speed}"]
         figures[f"cin_{speed}_ff"] = params[f"cin_{speed}"] * 1e15
         figures[f"cdiff_{speed}_ff"] = params[f"cdiff_{speed}"] * 1e15
         figures[f"clag_{speed}_ff"] = params[f"clag_{speed}"] * 1e15

@@ -384,6 +384,15 @@ def mean_between(time, value, t_start, t_stop):
     return float(np.mean(np.asarray(value)[window]))
 
 
+def same_source(points, isrc, share=0.03):
+    """(knob, peak) of the (knob, peak, isrc) points taken within share of
+    the present source current; the peak moves with the source too, so an
+    older point at another current would mislead the search."""
+    if not isrc > 0:
+        raise FitError("source current must be positive")
+    return [(knob, peak) for knob, peak, current in points if abs(current - isrc) <= share * isrc]
+
+
 def next_clamp(points, target, low, high, step=0.1):
     """Next lower clamp of X from the (clamp, peak) points of earlier runs.
 
@@ -568,6 +577,32 @@ def softplus(u):
 
 def sigmoid(u):
     return 1 / (1 + math.exp(-u)) if u >= 0 else math.exp(u) / (1 + math.exp(u))
+
+
+def thermal_voltage(celsius):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    if isinstance(celsius, bool) or not isinstance(celsius, (int, float)) or not math.isfinite(celsius):
+        raise FitError(f"temperature {celsius!r} is not a finite number")
+    if celsius <= -273.15:
+        raise FitError(f"temperature {celsius:g} C is below absolute zero")
+    return 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+
+
+def inversion_coefficient(gm_over_id, slope, floor=0.01):
+    """EKV inversion coefficient of a saturated MOS from its gm/Id and its
+    slope n kT/q::
+
+        gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC)))
+
+    gm/Id at or above the weak-inversion limit 1/(n kT/q) gives floor.
+    """
+    for value in (gm_over_id, slope):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise FitError(f"gm/Id and slope must be positive numbers, not {value!r}")
+    share = gm_over_id * slope
+    if share >= 1:
+        return floor
+    return max(((2 / share - 1) ** 2 - 1) / 4, floor)
 
 
 def driver_knee(gm2, isrc, x0, vk):

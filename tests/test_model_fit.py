@@ -312,6 +312,60 @@ def test_driver_knee_gives_the_fitted_slope(gm2, isrc):
     assert slope == pytest.approx(gm2, rel=1e-3)
 
 
+@pytest.mark.parametrize("currents", [(1.5e-6, 3.0e-6), (6.0e-6, 3.0e-6)])
+def test_knee_does_not_keep_an_earlier_narrowing(currents):
+    knee = 0.036
+    once = {"gm2_mid": 60e-6, "isrc_mid": currents[-1], "x0_mid": 0.5}
+    model_bench._set_knee(once, "mid", knee)
+    twice = {"gm2_mid": 60e-6, "isrc_mid": currents[0], "x0_mid": 0.5}
+    model_bench._set_knee(twice, "mid", knee)
+    twice["isrc_mid"] = currents[-1]
+    model_bench._set_knee(twice, "mid", knee)
+    assert twice["vk_mid"] == pytest.approx(once["vk_mid"], rel=1e-12)
+    assert twice["vt_mid"] == pytest.approx(once["vt_mid"], rel=1e-12)
+    assert once["vk_mid"] == pytest.approx(min(knee, 0.8 * 3.0e-6 / 60e-6))
+    assert twice["icz_mid"] == pytest.approx(once["icz_mid"], rel=1e-12)
+    share = 60e-6 / 3.0e-6 * knee
+    driver = ((2 / share - 1) ** 2 - 1) / 4
+    assert once["icz_mid"] == pytest.approx(driver * 5.25 / 24 * 4)
+
+
+def test_inversion_coefficient_known_answers():
+    slope = 1.4 * 0.025865
+    assert model_fit.inversion_coefficient(2 / (1 + math.sqrt(5)) / slope, slope) == pytest.approx(1.0)
+    assert model_fit.inversion_coefficient(2 / (1 + math.sqrt(2)) / slope, slope) == pytest.approx(0.25)
+    assert model_fit.inversion_coefficient(2 / (1 + math.sqrt(2)) / slope, 2 * slope) == pytest.approx(0.01)
+
+
+def test_inversion_coefficient_falls_as_gm_over_id_rises():
+    slope = 0.036
+    strong, weak = (model_fit.inversion_coefficient(value, slope) for value in (15.0, 25.0))
+    assert strong > weak > 0.01
+
+
+def test_inversion_coefficient_at_the_weak_inversion_limit_is_the_floor():
+    assert model_fit.inversion_coefficient(1 / 0.036, 0.036) == 0.01
+    assert model_fit.inversion_coefficient(40.0, 0.036, floor=0.02) == 0.02
+
+
+@pytest.mark.parametrize("gm_over_id, slope", [(float("nan"), 0.036), (22.0, 0.0), (-22.0, 0.036), ("22", 0.036)])
+def test_inversion_coefficient_refuses_garbled_input(gm_over_id, slope):
+    with pytest.raises(FitError):
+        model_fit.inversion_coefficient(gm_over_id, slope)
+
+
+def test_thermal_voltage_in_celsius():
+    assert model_fit.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    assert model_fit.thermal_voltage(85) == pytest.approx(0.030863, rel=1e-4)
+    assert model_fit.thermal_voltage(0.0) < model_fit.thermal_voltage(85.0)
+
+
+@pytest.mark.parametrize("celsius", [float("nan"), "27", None, -300.0])
+def test_thermal_voltage_refuses_a_garbled_temperature(celsius):
+    with pytest.raises(FitError):
+        model_fit.thermal_voltage(celsius)
+
+
 # ----------------------------------------------------------------------------
 # Deck assembly
 # ----------------------------------------------------------------------------
@@ -470,6 +524,17 @@ def test_clamp_takes_the_secant_inside_the_bracket(points):
 def test_clamp_stays_within_its_limits():
     assert model_fit.next_clamp([(-0.25, 0.98)], 1.05, -0.3, 0.45) == pytest.approx(-0.3)
     assert model_fit.next_clamp([(0.42, 1.10)], 1.05, -0.3, 0.45) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("points", [[(0.1, 1.0, 2.0e-6), (0.0, 0.9, 2.6e-6)],
+                                    [(0.0, 0.9, 2.6e-6), (0.1, 1.0, 2.0e-6)]])
+def test_same_source_drops_points_at_another_current(points):
+    assert model_fit.same_source(points, 2.62e-6) == [(0.0, 0.9)]
+
+
+def test_same_source_refuses_a_current_that_is_not_positive():
+    with pytest.raises(FitError):
+        model_fit.same_source([(0.0, 0.9, 2.6e-6)], -1.0)
 
 
 def test_clamp_without_points_fails():
