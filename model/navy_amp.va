@@ -15,7 +15,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
     inout vdd, vss, inp, inn, out, fast, mid, chop;
     electrical vdd, vss, inp, inn, out, fast, mid, chop;
-    electrical fold, mirror, x, cz, lag, fstate, mstate, mcharge, fcharge;
+    electrical fold, mirror, x, cz, lag, fstate, mstate, mlead, flead, mcharge, fcharge;
 
     // ------------------------------------------------------------------------
     // First stage
@@ -124,17 +124,23 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     // ------------------------------------------------------------------------
     // Group M (slices 1 to 3) is on while FAST or MID is high, group F
     // (slices 4 to 7) while FAST is high. Each charge is the one that lands
-    // on its node as the group turns on or off, positive into the node.
+    // on its node as the group turns on or off, positive into the node. The
+    // charge on MIRD reaches X through the mirror's pole, as a current of
+    // q/tmir that decays with tmir; positive pulls X down.
     parameter real qx_m_on      = 0.0      from (-inf:inf);
     parameter real qx_m_off     = 0.0      from (-inf:inf);
     parameter real qout_m_on    = 0.0      from (-inf:inf);
     parameter real qout_m_off   = 0.0      from (-inf:inf);
+    parameter real qmir_m_on    = 0.0      from (-inf:inf);
+    parameter real qmir_m_off   = 0.0      from (-inf:inf);
     parameter real tq_m_on      = 20.0e-9  from (0:inf);    // delay of the charge
     parameter real tq_m_off     = 20.0e-9  from (0:inf);
     parameter real qx_f_on      = 0.0      from (-inf:inf);
     parameter real qx_f_off     = 0.0      from (-inf:inf);
     parameter real qout_f_on    = 0.0      from (-inf:inf);
     parameter real qout_f_off   = 0.0      from (-inf:inf);
+    parameter real qmir_f_on    = 0.0      from (-inf:inf);
+    parameter real qmir_f_off   = 0.0      from (-inf:inf);
     parameter real tq_f_on      = 20.0e-9  from (0:inf);
     parameter real tq_f_off     = 20.0e-9  from (0:inf);
 
@@ -158,14 +164,19 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         wmid  = V(mstate);
         wslow = 1.0 - wfast - wmid;
 
-        // switching charge: each group's state follows its enable behind
-        // the group's delay, and the charge arrives at the state's rate
+        // switching charge: each group's state follows its enable through
+        // two lags of the group's delay, so the charge arrives at the
+        // state's rate and peaks one delay after the edge
         enable_m = high_fast + high_mid - high_fast * high_mid;
         enable_f = high_fast;
         tq_m = (enable_m > V(mcharge)) ? tq_m_on : tq_m_off;
         tq_f = (enable_f > V(fcharge)) ? tq_f_on : tq_f_off;
-        rate_m = (enable_m - V(mcharge)) / tq_m;
-        rate_f = (enable_f - V(fcharge)) / tq_f;
+        I(mlead) <+ -(enable_m - V(mlead)) / tq_m;
+        I(mlead) <+ ddt(V(mlead));
+        I(flead) <+ -(enable_f - V(flead)) / tq_f;
+        I(flead) <+ ddt(V(flead));
+        rate_m = (V(mlead) - V(mcharge)) / tq_m;
+        rate_f = (V(flead) - V(fcharge)) / tq_f;
         I(mcharge) <+ -rate_m;
         I(mcharge) <+ ddt(V(mcharge));
         I(fcharge) <+ -rate_f;
@@ -174,6 +185,8 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
                      + qx_f_on * max(rate_f, 0.0) - qx_f_off * min(rate_f, 0.0);
         I(vss, out) <+ qout_m_on * max(rate_m, 0.0) - qout_m_off * min(rate_m, 0.0)
                      + qout_f_on * max(rate_f, 0.0) - qout_f_off * min(rate_f, 0.0);
+        I(vss, mirror) <+ qmir_m_on * max(rate_m, 0.0) - qmir_m_off * min(rate_m, 0.0)
+                        + qmir_f_on * max(rate_f, 0.0) - qmir_f_off * min(rate_f, 0.0);
 
         // parameters of the present range
         gm1     = `mix(gm1_slow, gm1_mid, gm1_fast);

@@ -56,8 +56,9 @@ CHARGE = {"t_mid_on": 5e-6, "t_fast_on": 15e-6, "t_fast_off": 25e-6, "t_mid_off"
 CHARGE_EDGES = (("t_mid_on", "t_fast_on"), ("t_fast_on", "t_fast_off"),
                 ("t_fast_off", "t_mid_off"), ("t_mid_off", "t_both_on"),
                 ("t_both_on", "t_both_off"), ("t_both_off", "t_stop"))
-CHARGES = ("qx_m_on", "qx_m_off", "qout_m_on", "qout_m_off",
-           "qx_f_on", "qx_f_off", "qout_f_on", "qout_f_off")
+CHARGES = ("qx_m_on", "qx_m_off", "qout_m_on", "qout_m_off", "qmir_m_on", "qmir_m_off",
+           "qx_f_on", "qx_f_off", "qout_f_on", "qout_f_off", "qmir_f_on", "qmir_f_off")
+CHARGE_NODES = ("qx_", "qout_", "qmir_")
 DELAYS = ("tq_m_on", "tq_m_off", "tq_f_on", "tq_f_off")
 
 # group and direction of the edges that switch one group, in CHARGE_EDGES'
@@ -570,7 +571,7 @@ def fit_charge(bench, params, record):
     trial = CHARGE_STEP * 10
     points = [[0.0] * count + [math.log(DELAY_START)] * len(DELAYS)]
     for delay in DELAY_GRID:
-        for prefix in ("qx_", "qout_"):
+        for prefix in CHARGE_NODES:
             points.append([trial if name.startswith(prefix) else 0.0 for name in CHARGES]
                           + [math.log(delay)] * len(DELAYS))
     base, *shifted = edge_residuals(points)
@@ -578,13 +579,14 @@ def fit_charge(bench, params, record):
     for k, (group, direction) in enumerate(CHARGE_TERMS):
         best = None
         for index, delay in enumerate(DELAY_GRID):
-            columns = np.column_stack([(shifted[2 * index + j][k] - base[k]) / trial for j in range(2)])
+            columns = np.column_stack([(shifted[len(CHARGE_NODES) * index + j][k] - base[k]) / trial
+                                       for j in range(len(CHARGE_NODES))])
             charges, cost = model_fit.linear_fit(base[k], columns)
             if best is None or cost < best[0]:
                 best = (cost, charges, delay)
-        _, (charge_x, charge_out), delay = best
-        start[f"qx_{group}_{direction}"] = float(np.clip(charge_x, -CHARGE_LIMIT, CHARGE_LIMIT))
-        start[f"qout_{group}_{direction}"] = float(np.clip(charge_out, -CHARGE_LIMIT, CHARGE_LIMIT))
+        _, charges, delay = best
+        for prefix, value in zip(CHARGE_NODES, charges):
+            start[f"{prefix}{group}_{direction}"] = float(np.clip(value, -CHARGE_LIMIT, CHARGE_LIMIT))
         start[f"tq_{group}_{direction}"] = math.log(delay)
     start = [start[name] for name in CHARGES + DELAYS]
 

@@ -76,8 +76,8 @@ def test_each_range_has_its_own_offset(outputs):
 # Two open-loop instances alike but for the charge terms, each with 10 pF on
 # OUT and the driver's coupling to X cut (cc of an attofarad), so that the
 # difference of their outputs is the charge over the load. A second pair
-# holds OUT and sees X alone, 1 pF to OUT with rz at zero. FAST rises at
-# 1 us and falls at 3 us.
+# holds OUT and sees X alone, 1 pF to OUT with rz at zero, once with the
+# charge on X and once on the mirror. FAST rises at 1 us and falls at 3 us.
 
 OPEN = ("ro_slow=1e12 ro_mid=1e12 ro_fast=1e12 cc_slow=1e-18 cc_mid=1e-18 cc_fast=1e-18 "
         "co_slow=0 co_mid=0 co_fast=0")
@@ -89,6 +89,8 @@ navy_amp switching charge
 .model held navy_amp c1_fast=50f c1_slow=50f cc_fast=0.95p cc_slow=0.95p rz_fast=0 rz_slow=0
 .model kicked navy_amp c1_fast=50f c1_slow=50f cc_fast=0.95p cc_slow=0.95p rz_fast=0 rz_slow=0
 + qx_f_on=0.1e-12 tq_f_on=5n
+.model mirrored navy_amp c1_fast=50f c1_slow=50f cc_fast=0.95p cc_slow=0.95p rz_fast=0 rz_slow=0
++ qmir_f_on=0.1e-12 tq_f_on=5n
 Vdd   vdd  0  1.8
 Vin   in   0  0.6
 Vchop chop 0  0
@@ -101,16 +103,19 @@ Ccharged charged_out 0  10p
 Vout     held_out    0  0.6
 Nheld    vdd 0 in in held_out fast mid chop held
 Nkicked  vdd 0 in in held_out fast mid chop kicked
+Nmirrored vdd 0 in in held_out fast mid chop mirrored
 .control
 set num_threads=1
 pre_osdi {osdi}
 tran 1n 4u 0 2n
 let step = v(charged_out) - v(plain_out)
 let kick = v(nkicked#x) - v(nheld#x)
+let mirrored = v(nmirrored#x) - v(nheld#x)
 meas tran early find step at=1.010u
 meas tran on find step at=1.2u
 meas tran off find step at=3.3u
 meas tran kick find kick at=1.1u
+meas tran mirror find mirrored at=1.5u
 .endc
 .end
 """
@@ -128,7 +133,7 @@ def charge(tmp_path_factory):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
-    names = ("early", "on", "off", "kick")
+    names = ("early", "on", "off", "kick", "mirror")
     assert all(name in values for name in names), result.stdout
     return {name: float(values[name]) for name in names}
 
@@ -147,3 +152,7 @@ def test_charge_arrives_behind_its_delay(charge):
 
 def test_charge_on_x_is_q_over_its_capacitance(charge):
     assert charge["kick"] == pytest.approx(0.1e-12 / 1e-12, rel=0.05)
+
+
+def test_charge_on_the_mirror_pulls_x_down_by_q_over_its_capacitance(charge):
+    assert charge["mirror"] == pytest.approx(-0.1e-12 / 1e-12, rel=0.05)
