@@ -15,7 +15,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
     inout vdd, vss, inp, inn, out, fast, mid, chop;
     electrical vdd, vss, inp, inn, out, fast, mid, chop;
-    electrical fold, mirror, x, cz, lag, fstate, mstate, mcharge, fcharge;
+    electrical fold, mirror, x, cz, lag, fstate, mstate, mlead, flead, mcharge, fcharge;
 
     // ------------------------------------------------------------------------
     // First stage
@@ -87,6 +87,9 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real rz_slow      = 400.0e3  from [0:inf);    // nulling resistor
     parameter real rz_mid       = 120.0e3  from [0:inf);
     parameter real rz_fast      = 60.0e3   from [0:inf);
+    parameter real icz_slow     = 0.1      from (0:inf);    // inversion of Rz's channel at rest
+    parameter real icz_mid      = 0.4      from (0:inf);
+    parameter real icz_fast     = 0.8      from (0:inf);
     parameter real vsat         = 0.1      from (0:inf);    // swing knee at either rail
     parameter real vrest        = 0.6      from (-inf:inf); // OUT where the driver sinks isrc
 
@@ -99,10 +102,10 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real cdiff_slow   = 50.0e-15 from [0:inf);    // capacitance between the inputs
     parameter real cdiff_mid    = 50.0e-15 from [0:inf);
     parameter real cdiff_fast   = 50.0e-15 from [0:inf);
-    parameter real clag_slow    = 0.0      from [0:inf);    // between the inputs, above the TAIL corner
-    parameter real clag_mid     = 0.0      from [0:inf);
-    parameter real clag_fast    = 0.0      from [0:inf);
-    parameter real tlag_slow    = 0.5e-6   from (0:inf);    // TAIL's time constant
+    parameter real clag_slow    = 0.0      from (-inf:inf); // between the inputs, change above tlag
+    parameter real clag_mid     = 0.0      from (-inf:inf);
+    parameter real clag_fast    = 0.0      from (-inf:inf);
+    parameter real tlag_slow    = 0.5e-6   from (0:inf);    // corner of that change
     parameter real tlag_mid     = 0.5e-6   from (0:inf);
     parameter real tlag_fast    = 0.5e-6   from (0:inf);
     parameter real en_slow      = 60.0e-9  from [0:inf);    // white input noise, V/sqrt(Hz)
@@ -121,23 +124,29 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     // ------------------------------------------------------------------------
     // Group M (slices 1 to 3) is on while FAST or MID is high, group F
     // (slices 4 to 7) while FAST is high. Each charge is the one that lands
-    // on its node as the group turns on or off, positive into the node.
+    // on its node as the group turns on or off, positive into the node. The
+    // charge on MIRD reaches X through the mirror's pole, as a current of
+    // q/tmir that decays with tmir; positive pulls X down.
     parameter real qx_m_on      = 0.0      from (-inf:inf);
     parameter real qx_m_off     = 0.0      from (-inf:inf);
     parameter real qout_m_on    = 0.0      from (-inf:inf);
     parameter real qout_m_off   = 0.0      from (-inf:inf);
+    parameter real qmir_m_on    = 0.0      from (-inf:inf);
+    parameter real qmir_m_off   = 0.0      from (-inf:inf);
     parameter real tq_m_on      = 20.0e-9  from (0:inf);    // delay of the charge
     parameter real tq_m_off     = 20.0e-9  from (0:inf);
     parameter real qx_f_on      = 0.0      from (-inf:inf);
     parameter real qx_f_off     = 0.0      from (-inf:inf);
     parameter real qout_f_on    = 0.0      from (-inf:inf);
     parameter real qout_f_off   = 0.0      from (-inf:inf);
+    parameter real qmir_f_on    = 0.0      from (-inf:inf);
+    parameter real qmir_f_off   = 0.0      from (-inf:inf);
     parameter real tq_f_on      = 20.0e-9  from (0:inf);
     parameter real tq_f_off     = 20.0e-9  from (0:inf);
 
     real high_fast, high_mid, wslow, wmid, wfast;
     real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh, chop_sign, vos;
-    real gm2, isrc, x0, vk, vt, ro, co, cc, rz;
+    real gm2, isrc, x0, vk, vt, ro, co, cc, rz, icz, charge0, pinch0, pinch, charge, channel;
     real cin, cdiff, clag, tlag, en, fcorner, iq;
     real i1, idrv, rest;
     real enable_m, enable_f, tq_m, tq_f, rate_m, rate_f;
@@ -155,14 +164,19 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         wmid  = V(mstate);
         wslow = 1.0 - wfast - wmid;
 
-        // switching charge: each group's state follows its enable behind
-        // the group's delay, and the charge arrives at the state's rate
+        // switching charge: each group's state follows its enable through
+        // two lags of the group's delay, so the charge arrives at the
+        // state's rate and peaks one delay after the edge
         enable_m = high_fast + high_mid - high_fast * high_mid;
         enable_f = high_fast;
         tq_m = (enable_m > V(mcharge)) ? tq_m_on : tq_m_off;
         tq_f = (enable_f > V(fcharge)) ? tq_f_on : tq_f_off;
-        rate_m = (enable_m - V(mcharge)) / tq_m;
-        rate_f = (enable_f - V(fcharge)) / tq_f;
+        I(mlead) <+ -(enable_m - V(mlead)) / tq_m;
+        I(mlead) <+ ddt(V(mlead));
+        I(flead) <+ -(enable_f - V(flead)) / tq_f;
+        I(flead) <+ ddt(V(flead));
+        rate_m = (V(mlead) - V(mcharge)) / tq_m;
+        rate_f = (V(flead) - V(fcharge)) / tq_f;
         I(mcharge) <+ -rate_m;
         I(mcharge) <+ ddt(V(mcharge));
         I(fcharge) <+ -rate_f;
@@ -171,6 +185,8 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
                      + qx_f_on * max(rate_f, 0.0) - qx_f_off * min(rate_f, 0.0);
         I(vss, out) <+ qout_m_on * max(rate_m, 0.0) - qout_m_off * min(rate_m, 0.0)
                      + qout_f_on * max(rate_f, 0.0) - qout_f_off * min(rate_f, 0.0);
+        I(vss, mirror) <+ qmir_m_on * max(rate_m, 0.0) - qmir_m_off * min(rate_m, 0.0)
+                        + qmir_f_on * max(rate_f, 0.0) - qmir_f_off * min(rate_f, 0.0);
 
         // parameters of the present range
         gm1     = `mix(gm1_slow, gm1_mid, gm1_fast);
@@ -190,6 +206,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         co      = `mix(co_slow, co_mid, co_fast);
         cc      = `mix(cc_slow, cc_mid, cc_fast);
         rz      = `mix(rz_slow, rz_mid, rz_fast);
+        icz     = `mix(icz_slow, icz_mid, icz_fast);
         cin     = `mix(cin_slow, cin_mid, cin_fast);
         cdiff   = `mix(cdiff_slow, cdiff_mid, cdiff_fast);
         clag    = `mix(clag_slow, clag_mid, clag_fast);
@@ -219,8 +236,19 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         I(x, vss) <+ gclamp * vclamp * `softplus((V(x, vss) - xhigh) / vclamp);
         I(x, vss) <+ -gclamp * vclamp * `softplus((xlow - V(x, vss)) / vclamp);
 
-        // Miller capacitor behind its nulling resistor
-        I(x, cz) <+ V(x, cz) / max(rz, 1.0);
+        // Miller capacitor behind its nulling resistor. Rz is a triode nfet
+        // whose gate sits one replica Vgs above OUT1's rest, so its
+        // conductance follows the channel's charge as X and CZ move (EKV,
+        // q = ln(1 + e^(v/2)), g ~ q (1 - e^-q)). It grows about sevenfold
+        // while OUT1 falls 0.12 V in a rising step, which holds OUT1 up.
+        // The pinch-off level is kept within 6 kT/q below its rest.
+        charge0 = sqrt(icz);
+        pinch0  = 2.0 * ln(exp(charge0) - 1.0);
+        pinch   = pinch0 + (x0 - 0.5 * (V(x, vss) + V(cz, vss))) / $vt;
+        pinch   = pinch0 - 6.0 + `softplus(pinch - pinch0 + 6.0);
+        charge  = `softplus(0.5 * pinch);
+        channel = charge * (1.0 - exp(-charge)) / (charge0 * (1.0 - exp(-charge0)));
+        I(x, cz) <+ V(x, cz) * channel / max(rz, 1.0);
         I(cz, out) <+ ddt(cc * V(cz, out));
 
         // driver, off below its knee, and class-A source
