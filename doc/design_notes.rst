@@ -396,6 +396,71 @@ of commit 8e7537d, with the fourth offset attempt's larger Miller
 capacitor, model_slow reads 0.18 % at fast_hot and 13.1 % at slow_cold,
 its worst corner, against 15 %.
 
+3.8 Switching charge of the enable groups (model_toggle, open)
+--------------------------------------------------------------
+
+With the driver sliced the transistors' excursion after a change comes
+from switching charge within 0.03 us to 0.1 us of the edge, which a model
+whose parameters only follow the range state cannot show. Each enable
+group now has a charge state that follows its enable with the group's
+delay, and while it moves it carries a charge into X, into OUT and onto
+the mirror's gate, each with its own value for the group switching on and
+off. The charges and delays are fitted to a record of their own
+(``benches/model_charge.cir``), the amplifier closed at a gain of 2 with
+one group switched at a time and then both together, never to the toggle
+record that ``model_toggle`` compares. The first fit on a stale OSDI file
+returned zero charges without an error, because ngspice ignored the
+unknown parameters. The bench now fails when a deck's log names an
+unrecognized model parameter, when no parameter moves the fit's residual,
+and when the fit leaves more than 0.8 of it.
+
+``model_toggle`` (25 %) was missed at tt and slow_cold after three
+recorded attempts, each a ``signoff sim ... model`` run on the four
+extracted blocks:
+
+1. The charge terms as first fitted, on X and OUT with one lag each:
+   42.7 % at tt (model 58.7 mV against 41.2 mV after FAST rose, 31.6 mV
+   against 46.0 mV after it fell).
+2. A charge on the mirror's gate of each group, which reaches X through
+   the mirror's pole. The transistors' hump of +46 mV 1.4 us after the
+   change back to the slow range comes from that node. The fall then
+   agreed within 16.7 %, and the figure was 43.9 % at tt, set by the rise.
+3. The charges arrive through two lags of the group's delay, so that they
+   peak after the edge (commit 4f434e4): 30.7 % at tt, 38.1 % at
+   slow_cold, 18.5 % at fast_hot and 16.3 % at slow_hot.
+
+Delays up to 2 us and separate delays for X and OUT (46 % at tt) and
+twice the fit's rounds at slow_cold (38.1 %) did no better. On the change
+into the fast range the model's dip comes sooner and sharper than the
+transistors', and at slow_cold the gain-of-2 record does not predict the
+transistors' 82 mV on that change (the fit leaves 0.31 of its residual).
+The row stays in ``signoff/pending`` with its figure.
+
+3.9 Medium range after the second stage was sliced (model_mid)
+--------------------------------------------------------------
+
+With the driver sliced and Cc at about 1.5 pF, ``model_mid`` read 16.6 %
+at tt, 23.3 % at slow_cold and 26.3 % at fast_hot (commit a947c4b), where
+it had read 5.1 % at worst before. OUT1, CZ and MIRD saved from the
+transistors' medium step at tt showed that Rz, a triode NMOS, fell from
+about 115 kOhm to 17.5 kOhm as OUT1 fell by 0.12 V, while the model's Rz
+was fixed. The fit had made up for it by raising the first stage's current
+to reach the peak, and the settling tail came out too slow. Rz's
+conductance now follows an EKV triode law in its channel level, at the
+inversion level of its gate replica, which is taken from the driver's
+fitted gm/Id (commit 82879ac). The law predicts the ratio of Rz measured
+at tt within about 15 % in every range. A plain exponential law with one
+voltage scale, tried first, undershot the slow step to -0.43 mV where the
+transistors reach -0.53 mV, just outside the 0.5 mV band, and moved the
+slow range's settling by 1.9 us (18.2 % at tt). ``model_mid`` then read
+1.18 % at tt, 12.2 % at slow_cold, 0.50 % at slow_hot and 25.7 % at
+fast_hot.
+
+The driver's knee was also only ever narrowed by the calibration. Its
+first rounds start with a low source current, so the knee stayed at about
+20 mV instead of 36 mV. It is now set from its nominal width in every
+round.
+
 4 Crossed corners
 =================
 
