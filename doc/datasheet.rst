@@ -284,10 +284,9 @@ without the string. ``make model`` compiles it with OpenVAF into
   which falls to zero below its knee Vt and has the slope gm2 at rest; the
   class-A source gives Isrc; both fall off within 0.1 V of the rails;
 - Ro (referred to 0.6 V) and Co at OUT, C_in from each input to ground,
-  C_gs from each input to node TAIL and C_tail from TAIL to ground; TAIL
-  is pulled by the pair's conductance 2 gm1 towards the lower input (a
-  smooth minimum over I1 / (2 gm1)), so a gate is bootstrapped only while
-  its device conducts;
+  and between the inputs C_diff plus C_lag behind a first-order high-pass
+  of time constant t_lag (the pair's gate-source capacitance, bootstrapped
+  by TAIL only below TAIL's corner);
 - an input offset for each range, added to V(INP) - V(INN) at the first
   stage, vos s + vres, where s is +1 with CHOP low and -1 with CHOP high
   (a tanh of V(CHOP) against half the supply), so that vos flips with
@@ -295,14 +294,13 @@ without the string. ``make model`` compiles it with OpenVAF into
 - white and 1/f input noise (en, corner frequency) for .noise;
 - two range states, internal nodes with ddt, follow FAST and MID with the
   time constant trange and weigh the slow, medium and fast value of every
-  parameter but C_gs and C_tail, which every range shares, so one instance
-  runs every range change.
+  parameter, so one instance runs every range change.
 
 The ``model`` bench of the sign-off fits the model at each corner to the
 transistors at navy_amp's terminals: open-loop gain and output impedance
 (gm1, R1, C1, tau1, tmir, gm2, Ro, Co, Rz, with Cc from the drawn MIM), the
-closed-loop current into INN of every range (C_in of each range, one C_gs
-and one C_tail), .noise (en, corner), a record through slow, medium, fast and slow (supply currents,
+closed-loop current into INN (C_in, C_diff, C_lag, t_lag), .noise (en,
+corner), a record through slow, medium, fast and slow (supply currents,
 I1, trange) and the 0.35 V to 0.85 V step (Isrc from the rising slope, X's
 lower clamp from the peak) and the operating points at INP = REF in both
 CHOP states (vos and vres, as half the difference and half the sum). It

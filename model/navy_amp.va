@@ -15,7 +15,7 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
 
     inout vdd, vss, inp, inn, out, fast, mid, chop;
     electrical vdd, vss, inp, inn, out, fast, mid, chop;
-    electrical fold, mirror, x, cz, tail, fstate, mstate, mlead, flead, mcharge, fcharge;
+    electrical fold, mirror, x, cz, lag, fstate, mstate, mlead, flead, mcharge, fcharge;
 
     // ------------------------------------------------------------------------
     // First stage
@@ -99,8 +99,15 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     parameter real cin_slow     = 30.0e-15 from [0:inf);    // capacitance of each input
     parameter real cin_mid      = 30.0e-15 from [0:inf);
     parameter real cin_fast     = 30.0e-15 from [0:inf);
-    parameter real cgs          = 300.0e-15 from [0:inf);   // each pair device, gate to TAIL
-    parameter real ctail        = 400.0e-15 from [0:inf);   // TAIL to ground
+    parameter real cdiff_slow   = 50.0e-15 from [0:inf);    // capacitance between the inputs
+    parameter real cdiff_mid    = 50.0e-15 from [0:inf);
+    parameter real cdiff_fast   = 50.0e-15 from [0:inf);
+    parameter real clag_slow    = 0.0      from (-inf:inf); // between the inputs, change above tlag
+    parameter real clag_mid     = 0.0      from (-inf:inf);
+    parameter real clag_fast    = 0.0      from (-inf:inf);
+    parameter real tlag_slow    = 0.5e-6   from (0:inf);    // corner of that change
+    parameter real tlag_mid     = 0.5e-6   from (0:inf);
+    parameter real tlag_fast    = 0.5e-6   from (0:inf);
     parameter real en_slow      = 60.0e-9  from [0:inf);    // white input noise, V/sqrt(Hz)
     parameter real en_mid       = 35.0e-9  from [0:inf);
     parameter real en_fast      = 25.0e-9  from [0:inf);
@@ -140,8 +147,8 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
     real high_fast, high_mid, wslow, wmid, wfast;
     real gm1, i1max, tau1, tmir, r1, c1, xlow, xhigh, chop_sign, vos;
     real gm2, isrc, x0, vk, vt, ro, co, cc, rz, icz, charge0, pinch0, pinch, charge, channel;
-    real cin, en, fcorner, iq;
-    real i1, idrv, rest, spread, follow;
+    real cin, cdiff, clag, tlag, en, fcorner, iq;
+    real i1, idrv, rest;
     real enable_m, enable_f, tq_m, tq_f, rate_m, rate_f;
 
     analog begin
@@ -201,6 +208,9 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         rz      = `mix(rz_slow, rz_mid, rz_fast);
         icz     = `mix(icz_slow, icz_mid, icz_fast);
         cin     = `mix(cin_slow, cin_mid, cin_fast);
+        cdiff   = `mix(cdiff_slow, cdiff_mid, cdiff_fast);
+        clag    = `mix(clag_slow, clag_mid, clag_fast);
+        tlag    = `mix(tlag_slow, tlag_mid, tlag_fast);
         en      = `mix(en_slow, en_mid, en_fast);
         fcorner = `mix(fcorner_slow, fcorner_mid, fcorner_fast);
         iq      = `mix(iq_slow, iq_mid, iq_fast);
@@ -249,23 +259,15 @@ module navy_amp(vdd, vss, inp, inn, out, fast, mid, chop);
         I(out, vss) <+ (V(out, vss) - vrest) / ro;
         I(out, vss) <+ ddt(co * V(out, vss));
 
-        // input capacitance to ground, besides the pair's gates
+        // input capacitance; the pair's gate-source share sits between
+        // the inputs, because TAIL follows their common mode, and part of
+        // it only shows above TAIL's corner
         I(inp, vss) <+ ddt(cin * V(inp, vss));
         I(inn, vss) <+ ddt(cin * V(inn, vss));
-
-        // TAIL and the pair's gate-source capacitance. TAIL follows the
-        // lower gate, through the pair's conductance 2 gm1, so a gate is
-        // bootstrapped only while its device conducts. The pair's current
-        // beyond the tail current is not passed on to X, because it is
-        // common to both sides. Every range uses the same pair, so the
-        // capacitances do not change with the range.
-        spread = i1max / (2.0 * gm1);
-        follow = min(V(inp, vss), V(inn, vss))
-                 - spread * ln(0.5 * (1.0 + exp(-abs(V(inp, inn)) / spread)));
-        I(tail, vss) <+ 2.0 * gm1 * (V(tail, vss) - follow);
-        I(tail, vss) <+ ddt(ctail * V(tail, vss));
-        I(inp, tail) <+ ddt(cgs * V(inp, tail));
-        I(inn, tail) <+ ddt(cgs * V(inn, tail));
+        I(inp, inn) <+ ddt(cdiff * V(inp, inn));
+        I(lag, vss) <+ V(lag, vss) - V(inp, inn);
+        I(lag, vss) <+ ddt(tlag * V(lag, vss));
+        I(inp, inn) <+ ddt(clag * (V(inp, inn) - V(lag, vss)));
 
         // input noise, carried to X through gm1
         I(x, vss) <+ white_noise(gm1 * gm1 * en * en, "white");

@@ -269,8 +269,9 @@ def read_open_loop(folder):
         "gain": vout / vd,
         "y_ext": load + 2j * math.pi * frequency * 20e-15,
         "impedance": zout.complex("v(out_ol)"),
-        "admittance": (admittance.scale, admittance.complex("v(inn_cl)"),
-                       admittance.complex("v(inp_cl)"), admittance.complex("i(vcin)")),
+        "cin": model_fit.input_capacitance(admittance.scale, admittance.complex("v(inn_cl)"),
+                                           admittance.complex("v(inp_cl)"),
+                                           admittance.complex("i(vcin)")),
         "noise_f": noise.scale,
         "noise": noise.real("inoise_spectrum"),
     }
@@ -452,7 +453,6 @@ def fit(bench, temperature, vdd):
     unsliced = low - (high - low) / 7
 
     targets = {}
-    admittances = []
     knee = KNEE_N * model_fit.thermal_voltage(temperature)
     for speed in RANGES:
         record = read_open_loop(records[f"transistors/open_loop_{speed}"][0])
@@ -462,7 +462,8 @@ def fit(bench, temperature, vdd):
         for name, value in small.items():
             params[f"{name}_{speed}"] = value
         params[f"cc_{speed}"] = cc
-        admittances.append(record["admittance"])
+        for name, value in record["cin"].items():
+            params[f"{name}_{speed}"] = value
         params[f"en_{speed}"] = en
         params[f"fcorner_{speed}"] = fcorner
         params[f"iq_{speed}"] = toggle[f"iq_{speed}"]
@@ -481,13 +482,6 @@ def fit(bench, temperature, vdd):
         params[f"i1_{speed}"] = TAIL_SHARE * (toggle[f"iq_{speed}"] - unsliced)
         params[f"xlow_{speed}"] = 0.1
         _set_knee(params, speed, knee)
-
-    # TAIL follows the gates through the conductance of both devices
-    capacitances = model_fit.input_capacitance(admittances, [2 * params[f"gm1_{speed}"] for speed in RANGES])
-    for speed, value in zip(RANGES, capacitances["cin"]):
-        params[f"cin_{speed}"] = value
-    params["cgs"] = capacitances["cgs"]
-    params["ctail"] = capacitances["ctail"]
 
     steps = {speed: read_step(records[f"transistors/step_{speed}"][0], speed) for speed in RANGES}
     return params, targets, steps, charge, excursions, report, knee
@@ -675,13 +669,14 @@ def main():
         figures[f"xlow_{speed}_v"] = params[f"xlow_{speed}"]
         figures[f"icz_{speed}"] = params[f"icz_{speed}"]
         figures[f"cin_{speed}_ff"] = params[f"cin_{speed}"] * 1e15
+        figures[f"cdiff_{speed}_ff"] = params[f"cdiff_{speed}"] * 1e15
+        figures[f"clag_{speed}_ff"] = params[f"clag_{speed}"] * 1e15
+        figures[f"tlag_{speed}_ns"] = params[f"tlag_{speed}"] * 1e9
         figures[f"en_{speed}_nv"] = params[f"en_{speed}"] * 1e9
         figures[f"fcorner_{speed}_hz"] = params[f"fcorner_{speed}"]
         figures[f"iq_{speed}_ua"] = params[f"iq_{speed}"] * 1e6
         figures[f"vos_{speed}_uv"] = params[f"vos_{speed}"] * 1e6
         figures[f"vres_{speed}_uv"] = params[f"vres_{speed}"] * 1e6
-    figures["cgs_ff"] = params["cgs"] * 1e15
-    figures["ctail_ff"] = params["ctail"] * 1e15
     for name in CHARGES:
         figures[f"{name}_fc"] = params[name] / CHARGE_UNIT
     for name in DELAYS:

@@ -186,77 +186,80 @@ def unity_frequency(frequency, gain):
 # Input capacitance and noise
 # ----------------------------------------------------------------------------
 
-def input_capacitance(records, conductances, lo=1e3, hi=3e6):
+def input_capacitance(frequency, v_inn, v_inp, current, lo=1e3, hi=3e6):
     """Capacitances at INN fitted to the closed-loop current into it over lo
-    to hi, in the records of every range together::
+    to hi::
 
-        i = s c_in v_inn + s c_gs (v_inn - v_tail)
-        v_tail = (g + 2 s c_gs) (v_inn + v_inp) / 2 / (g + s (c_tail + 2 c_gs))
+        i = s c_in v_inn + s (c_diff + c_lag s t_lag / (1 + s t_lag)) (v_inn - v_inp)
 
-    Each record is (frequency, v_inn, v_inp, current). c_in runs to ground
-    and is fitted for each record, c_gs from each gate to TAIL and c_tail
-    from TAIL to ground are shared, because every range uses the same pair.
-    TAIL follows the gates' common mode through the pair's conductance g
-    (2 gm1 of the range), so c_gs shows between the inputs at low frequency
-    and partly to ground above TAIL's corner. TAIL's whole capacitance and
-    the gates' share of it are searched on a grid that narrows round by
-    round; each c_in follows from least squares and is kept at zero or above.
+    c_in runs to ground and the rest between the inputs. c_lag is the change
+    of the capacitance between the inputs above 1 / (2 pi t_lag). It is
+    positive where TAIL follows the inputs' common mode only below its
+    corner, and negative where the pair's gates sit behind the chopper's
+    switches. In closed loop v_inn - v_inp grows with frequency as the loop
+    gain falls, so the terms part above the audio band. t_lag is searched
+    on a grid; the capacitances follow from least squares bounded by
+    c_diff >= 0 and c_diff + c_lag >= 0, so that the model stays passive.
     """
-    records, conductances = list(records), list(conductances)
-    if not records or len(records) != len(conductances):
-        raise FitError("one pair conductance is needed for each admittance record")
-    parts = []
-    for record, conductance in zip(records, conductances):
-        if len(record) != 4:
-            raise FitError("an admittance record is frequency, v_inn, v_inp and current")
-        frequency, v_inn, v_inp, current = (np.asarray(column) for column in record)
-        if not (frequency.shape == v_inn.shape == v_inp.shape == current.shape) or frequency.ndim != 1:
-            raise FitError("admittance record has unequal columns")
-        if not conductance > 0:
-            raise FitError("pair conductance must be positive")
-        band = (frequency.real >= lo) & (frequency.real <= hi)
-        if np.count_nonzero(band) < 6:
-            raise FitError(f"fewer than 6 points between {lo:g} and {hi:g} Hz")
-        s = 2j * math.pi * frequency.real[band]
-        v_inn, v_inp, current = v_inn[band], v_inp[band], current[band]
-        if np.any(v_inn == 0) or np.any(current == 0):
-            raise FitError("input voltage or current is zero in the band")
+    frequency = np.asarray(frequency)
+    band = (frequency >= lo) & (frequency <= hi)
+    if np.count_nonzero(band) < 6:
+        raise FitError(f"fewer than 6 points between {lo:g} and {hi:g} Hz")
+    s = 2j * math.pi * frequency[band]
+    v_inn = np.asarray(v_inn)[band]
+    v_inp = np.asarray(v_inp)[band]
+    current = np.asarray(current)[band]
+    if np.any(v_inn == 0) or np.any(current == 0):
+        raise FitError("input voltage or current is zero in the band")
 
-        # each point's relative error weighs the same
-        scale = 1 / np.abs(current)
-        target = current * scale
-        ground = s * v_inn * scale
-        if float(np.sum((np.conj(ground) * target).real)) <= 0:
-            raise FitError("input admittance is not capacitive")
-        parts.append((s, v_inn, 0.5 * (v_inn + v_inp), scale, target, ground, conductance))
+    # each point's relative error weighs the same
+    scale = 1 / np.abs(current)
+    target = np.concatenate([(current * scale).real, (current * scale).imag])
+    best = None
+    for t_lag in np.logspace(-8, -5, 61):
+        lag = s * t_lag / (1 + s * t_lag)
+        columns = np.column_stack([s * v_inn, s * (v_inn - v_inp), s * lag * (v_inn - v_inp)])
+        columns = columns * scale[:, None]
+        rows = np.vstack([columns.real, columns.imag])
+        solution, cost = bounded_capacitances(rows, target)
+        if best is None or cost < best[0]:
+            best = (cost, solution, t_lag)
+    _, (c_in, c_diff, c_lag), t_lag = best
+    if c_in <= 0:
+        raise FitError("input admittance is not capacitive")
+    return {"cin": float(c_in), "cdiff": float(c_diff), "clag": float(c_lag), "tlag": float(t_lag)}
 
-    def costs(totals, shares):
-        """Cost and each c_in on a grid of TAIL's whole capacitance
-        c_tail + 2 c_gs and the gates' share 2 c_gs / (c_tail + 2 c_gs)."""
-        totals = totals[:, None, None]
-        shares = shares[None, :, None]
-        c_gs = 0.5 * shares * totals
-        cost, c_ins = 0.0, []
-        for s, v_inn, common, scale, target, ground, conductance in parts:
-            v_tail = (conductance + 2 * s * c_gs) * common / (conductance + s * totals)
-            rest = target - s * c_gs * (v_inn - v_tail) * scale
-            norm = float(np.sum(np.abs(ground) ** 2))
-            c_in = np.maximum(np.sum((np.conj(ground) * rest).real, axis=-1) / norm, 0.0)
-            cost = cost + np.sum(np.abs(rest - c_in[..., None] * ground) ** 2, axis=-1)
-            c_ins.append(c_in)
-        return cost, c_ins
 
-    totals, shares = np.linspace(-16.0, -10.0, 121), np.linspace(0.0, 1.0, 101)
-    for _ in range(8):
-        cost, c_ins = costs(10 ** totals, shares)
-        i, j = np.unravel_index(np.argmin(cost), cost.shape)
-        total, share = 10 ** totals[i], shares[j]
-        best = ([float(c_in[i, j]) for c_in in c_ins], 0.5 * share * total, (1 - share) * total)
-        total_step, share_step = totals[1] - totals[0], shares[1] - shares[0]
-        totals = np.linspace(totals[i] - 3 * total_step, totals[i] + 3 * total_step, 31)
-        shares = np.clip(np.linspace(share - 3 * share_step, share + 3 * share_step, 31), 0.0, 1.0)
-    c_ins, c_gs, c_tail = best
-    return {"cin": c_ins, "cgs": float(c_gs), "ctail": float(c_tail)}
+def bounded_capacitances(rows, target):
+    """Least squares of rows (c_in, c_diff, c_lag) = target under
+    c_diff >= 0 and c_diff + c_lag >= 0.
+
+    Each face of the bounds is solved as a plain least-squares problem and
+    the best solution that keeps the bounds is taken, so that a bound that
+    holds refits the other terms instead of clipping one.
+    """
+    rows = np.asarray(rows, float)
+    target = np.asarray(target, float)
+    if rows.ndim != 2 or rows.shape != (len(target), 3):
+        raise FitError("rows do not match the target")
+
+    # each face as a map from its free terms to (c_in, c_diff, c_lag)
+    faces = (np.eye(3),
+             np.array([[1.0, 0.0], [0.0, 1.0], [0.0, 0.0]]),
+             np.array([[1.0, 0.0], [0.0, 1.0], [0.0, -1.0]]),
+             np.array([[1.0, 0.0], [0.0, 0.0], [0.0, 0.0]]))
+    best = None
+    for face in faces:
+        free, *_ = np.linalg.lstsq(rows @ face, target, rcond=None)
+        solution = face @ free
+        c_diff, c_lag = solution[1], solution[2]
+        tolerance = 1e-9 * max(np.max(np.abs(solution)), 1e-30)
+        if c_diff < -tolerance or c_diff + c_lag < -tolerance:
+            continue
+        cost = float(np.sum((rows @ solution - target) ** 2))
+        if best is None or cost < best[1]:
+            best = (solution, cost)
+    return best
 
 
 def fit_noise(frequency, density, lo=1.0, hi=1e5):

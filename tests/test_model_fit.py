@@ -95,50 +95,72 @@ def test_fit_refuses_records_of_different_lengths():
 # Input capacitance and noise
 # ----------------------------------------------------------------------------
 
-def _admittance(c_in, c_gs, c_tail, conductance=50e-6):
+def _admittance(c_in, c_diff, c_lag=0.0, t_lag=0.5e-6):
     frequency = np.logspace(2, 6.5, 91)
     s = 2j * math.pi * frequency
     v_inn = 1 / (1 + s / (2 * math.pi * 2e6))
     v_inp = np.ones_like(v_inn)
-    v_tail = (conductance + 2 * s * c_gs) * (v_inn + v_inp) / 2 / (conductance + s * (c_tail + 2 * c_gs))
-    current = s * c_in * v_inn + s * c_gs * (v_inn - v_tail)
+    lag = s * t_lag / (1 + s * t_lag)
+    current = s * c_in * v_inn + s * (c_diff + c_lag * lag) * (v_inn - v_inp)
     return frequency, v_inn, v_inp, current
 
 
-@pytest.mark.parametrize("c_gs, c_tail", [(370e-15, 470e-15), (120e-15, 1.5e-12)])
-def test_input_capacitance_parts_are_recovered(c_gs, c_tail):
-    records = [_admittance(40e-15, c_gs, c_tail, 12e-6), _admittance(66e-15, c_gs, c_tail, 50e-6)]
-    fit = model_fit.input_capacitance(records, [12e-6, 50e-6])
-    assert fit["cin"] == pytest.approx([40e-15, 66e-15], rel=0.02, abs=0)
-    assert fit["cgs"] == pytest.approx(c_gs, rel=0.02, abs=0)
-    assert fit["ctail"] == pytest.approx(c_tail, rel=0.05, abs=0)
+def test_input_capacitance_parts_are_recovered():
+    fit = model_fit.input_capacitance(*_admittance(36e-15, 10e-15, 59e-15, 0.56e-6))
+    assert fit["cin"] == pytest.approx(36e-15, rel=0.01)
+    assert fit["cdiff"] == pytest.approx(10e-15, rel=0.05)
+    assert fit["clag"] == pytest.approx(59e-15, rel=0.05)
+    assert fit["tlag"] == pytest.approx(0.56e-6, rel=0.1)
 
 
-@pytest.mark.parametrize("conductance", [12.5e-6, 50e-6])
-def test_input_capacitance_uses_the_pair_conductance(conductance):
-    # TAIL's corner at 1.8 MHz, inside the band
-    records = [_admittance(66e-15, 370e-15, 1.5e-12, 25e-6)]
-    assert model_fit.input_capacitance(records, [25e-6])["ctail"] == pytest.approx(1.5e-12, rel=0.02, abs=0)
-    assert model_fit.input_capacitance(records, [conductance])["ctail"] != pytest.approx(1.5e-12, rel=0.2, abs=0)
+def test_input_capacitance_without_lag_has_none():
+    fit = model_fit.input_capacitance(*_admittance(36e-15, 50e-15))
+    assert fit["cdiff"] == pytest.approx(50e-15, rel=0.01)
+    assert fit["clag"] < 1e-15
+
+
+def test_input_capacitance_behind_a_resistance_is_a_negative_lag():
+    fit = model_fit.input_capacitance(*_admittance(63e-15, 164e-15, -86e-15, 35e-9))
+    assert fit["cdiff"] == pytest.approx(164e-15, rel=0.03)
+    assert fit["clag"] == pytest.approx(-86e-15, rel=0.05)
+    assert fit["tlag"] == pytest.approx(35e-9, rel=0.15)
+
+
+def test_input_capacitance_keeps_the_high_frequency_part_passive():
+    fit = model_fit.input_capacitance(*_admittance(63e-15, 50e-15, -120e-15, 35e-9))
+    assert fit["cdiff"] >= 0
+    assert fit["cdiff"] + fit["clag"] >= -1e-18
+
+
+def _faces_case(solution):
+    rows = np.random.default_rng(3).normal(size=(40, 3))
+    return rows, rows @ np.asarray(solution)
+
+
+@pytest.mark.parametrize("solution", [(1.0, 2.0, -0.5), (1.0, 0.5, 2.0)])
+def test_bounded_capacitances_inside_the_bounds_is_plain_least_squares(solution):
+    found, cost = model_fit.bounded_capacitances(*_faces_case(solution))
+    assert found == pytest.approx(solution, abs=1e-9)
+    assert cost == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bounded_capacitances_refits_the_rest_on_a_bound():
+    rows, target = _faces_case((1.0, 1.0, -3.0))
+    found, _ = model_fit.bounded_capacitances(rows, target)
+    assert found[1] + found[2] == pytest.approx(0.0, abs=1e-9)
+    clipped = np.array([1.0, 1.0, -1.0])
+    assert np.sum((rows @ found - target) ** 2) < np.sum((rows @ clipped - target) ** 2)
+
+
+def test_bounded_capacitances_refuse_garbled_rows():
+    with pytest.raises(FitError):
+        model_fit.bounded_capacitances(np.ones((5, 2)), np.ones(5))
 
 
 def test_input_capacitance_with_reversed_current_fails():
-    frequency, v_inn, v_inp, current = _admittance(36e-15, 100e-15, 200e-15)
+    frequency, v_inn, v_inp, current = _admittance(36e-15, 50e-15)
     with pytest.raises(FitError):
-        model_fit.input_capacitance([(frequency, v_inn, v_inp, -current)], [50e-6])
-
-
-def test_input_capacitance_refuses_garbled_records():
-    frequency, v_inn, v_inp, current = _admittance(36e-15, 100e-15, 200e-15)
-    bad = [([(frequency, v_inn[:-1], v_inp, current)], [50e-6]),
-           ([(frequency, v_inn, v_inp)], [50e-6]),
-           ([(frequency, v_inn, v_inp, current)], [0.0]),
-           ([(frequency, v_inn, v_inp, current)], []),
-           ([], []),
-           ([(frequency * 1e5, v_inn, v_inp, current)], [50e-6])]
-    for records, conductances in bad:
-        with pytest.raises(FitError):
-            model_fit.input_capacitance(records, conductances)
+        model_fit.input_capacitance(frequency, v_inn, v_inp, -current)
 
 
 def test_noise_fit_recovers_white_level_and_corner():
