@@ -107,22 +107,22 @@ def _admittance(c_in, c_diff, c_lag=0.0, t_lag=0.5e-6):
 
 def test_input_capacitance_parts_are_recovered():
     fit = model_fit.input_capacitance(*_admittance(36e-15, 10e-15, 59e-15, 0.56e-6))
-    assert fit["cin"] == pytest.approx(36e-15, rel=0.01)
-    assert fit["cdiff"] == pytest.approx(10e-15, rel=0.05)
-    assert fit["clag"] == pytest.approx(59e-15, rel=0.05)
+    assert fit["cin"] == pytest.approx(36e-15, rel=0.01, abs=0)
+    assert fit["cdiff"] == pytest.approx(10e-15, rel=0.05, abs=0)
+    assert fit["clag"] == pytest.approx(59e-15, rel=0.05, abs=0)
     assert fit["tlag"] == pytest.approx(0.56e-6, rel=0.1)
 
 
 def test_input_capacitance_without_lag_has_none():
     fit = model_fit.input_capacitance(*_admittance(36e-15, 50e-15))
-    assert fit["cdiff"] == pytest.approx(50e-15, rel=0.01)
+    assert fit["cdiff"] == pytest.approx(50e-15, rel=0.01, abs=0)
     assert fit["clag"] < 1e-15
 
 
 def test_input_capacitance_behind_a_resistance_is_a_negative_lag():
     fit = model_fit.input_capacitance(*_admittance(63e-15, 164e-15, -86e-15, 35e-9))
-    assert fit["cdiff"] == pytest.approx(164e-15, rel=0.03)
-    assert fit["clag"] == pytest.approx(-86e-15, rel=0.05)
+    assert fit["cdiff"] == pytest.approx(164e-15, rel=0.03, abs=0)
+    assert fit["clag"] == pytest.approx(-86e-15, rel=0.05, abs=0)
     assert fit["tlag"] == pytest.approx(35e-9, rel=0.15)
 
 
