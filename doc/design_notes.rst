@@ -436,8 +436,8 @@ transistors', and at slow_cold the gain-of-2 record does not predict the
 transistors' 82 mV on that change (the fit leaves 0.31 of its residual).
 The row stays in ``signoff/pending`` with its figure.
 
-3.9 Medium range after the second stage was sliced (model_mid)
---------------------------------------------------------------
+3.9 Medium range after the second stage was sliced (model_mid, open)
+--------------------------------------------------------------------
 
 With the driver sliced and Cc at about 1.5 pF, ``model_mid`` read 16.6 %
 at tt, 23.3 % at slow_cold and 26.3 % at fast_hot (commit a947c4b), where
@@ -460,6 +460,49 @@ The driver's knee was also only ever narrowed by the calibration. Its
 first rounds start with a low source current, so the knee stayed at about
 20 mV instead of 36 mV. It is now set from its nominal width in every
 round.
+
+At fast_hot the model settles in 1.61 us against the transistors'
+2.17 us. The transistors peak at 0.915 V on the medium step, undershoot
+to -1.4 mV outside the 0.5 mV band and settle late, while the model
+undershoots less. OUT1, TAIL and the folding nodes saved from that step
+show that for the first 16 ns OUT1 rises by 4.5 mV while TAIL is kicked
+up by 46 mV and both folding nodes rise together, and only then falls.
+The model's X falls at once, so its OUT leads the transistors' by about
+20 ns at fast_hot, 27 ns at tt and 50 ns at slow_cold. During the slew
+the transistors' OUT1 keeps sinking (0.487 V to 0.438 V), CZ falls by
+100 mV and MIRD rises by 135 mV, where the model's X holds near 0.42 V.
+The figure also flips on a tenth of a millivolt, because at tt the
+transistors' undershoot (-0.42 mV) lies 0.08 mV inside the band and at
+slow_cold (-0.51 mV) just outside it. Three attempts were recorded, each a
+``signoff sim ... model`` run on the four extracted blocks:
+
+1. A TAIL node in the model, with each gate's capacitance to it, its own
+   capacitance to ground and the pair's conductance pulling it to the
+   lower gate, in place of the lagged capacitance between the inputs, its
+   capacitances fitted per range. ``model_mid`` read 2.14 % at fast_hot,
+   but ``model_toggle`` 91.9 %, because the range's change of TAIL's
+   capacitance pushed about 77 fC into TAIL and through the gate
+   capacitance into INN. Written as capacitance times ddt, the same model
+   stopped ngspice with a time step too small at 80 ps.
+2. The TAIL node with one gate capacitance and one TAIL capacitance for
+   every range (369 fF and 456 fF at fast_hot): ``model_mid`` 2.35 % at
+   fast_hot and 2.27 % at slow_hot, but 30.8 % at tt and 18.9 % at
+   slow_cold, where the model's late undershoot grew to -0.84 mV and
+   -2.45 mV against the transistors' -0.42 mV and -0.51 mV. It was
+   reverted (commit ca2d841).
+3. TAIL following the inputs' mean instead of the lower gate: 27.4 % at
+   fast_hot, with ``model_toggle`` 28.6 %. Two further trials, three
+   times the inversion level of Rz's channel (25.5 %) and an input
+   capacitance that shrinks as the pair steers (27.6 %), did no better.
+
+A mirror that turns off slowly when the pair starves its side was also
+tried, with the fitted small-signal time constant of the mirror (205 ns)
+as its large-signal rate. The first calibration round overshot to about
+1.11 V and the bench stopped, because the transistors' mirror current
+falls to about 5 % within 0.5 us, much faster than that. The model of
+commit 4f434e4 stays, and ``model_mid`` stays missed at fast_hot with its
+figure in ``signoff/pending``. The early lag of OUT1 and the continued
+sinking of OUT1 during the slew are not in the model.
 
 4 Crossed corners
 =================
