@@ -670,8 +670,12 @@ after its overshoot on the extraction and by 0.45 mV on the schematic, so
 the last exit from the 0.5 mV band moves from 6.4 us to 9.8 us with a
 small change of the loop, and the margin of ``toggle_ranges`` is thin.
 The 300 samples put the offset's true 3 sigma within the row, while the
-30 samples of the sign-off draw a set above it, so the stretch row stays
-in ``signoff/pending`` with that figure.
+30 samples of the sign-off draw a set above it, so the stretch row stayed
+in ``signoff/pending`` with that figure. With the output stage sliced and
+the Miller capacitor at about 1.5 pF (section 10), the same 30 samples
+read 4.22 mV in the clean-clone CI run of commit 131857b (sigma 1.37 mV
+against 1.48 mV, mean -0.09 mV against -0.32 mV), and the row left the
+list.
 
 9 Chopped first stage
 =====================
@@ -831,7 +835,10 @@ enable beside the decode in bias_dist (NMOS 9/12 and 12/12 on VBN, PMOS
 +4.2 mV and +29.5 mV on VBN at tt. The enables' slowest edge (own row
 ``enable_edge``, loaded by the core's switch gates) grew from 8.1 ns to
 8.74 ns at its worst corner, against 100 ns. No supply current changed,
-because the dummies and capacitors carry none.
+because the dummies and capacitors carry none. The capacitance does slow
+the lines' rise at power-up. In the clean-clone CI runs the supply-ramp
+rows at slow_cold went from 10.5 us and 18.3 us (commit 8e7537d) to
+20.4 us and 26.0 us (commit 131857b), against 100 us.
 
 10.4 Channel charge of the driver units
 ---------------------------------------

@@ -80,7 +80,7 @@ The pins of `navy_slice` are listed in the table below.
 
 Every figure in the tables below comes from the sign-off run,
 `signoff run signoff/navy_slice.toml` as `make test` starts it, in the
-clean-clone run of `bash .ci/run` at commit 8e7537d. In every bench the
+clean-clone run of `bash .ci/run` at commit 131857b. In every bench the
 four blocks (ota_core, fb_string, bias_ref and bias_dist) are Magic's
 extractions of their layouts (capacitance only), and only the fixture and
 the two levels that join the blocks (navy_amp and navy_slice, which hold no
@@ -94,47 +94,43 @@ rows are the mean and 3 sigma of 30 fixed-seed mismatch samples at each
 corner.
 
 The last column gives the same row in the clean-clone CI run of commit
-06d5554, before the chopper and the fourth offset attempt, with the same
-four blocks extracted.
+8e7537d, before the output stage was sliced, with the same four blocks
+extracted.
 
-| row | limit | figure | corner | 06d5554 |
+| row | limit | figure | corner | 8e7537d |
 |---|---|---|---|---|
-| gain_fast | 3.98 to 4.02 V/V | 3.9852 | fast_hot, 3 sigma | 3.9889 |
-| gain_slow | 3.98 to 4.02 V/V | 3.9850 | fast_hot, 3 sigma | 3.9887 |
-| pm_fast | 55 deg min | 65.3 deg | fast_hot | 65.3 deg |
-| pm_slow | 55 deg min | 74.1 deg | fast_hot | 76.0 deg |
-| settle_fast | 5 us max | 3.03 us | slow_cold | 3.03 us |
-| settle_slow | 40 us max | 12.8 us | slow_cold | 9.94 us |
-| noise_slow | 40 uVrms max | 25.5 uVrms | slow_hot | 28.2 uVrms |
+| gain_fast | 3.98 to 4.02 V/V | 3.9862 | fast_hot, 3 sigma | 3.9852 |
+| gain_slow | 3.98 to 4.02 V/V | 3.9860 | fast_hot, 3 sigma | 3.9850 |
+| pm_fast | 55 deg min | 77.3 deg | fast_hot | 65.3 deg |
+| pm_slow | 55 deg min | 80.9 deg | fast_hot | 74.1 deg |
+| settle_fast | 5 us max | 3.29 us | slow_cold | 3.03 us |
+| settle_slow | 40 us max | 12.3 us | slow_cold | 12.8 us |
+| noise_slow | 40 uVrms max | 25.5 uVrms | slow_hot | 25.5 uVrms |
 | power_fast | 40 uW max | 33.0 uW | tt only | 33.0 uW |
-| power_slow | 10 uW max | 8.08 uW | tt only | 8.08 uW |
-| ramp_fast | 100 us max | 10.5 us | slow_cold | 9.68 us |
-| ramp_slow | 100 us max | 18.3 us | slow_cold | 15.3 us |
-| toggle_up | 100 us max | 3.52 us | slow_cold | 3.00 us |
-| toggle_down | 100 us max | 9.77 us | slow_cold | 6.60 us |
-| function_tt | 0.5 % max | 0.157 % | tt | 0.156 % |
-| function | 0.5 % max | 0.191 % | fast_hot | 0.187 % |
-| model_fast | 15 % max | 5.60 % | fast_hot | 0.52 % |
-| model_slow | 15 % max | 13.1 % | slow_cold | 7.48 % |
-| offset (stretch), worse CHOP state | 4.5 mV max | 4.75 mV, missed | tt, 3 sigma, slow range | 6.22 mV, missed (no chopper) |
-| psrr_fast (stretch) | 40 dB min | 57.0 dB | slow_cold | 64.3 dB |
+| power_slow | 10 uW max | 8.11 uW | tt only | 8.08 uW |
+| ramp_fast | 100 us max | 20.4 us | slow_cold | 10.5 us |
+| ramp_slow | 100 us max | 26.0 us | slow_cold | 18.3 us |
+| toggle_up | 100 us max | 2.99 us | slow_cold | 3.52 us |
+| toggle_down | 100 us max | 7.59 us | slow_cold | 9.77 us |
+| function_tt | 0.5 % max | 0.162 % | tt | 0.157 % |
+| function | 0.5 % max | 0.192 % | fast_hot | 0.191 % |
+| model_fast | 15 % max | 7.84 % | fast_hot | 5.60 % |
+| model_slow | 15 % max | 6.54 % | slow_cold | 13.1 % |
+| offset (stretch), worse CHOP state | 4.5 mV max | 4.22 mV | tt, 3 sigma, slow range | 4.75 mV, missed |
+| psrr_fast (stretch) | 40 dB min | 56.9 dB | slow_cold | 57.0 dB |
 
 The function rows take the worst of the three ranges, sampled one after
-the other from power-up (slow, then medium, then fast). Every binding row
-is met. The wider input pair and the larger Miller capacitor of the
-fourth offset attempt (design notes, section 6) slowed the slow range:
-its step settles in 12.8 us instead of 9.9 us at slow_cold, and the
-change from the fast to the slow range in 9.8 us instead of 6.6 us. The
-noise fell by 2.7 uVrms with the larger pair.
+the other from power-up (slow, then medium, then fast). Every row of the
+specification is met, the offset stretch row included. The larger Miller
+capacitor raised every phase margin, and the change from the fast to the
+slow range now settles in 7.6 us instead of 9.8 us. The MOS capacitance on
+the bias lines doubles the time that the lines need to come up, so the
+supply-ramp rows read 20.4 us and 26.0 us against their 100 us.
 
 The offset row takes the worse of the two CHOP states on every sample,
-the offset that the IP delivers. Over the 30 samples of that run each
-state alone reads 4.45 mV (CHOP low) and 4.47 mV (CHOP high) at 3 sigma,
-and the worse of the two 4.75 mV, so the stretch row stays in
-`signoff/pending`. A run of 300 samples on the schematic gave 4.38 mV for
-the same netlist (design notes, section 6). The chip averages each pair of
-samples taken in the two states, which leaves the chopped residual of the
-own row `vos_chop_mv` below.
+the offset that the IP delivers. The chip averages each pair of samples
+taken in the two states, which leaves the chopped residual of the own row
+`vos_chop_mv` below.
 
 The same run also judges the project's own rows, which guard the findings
 of the project's design review and bound the medium range, the range
@@ -144,55 +140,70 @@ toggle, toggle_ranges and CHOP records: when either trips, the settling
 time is withheld, so a dead or unstarted circuit fails on a measured
 figure instead of settling at REF.
 
-| row | bound | worst figure | corner | 06d5554 |
+| row | bound | worst figure | corner | 8e7537d |
 |---|---|---|---|---|
-| vos_chop_mv (offset.vos_chop_mv) | 0.5 mV max, 3 sigma | 0.215 mV | tt, 30 samples | not built |
-| chop_settle_slow (chop_slow.worst_us) | 40 us max | 3.56 us | slow_cold | not built |
-| chop_settle_slow_mismatch | 40 us max | 3.61 us | tt, sample 9 of 10 | not built |
-| chop_settle_fast (chop_fast.worst_us) | 5 us max | 1.46 us | tt | not built |
-| chop_settle_fast_mismatch | 5 us max | 1.65 us | tt, sample 6 of 10 | not built |
-| chop_slow_level, chop_fast_level | 50 mV max | 0.95 mV, 0.78 mV | fast_hot | not built |
-| chop_slow_supply, chop_fast_supply | 1 min | 1.91, 1.66 | slow_cold | not built |
-| pm_mid (loop_mid.pm_deg) | 55 deg min | 71.0 deg | fast_hot | 71.9 deg |
-| settle_mid (step_mid.settle_us) | 10 us max | 3.27 us | slow_cold | 3.16 us |
+| toggle_excursion (toggle.excursion_mv) | 50 mV max | 129 mV, missed | fast_hot | not built (338 mV at fast_hot in a rerun of its toggle record with OUT written) |
+| toggle_ranges_excursion | 50 mV max | 129 mV, missed | fast_hot | not built |
+| step_overshoot_fast (step_fast.overshoot_mv) | 100 mV max | 32.1 mV | fast_hot | not built |
+| drive_level_spread (drive_level.out1_spread_mv) | 10 mV max | 6.59 mV | slow_cold | not built |
+| model_toggle (model.error_toggle_pct) | 25 % max | 34.3 %, missed | slow_cold | not built |
+| vos_chop_mv (offset.vos_chop_mv) | 0.5 mV max, 3 sigma | 0.210 mV | tt, 30 samples | 0.215 mV |
+| chop_settle_slow (chop_slow.worst_us) | 40 us max | 4.01 us | slow_cold | 3.56 us |
+| chop_settle_slow_mismatch | 40 us max | 3.74 us | tt, sample 10 of 10 | 3.61 us |
+| chop_settle_fast (chop_fast.worst_us) | 5 us max | 1.53 us | slow_cold | 1.46 us |
+| chop_settle_fast_mismatch | 5 us max | 1.30 us | tt, sample 2 of 10 | 1.65 us |
+| chop_slow_level, chop_fast_level | 50 mV max | 0.66 mV, 0.84 mV | fast_hot, slow_cold | 0.95 mV, 0.78 mV |
+| chop_slow_supply, chop_fast_supply | 1 min | 1.92, 1.66 | slow_cold | 1.91, 1.66 |
+| pm_mid (loop_mid.pm_deg) | 55 deg min | 80.4 deg | fast_hot | 71.0 deg |
+| settle_mid (step_mid.settle_us) | 10 us max | 3.45 us | slow_hot | 3.27 us |
 | power_mid (power_mid.p_uw) | 20 uW max | 18.8 uW | tt only | 18.8 uW |
-| model_mid (model.error_mid_pct) | 15 % max | 5.12 % | tt | 12.1 % |
-| toggle_up_quick (toggle.up_us) | 5 us max | 3.52 us | slow_cold | 3.00 us |
-| toggle_up_held (toggle.up_held) | 0.9 min | 4.04 | fast_hot | 4.06 |
-| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 9.77 us (fast to slow) | slow_cold | 6.60 us |
-| toggle_ranges_level | 20 mV max | 0.95 mV | fast_hot | 1.19 mV |
+| model_mid (model.error_mid_pct) | 15 % max | 25.7 %, missed | fast_hot | 5.12 % |
+| toggle_up_quick (toggle.up_us) | 5 us max | 2.99 us | slow_cold | 3.52 us |
+| toggle_up_held (toggle.up_held) | 0.9 min | 4.03 | fast_hot | 4.04 |
+| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 7.59 us (fast to slow) | slow_cold | 9.77 us |
+| toggle_ranges_level | 20 mV max | 0.84 mV | slow_cold | 0.95 mV |
 | toggle_ranges_supply | 1 min | 1.66 | slow_cold | 1.66 |
-| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.257 V | slow_cold | 0.203 V |
-| loop_gain_fast | 68 dB min | 88.4 dB | fast_hot | 90.1 dB |
-| loop_gain_slow | 68 dB min | 77.5 dB | fast_hot | 77.3 dB |
+| tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.257 V | slow_cold | 0.257 V |
+| loop_gain_fast | 68 dB min | 88.1 dB | fast_hot | 88.4 dB |
+| loop_gain_slow | 68 dB min | 80.2 dB | fast_hot | 77.5 dB |
 | sampler_track_fast, sampler_track_slow | 1 | 1 | every corner | 1 |
 | beta_flat (fb_beta.beta_flat_pct) | 25 % max | 17.7 % | slow_cold | 17.7 % |
-| function_slow_signed | -0.5 % to 0.5 % | -0.191 % | fast_hot | -0.187 % |
-| function_mid_signed | -0.5 % to 0.5 % | -0.185 % | fast_hot | -0.181 % |
-| function_fast_signed | -0.5 % to 0.5 % | -0.187 % | fast_hot | -0.183 % |
-| ramp_fast_level, ramp_slow_level | 20 mV max | 0.78 mV, 0.95 mV | fast_hot | 1.00 mV, 1.19 mV |
-| toggle_up_level, toggle_down_level | 20 mV max | 0.78 mV, 0.95 mV | fast_hot | 1.00 mV, 1.19 mV |
+| function_slow_signed | -0.5 % to 0.5 % | -0.192 % | fast_hot | -0.191 % |
+| function_mid_signed | -0.5 % to 0.5 % | -0.187 % | fast_hot | -0.185 % |
+| function_fast_signed | -0.5 % to 0.5 % | -0.189 % | fast_hot | -0.187 % |
+| ramp_fast_level, ramp_slow_level | 20 mV max | 0.84 mV, 0.66 mV | slow_cold, fast_hot | 0.78 mV, 0.95 mV |
+| toggle_up_level, toggle_down_level | 20 mV max | 0.84 mV, 0.66 mV | slow_cold, fast_hot | 0.78 mV, 0.95 mV |
 | ramp_fast_supply, toggle_up_supply | 8.9 uA min | 14.8 uA, 14.8 uA | slow_cold | 14.8 uA, 14.8 uA |
-| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.63 uA, 3.63 uA | slow_cold | 3.63 uA, 3.63 uA |
-| model_settle_fast (model.settle_fast_us) | 5 us max | 2.99 us | slow_cold | 3.02 us |
-| model_settle_slow (model.settle_slow_us) | 40 us max | 11.1 us | slow_cold | 10.7 us |
+| ramp_slow_supply, toggle_down_supply | 1.9 uA min | 3.65 uA, 3.65 uA | slow_cold | 3.63 uA, 3.63 uA |
+| model_settle_fast (model.settle_fast_us) | 5 us max | 3.21 us | slow_cold | 2.99 us |
+| model_settle_slow (model.settle_slow_us) | 40 us max | 11.5 us | slow_cold | 11.1 us |
 
-`toggle_ranges` keeps 0.23 us of its 10 us at slow_cold. After the
-overshoot that follows the change from the fast to the slow range, OUT
-undershoots by 1.4 mV on the extraction, and the last exit from the
-0.5 mV band falls at the end of that undershoot. A CHOP flip on a nominal
-die still moves OUT through the switches' own charge and settles in
-3.56 us (slow) and 1.46 us (fast) at worst. On the 10 mismatch samples at
-tt, where the flip moves OUT by eight times the chopped offset, the worst
-is 3.61 us and 1.65 us.
+Four own rows are missed and stand with their figures and reasons in
+`signoff/pending`, which `make test` prints after the verdicts, so the
+verdict for navy_slice is SIGNOFF OPEN. A range change still moves OUT by
+92 mV to 129 mV against the own rows' 50 mV, where it moved by 176 mV to
+338 mV before the output stage was sliced, and nearly all of what stays
+comes from the first stage's switching charge (design notes, sections 10.5
+and 10.6). The model misses its medium-range settling at fast_hot
+(`model_mid`, met at 5.12 % before the output stage was sliced) and its
+excursion after a change at tt and slow_cold (`model_toggle`), after the
+recorded attempts of the design notes, sections 3.8 and 3.9. The other
+five configurations end SIGNOFF PASS.
 
-The verdict of that run is SIGNOFF PASS, the only verdict that is signed
-off, for navy_slice and for the five configurations of the drawn blocks
-and the macro (section 4). The offset stretch row is missed; a stretch row
-gates nothing, and it stands with its figure in `signoff/pending`, which
-`make test` prints after the verdicts, after four recorded attempts
-(design notes, section 6). Four planted circuit faults run in the same
-sign-off. `start_up_sense_gate` (the gate of the start-up sense PMOS on
+OUT's excursion after FAST rises and after it falls, and OUT1 at OUT =
+0.85 V in each range, are given at each corner in the table below, from
+the toggle and drive level records of the same run. Each excursion gives
+OUT's lowest and highest distance from its final value.
+
+| corner | after FAST rises | after FAST falls | OUT1 slow, medium, fast |
+|---|---|---|---|
+| tt | -95.5 / +64.7 mV | -19.9 / +45.9 mV | 590.8, 596.2, 597.0 mV |
+| slow_cold | -75.8 / +108.3 mV | -42.1 / +36.2 mV | 626.0, 631.7, 632.6 mV |
+| slow_hot | -91.7 / +64.4 mV | -31.6 / +47.0 mV | 575.5, 580.8, 581.6 mV |
+| fast_hot | -129.1 / +67.7 mV | -31.0 / +61.9 mV | 542.1, 547.1, 547.9 mV |
+
+Five planted circuit faults run in the same sign-off, and every one is
+caught. `start_up_sense_gate` (the gate of the start-up sense PMOS on
 VSS, in bias_ref's schematic and layout alike) is caught by
 `ramp_slow_supply`. `range_enables_swapped` (each enable group's true and
 complement lines exchanged between bias_dist and ota_core in navy_amp) is
@@ -203,6 +214,9 @@ layout alike, so the medium range runs five slices) is caught by
 `power_mid`. `chopper_phases_tied` (the sink chopper's crossed switches on
 the straight phase, in fc_stage's schematic and ota_core's layout alike,
 so that chopper no longer flips) is caught by `vos_chop_mv`.
+`driver_unit_wrong_group` (the drain switch of driver unit 3 on ENF, in
+cs_stage's schematic and ota_core's layout alike) is caught by
+`drive_level_spread`.
 
 The product datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds
 the electrical characteristics by corner, the characterisation of the three
@@ -212,9 +226,10 @@ corner, and the long records on the model (`make burst-fast`,
 naming the run that made it.
 
 The curves below are from the typical corner (every block extracted, tt,
-1.8 V, 27 C), drawn by `make plots` from the runs of `model` (the step of
-the transistors and of the fitted model in one fixture), `loop_fast`,
-`loop_mid`, `loop_slow` and `noise_slow`.
+1.8 V, 27 C), drawn by `make plots` at commit 131857b from the runs of
+`model` (the step of the transistors and of the fitted model in one
+fixture), `loop_fast`, `loop_mid`, `loop_slow`, `noise_slow`,
+`toggle_ranges` and `step_fast`.
 
 ![step](doc/img/step.png)
 
@@ -222,12 +237,17 @@ the transistors and of the fitted model in one fixture), `loop_fast`,
 
 ![noise](doc/img/noise.png)
 
+![range changes](doc/img/ranges.png)
+
+![rising step](doc/img/overshoot.png)
+
 A rising full-scale step is slewed by the class-A output source, which is
-slower than the first stage can pull OUT1 down. The driver is cut off, and
-OUT overshoots to 0.95 V in the fast range, 1.01 V in the medium range and
-1.06 V in the slow range (tt, transistors in the model bench of the CI run)
-before it settles. Settling to 0.5 mV still meets its limit at every
-corner.
+slower than the first stage can pull OUT1 down. With the Miller capacitor
+at about 1.5 pF, OUT peaks at 0.863 V in the fast range, 0.907 V in the
+medium range and 0.953 V in the slow range (tt, transistors in the model
+bench of the CI run), and the fast range's overshoot is 32.1 mV at worst
+(`step_overshoot_fast`, fast_hot). The range plot shows OUT through the
+six changes of `toggle_ranges` at tt.
 
 ## 4 Layout
 
@@ -281,16 +301,16 @@ Magic's full rules), LVS (Magic and Netgen), extraction (capacitance only)
 and one row on the block alone. The macro's configuration runs the same
 checks on the whole macro against the schematic of navy_slice, checks the
 LEF, and runs the fast step on the whole extraction with its straps. Their
-results in the clean-clone CI run at commit 8e7537d are given in the
-table below. Every verdict of that run is SIGNOFF PASS.
+results in the clean-clone CI run at commit 131857b are given in the
+table below. Every one of these five verdicts is SIGNOFF PASS.
 
 | configuration | DRC, LVS | wiring | own row | worst figure |
 |---|---|---|---|---|
-| `ota_core.toml` | 0 errors, match | 1848 fF | core_gain_slow, 80 dB min | 99.4 dB (fast_hot) |
+| `ota_core.toml` | 0 errors, match | 2040 fF | core_gain_slow, 80 dB min | 102.9 dB (fast_hot) |
 | `fb_string.toml` | 0 errors, match | 969 fF | beta_flat, 25 % max | 17.7 % (slow_cold); 0.668 pF from OUT to VSS at every corner, against the 3 pF output load of the loop budget |
 | `bias_ref.toml` | 0 errors, match | 285 fF | iref, 0.7 uA to 1.45 uA | 0.813 uA (slow_cold) to 1.342 uA (fast_hot) |
-| `bias_dist.toml` | 0 errors, match | 395 fF | line_move, 2 mV max | 0.0003 mV (slow_cold) |
-| `navy_slice_macro.toml` | 0 errors, match, LEF accepted | 3546 fF | macro_settle_fast, 5 us max | 3.05 us (slow_cold); 0.014 us to 0.018 us more than with the four blocks extracted apart |
+| `bias_dist.toml` | 0 errors, match | 733 fF | line_move, 2 mV max; enable_edge, 100 ns max | 0.091 mV (fast_hot); 8.74 ns (slow_cold) |
+| `navy_slice_macro.toml` | 0 errors, match, LEF accepted | 4078 fF | macro_settle_fast, 5 us max | 3.31 us (slow_cold); 0.018 us to 0.020 us more than with the four blocks extracted apart |
 
 The planted layout faults `pair_group_wrong_input` (an N-side finger
 group of the input pair drawn with the P side's gate and drain) and `string_unit_wrong_leg` (a bottom-leg unit
