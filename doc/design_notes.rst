@@ -803,8 +803,9 @@ fast_hot records.
    left 110.8 mV, because OUT1 falls only 0.13 V to 0.18 V in these
    records and never reaches it.
 2. A clamp four times as strong (2/0.5) and so shallower: 105.8 mV.
-3. The Rz replica at W = 3 um (148 mV) and at W = 0.75 um (72 mV at tt,
-   but with less phase margin in the fast range).
+3. The Rz replica at W = 3 um (148 mV) and at W = 0.75 um (72 mV at tt).
+   The narrower replica was not pursued once the larger Cc of attempt 6
+   met the row at every corner.
 4. A feedback string of MIM units in the ratio 2 : 3 to add a zero in
    the feedback factor. ``beta_flat`` rose to 40 % against 25 %, so the
    change was reverted.
@@ -849,9 +850,10 @@ most of it the driver units' channel charge on OUT1. Each switched driver
 unit now has a one-finger dummy of 0.875/0.5 beside it, its gate on OUT1
 and its channel on the group's complementary enable (ENMB or ENFB), so the
 unit's channel and the dummy's trade charge at the edge (schematic commit
-c60d31a, drawn at commit 8a65f0d). The output stage's share fell to
--23.5 mV and +15.6 mV, and ``toggle_excursion`` to 95.5 mV at tt
-(87.8 mV on the schematic).
+c60d31a, drawn at commit 8a65f0d). In the same kind of split the output
+stage's share fell to -23.5 mV and +15.6 mV, and ``toggle_excursion`` to
+95.5 mV at tt (87.8 mV on the schematic). Section 10.5 gives the split of
+the final design, which moves the output stage's source switches too.
 
 10.5 Share of each path
 -----------------------
