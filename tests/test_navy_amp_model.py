@@ -42,19 +42,26 @@ echo "out = $&v(out)"
 """
 
 
-@pytest.fixture(scope="module")
-def outputs(tmp_path_factory):
+def simulate(tmp_path_factory, name, deck, **fields):
+    """Compile the model into a fresh folder, run the deck there and return
+    ngspice's output."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
-    folder = tmp_path_factory.mktemp("navy_amp")
+    folder = tmp_path_factory.mktemp(name)
     osdi = folder / "navy_amp.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "navy_amp.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    (folder / "run.sp").write_text(DECK.format(osdi=osdi))
+    (folder / "run.sp").write_text(deck.format(osdi=osdi, **fields))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    values = [float(value) for value in re.findall(r"^out = (\S+)", result.stdout, re.MULTILINE)]
-    assert len(values) == 3, result.stdout
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def outputs(tmp_path_factory):
+    stdout = simulate(tmp_path_factory, "navy_amp", DECK)
+    values = [float(value) for value in re.findall(r"^out = (\S+)", stdout, re.MULTILINE)]
+    assert len(values) == 3, stdout
     return values
 
 
@@ -123,18 +130,10 @@ meas tran mirror find mirrored at=1.5u
 
 @pytest.fixture(scope="module")
 def charge(tmp_path_factory):
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not installed"
-    folder = tmp_path_factory.mktemp("navy_amp_charge")
-    osdi = folder / "navy_amp.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "navy_amp.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
-    (folder / "run.sp").write_text(CHARGE_DECK.format(osdi=osdi, open=OPEN))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
+    stdout = simulate(tmp_path_factory, "navy_amp_charge", CHARGE_DECK, open=OPEN)
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", stdout, re.MULTILINE))
     names = ("early", "on", "off", "kick", "mirror")
-    assert all(name in values for name in names), result.stdout
+    assert all(name in values for name in names), stdout
     return {name: float(values[name]) for name in names}
 
 
