@@ -69,8 +69,12 @@ signoff: layout views model
 # datasheet curves; needs matplotlib, which CI does not install
 PLOTTED := model loop_fast loop_mid loop_slow noise_slow toggle_ranges step_fast
 
+# A bench with a missed row still leaves its record; a record that is
+# missing stops plots.py.
 plots: layout model
-	for bench in $(PLOTTED); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	for bench in $(PLOTTED); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || echo "plots: $$bench exited with a missed or unmeasured row"; \
+	done
 	$(PYTHON) scripts/plots.py
 
 # ----------------------------------------------------------------------------
