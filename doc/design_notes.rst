@@ -436,6 +436,12 @@ transistors', and at slow_cold the gain-of-2 record does not predict the
 transistors' 82 mV on that change (the fit leaves 0.31 of its residual).
 The row stays in ``signoff/pending`` with its figure.
 
+The charge fit is also poorly conditioned. The clean-clone CI run of
+commit 131857b, whose venv installs numpy 2.5.5, gives 26.5 % at tt and
+34.3 % at slow_cold, and ``signoff sim`` of the same commit under the
+machine's Python with numpy 2.4.6 gives 30.7 % at tt, while every other
+model row of the two runs agrees to five digits.
+
 3.9 Medium range after the second stage was sliced (model_mid, open)
 --------------------------------------------------------------------
 
