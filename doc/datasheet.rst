@@ -311,6 +311,11 @@ without the string. ``make model`` compiles it with OpenVAF into
   first-order lag tau1 (the folding nodes) into node X, half of it directly
   and half behind the mirror's pole tmir; X holds R1 and C1 to ground and
   Cc in series with Rz to OUT;
+- Rz is a triode NMOS whose gate sits one replica Vgs above OUT1's rest,
+  so its conductance follows the channel charge q = ln(1 + e^(v/2)) as
+  g ~ q (1 - e^-q) (EKV), with the channel's inversion level at rest taken
+  from the driver's fitted gm/Id. It grows about sevenfold while OUT1
+  falls in a rising step;
 - X is held between X_low (fitted, down to -0.3 V) and VDD - 0.3 V by
   smooth clamps;
 - the driver sinks Isrc softplus((V(X) - Vt)/Vk) / softplus((X0 - Vt)/Vk),
@@ -319,7 +324,9 @@ without the string. ``make model`` compiles it with OpenVAF into
 - Ro (referred to 0.6 V) and Co at OUT, C_in from each input to ground,
   and between the inputs C_diff plus C_lag behind a first-order high-pass
   of time constant t_lag (the pair's gate-source capacitance, bootstrapped
-  by TAIL only below TAIL's corner);
+  by TAIL only below TAIL's corner). C_lag may be negative where the gates
+  sit behind the chopper's switches, and C_diff + C_lag stays at or above
+  zero, so the model stays passive;
 - an input offset for each range, added to V(INP) - V(INN) at the first
   stage, vos s + vres, where s is +1 with CHOP low and -1 with CHOP high
   (a tanh of V(CHOP) against half the supply), so that vos flips with
@@ -329,9 +336,10 @@ without the string. ``make model`` compiles it with OpenVAF into
   time constant trange and weigh the slow, medium and fast value of every
   parameter, so one instance runs every range change;
 - switching charge: each enable group (slices 1 to 3, slices 4 to 7) has
-  a state that follows its enable with the group's delay tq, and while it
-  moves it carries the charge qx into X and qout into OUT, each with its
-  own value for the group switching on and off.
+  a state that follows its enable through two lags of the group's delay
+  tq, and while it moves it carries the charge qx into X, qout into OUT
+  and qmir onto the mirror's gate, each with its own value for the group
+  switching on and off.
 
 The ``model`` bench of the sign-off fits the model at each corner to the
 transistors at navy_amp's terminals: open-loop gain and output impedance
@@ -368,9 +376,10 @@ part that stays is the systematic offset of the corner, 25 uV to 281 uV in
 magnitude.
 
 Through a range change the model carries the switching charge of each
-enable group, fitted to its own record. In the bench's toggle record,
-OUT moves after FAST rises and after it falls by the amounts in the table
-below, on the model and on the transistors, from the same run.
+enable group, fitted to its own record. In the bench's toggle record (a
+gain of 4, MID high before FAST rises, both falling together), OUT moves
+after FAST rises and after it falls by the amounts in the table below, on
+the model and on the transistors, from the same run.
 
 =========  ====================  ====================  ===============
 corner     model, rise and fall  transistors           model_toggle
@@ -400,50 +409,54 @@ the noiseless sensor level.
 
 The main figures are summarised in the table below; the full results
 follow it. They come from ``make burst-fast``, ``make burst-slow``,
-``make burst-toggle`` and ``make burst-chop`` at tt, run at commit 8e7537d
+``make burst-toggle`` and ``make burst-chop`` at tt, run at commit 131857b
 on the model fitted to the design with every block extracted. The string
 in the model records is its extraction too.
 
 ================  =================  ============================  ================================
 record            error rms, worst   sample noise, estimate        other
 ================  =================  ============================  ================================
-burst-fast        0.455, 1.503 mV    0.312, 0.314 mV               gain error -0.157 %
-burst-slow        0.414, 1.338 mV    0.337, 0.337 mV               gain error -0.167 %
-burst-toggle      0.451, 1.287 mV    0.316, 0.314 mV (fast part)   no sample lost after FAST rises
-excerpt (20)      0.541, 0.973 mV    on extracted transistors      0.084 mV largest difference
-toggle excerpt    samples 496-515    on extracted transistors      no sample lost, 0.00002 mV worst
-burst-chop        see below          0.084 mV at the input         pair averages of 500 pairs
+burst-fast        0.449, 1.446 mV    0.275, 0.275 mV               gain error -0.156 %
+burst-slow        0.418, 1.431 mV    0.297, 0.294 mV               gain error -0.166 %
+burst-toggle      0.444, 1.249 mV    0.275, 0.272 mV (fast part)   no sample lost after FAST rises
+excerpt (20)      0.533, 0.920 mV    on extracted transistors      0.058 mV largest difference
+toggle excerpt    samples 496-515    on extracted transistors      no sample lost, 0.0042 mV worst
+burst-chop        see below          0.074 mV at the input         pair averages of 500 pairs
 ================  =================  ============================  ================================
 
 In burst-toggle the clock changes from 80 us to 10 us at sample 500, and a
 sample counts as lost while it differs by more than 0.5 mV from a record of
 the same input and noise with FAST held high. The model's own record loses
-no sample, but the model does not follow the transistors through a range
-change (section 8), so ``make burst-toggle`` also runs samples 496 to 515
-on the four extracted blocks, once with the toggle and once with FAST high
-from the excerpt's start, with the same input and noise. The transistors
-lose no sample either: the first fast sample, read 9 us after FAST rises,
-differs from the reference by less than 0.00002 mV, and so does every
-later one. The sampled noise is about 0.31 mV rms in the fast range and
-0.34 mV in the slow range, because the closed-loop transfer to HOLD falls
-only as the gain-bandwidth over frequency and noise up to about 20 MHz
-reaches the sample. The PWL source carries the amplifier's noise only; the
-whole .noise at HOLD, with the string, the sensor and reference resistors
-and the sampler switch, is 0.615 mV (fast) and 0.576 mV (slow) on the
-model.
+no sample. It carries the switching charge of each enable group, and in
+the fit's toggle record (gain of 4, MID high before FAST rises, both
+falling together) its OUT moves by 53.8 mV after FAST rises and 38.5 mV
+after it falls, where the transistors' OUT moves by 41.2 mV and 46.0 mV.
+Because ``model_toggle`` is open (section 8), ``make burst-toggle`` also
+runs samples 496 to 515 on the four extracted blocks, once with the
+toggle and once with FAST high from the excerpt's start, with the same
+input and noise. The transistors lose no sample either. The first fast
+sample, read 9 us after FAST rises, differs from the reference by
+0.0024 mV, and no later one by more than 0.0042 mV. The sampled noise is
+about 0.27 mV rms in the fast range and 0.30 mV in the slow range, because
+the closed-loop transfer to HOLD falls only as the gain-bandwidth over
+frequency and noise up to about 20 MHz reaches the sample. The PWL source
+carries the amplifier's noise only. The whole .noise at HOLD, with the
+string, the sensor and reference resistors and the sampler switch, is
+0.581 mV (fast) and 0.502 mV (slow) on the model.
 
 burst-chop runs the slow range with CHOP flipped between conversions, each
 input level held for a pair of samples, the first with CHOP low. Its model
 carries the offset of the worst of the offset bench's 30 samples at tt on
-the extracted blocks (sample 25: -3.18 mV with CHOP low, +3.47 mV with
-CHOP high), split into the part that CHOP flips (-3.32 mV) and the part
-that it keeps (+0.15 mV). Referred to the input, the single samples err
-with a standard deviation of 3.32 mV (3.77 mV worst), the offset of each
-state, and the pair averages with 0.083 mV about a mean of 0.151 mV
-(0.356 mV worst), the kept part with the noise. The model's noise source sits in series with
-the sensor, so CHOP does not flip its 1/f part, which the chopped
-transistors would cancel, and the model flips its offset without the
-switches' charge. The error histogram of burst-fast is given below.
+the extracted blocks (sample 30: -2.61 mV with CHOP low, +2.79 mV with
+CHOP high), split into the part that CHOP flips (-2.70 mV) and the part
+that it keeps (+0.09 mV). Referred to the input, the single samples err
+with a standard deviation of 2.70 mV (3.08 mV worst), the offset of each
+state, and the pair averages with 0.077 mV about a mean of 0.103 mV
+(0.289 mV worst), the kept part with the noise. The model's noise source
+sits in series with the sensor, so CHOP does not flip its 1/f part, which
+the chopped transistors would cancel, and the model flips its offset
+without the switches' charge. The error histogram of burst-fast is given
+below.
 
 .. image:: img/burst_hist.png
 
