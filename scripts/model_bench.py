@@ -421,8 +421,9 @@ def miller_capacitor(bench):
 # Fit
 # ----------------------------------------------------------------------------
 
-def fit(bench, temperature, vdd):
-    """Parameters of every range from the transistor records."""
+def fit(bench, knee, vdd):
+    """Parameters of every range from the transistor records, with the
+    driver's nominal knee width."""
     cc = miller_capacitor(bench)
     records = bench.run_all(open_loop_jobs("transistors") + [toggle_job("transistors"), offset_job("transistors")]
                             + step_jobs("transistors") + [charge_job("transistors/charge")])
@@ -453,7 +454,6 @@ def fit(bench, temperature, vdd):
     unsliced = low - (high - low) / 7
 
     targets = {}
-    knee = KNEE_N * model_fit.thermal_voltage(temperature)
     for speed in RANGES:
         record = read_open_loop(records[f"transistors/open_loop_{speed}"][0])
         small, error_db = model_fit.fit_small_signal(record["frequency"], record["gain"],
@@ -484,7 +484,7 @@ def fit(bench, temperature, vdd):
         _set_knee(params, speed, knee)
 
     steps = {speed: read_step(records[f"transistors/step_{speed}"][0], speed) for speed in RANGES}
-    return params, targets, steps, charge, excursions, report, knee
+    return params, targets, steps, charge, excursions, report
 
 
 def _set_knee(params, speed, knee):
@@ -615,7 +615,8 @@ def main():
 
     try:
         bench = Bench(folder, header, netlist, jobs=int(os.environ.get("MODEL_JOBS", "2")))
-        params, targets, steps, charge, transistor_excursions, report, knee = fit(bench, temperature, vdd)
+        knee = KNEE_N * model_fit.thermal_voltage(temperature)
+        params, targets, steps, charge, transistor_excursions, report = fit(bench, knee, vdd)
         params = calibrate(bench, params, targets, knee)
         params, report["charge_fit_residual"] = fit_charge(bench, params, charge)
 
