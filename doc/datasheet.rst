@@ -68,8 +68,11 @@ CHOP  input      CMOS, changed between conversions  0 selects the straight state
 ====  =========  =================================  ==============================================
 
 Both range pins low select the slow range (1 slice). The range pins may
-change at any time, and the output settles within 0.5 mV in 10 us or less
-after any change (section 4).
+change at any time, and the output settles within 0.5 mV of its final value
+within the specification's 100 us after any change (section 4). A change
+into the slow range settles later with OUT near the bottom of its range
+than in the toggle records of section 6, and on some mismatch samples at
+the slow corners it takes longer than 10 us.
 
 2.1 Chop mode
 -------------
@@ -205,9 +208,10 @@ slow_hot   -91.7 / +64.4 mV     -31.6 / +47.0 mV
 fast_hot   -129.1 / +67.7 mV    -31.0 / +61.9 mV
 =========  ===================  ===================
 
-OUT settles within 0.5 mV in 3.0 us after FAST rises and in 7.6 us after
-it falls at worst (slow_cold), and the six changes between the ranges
-settle in 7.6 us or less at every corner (``toggle_ranges`` in section 4).
+With OUT at 0.85 V on a nominal die, OUT settles within 0.5 mV in 3.0 us
+after FAST rises and in 7.6 us after it falls at worst (slow_cold), and the
+six changes between the ranges settle in 7.6 us or less at every corner
+(``toggle_ranges`` in section 4).
 OUT through the six changes of ``toggle_ranges`` at tt is given below.
 
 .. image:: img/ranges.png

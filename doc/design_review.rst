@@ -470,3 +470,9 @@ and R13 of the earlier reviews, which it closes. Two rows stay open, and
        driver row.
      - ``pm_fast`` and ``pm_slow`` on the extracted core, LVS of
        ``ota_core``, ``toggle_excursion``
+   * - R25
+     - Changes into the slow range settle later with OUT low, and some
+       slow-corner mismatch samples pass 10 us.
+     - minor
+     - Datasheet states the records' conditions; circuit unchanged.
+     - none: toggle records hold OUT 0.85 V, nominal die.

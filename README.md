@@ -123,9 +123,9 @@ The function rows take the worst of the three ranges, sampled one after
 the other from power-up (slow, then medium, then fast). Every row of the
 specification is met, the offset stretch row included. The larger Miller
 capacitor raised every phase margin, and the change from the fast to the
-slow range now settles in 7.6 us instead of 9.8 us. The MOS capacitance on
-the bias lines doubles the time that the lines need to come up, so the
-supply-ramp rows read 20.4 us and 26.0 us against their 100 us.
+slow range at OUT 0.85 V now settles in 7.6 us instead of 9.8 us. The MOS
+capacitance on the bias lines doubles the time that the lines need to come
+up, so the supply-ramp rows read 20.4 us and 26.0 us against their 100 us.
 
 The offset row takes the worse of the two CHOP states on every sample,
 the offset that the IP delivers. The chip averages each pair of samples
@@ -160,7 +160,7 @@ figure instead of settling at REF.
 | model_mid (model.error_mid_pct) | 15 % max | 25.7 %, missed | fast_hot | 5.12 % |
 | toggle_up_quick (toggle.up_us) | 5 us max | 2.99 us | slow_cold | 3.52 us |
 | toggle_up_held (toggle.up_held) | 0.9 min | 4.03 | fast_hot | 4.04 |
-| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 7.59 us (fast to slow) | slow_cold | 9.77 us |
+| toggle_ranges (toggle_ranges.worst_us) | 10 us max | 7.59 us (fast to slow, OUT 0.85 V) | slow_cold | 9.77 us |
 | toggle_ranges_level | 20 mV max | 0.84 mV | slow_cold | 0.95 mV |
 | toggle_ranges_supply | 1 min | 1.66 | slow_cold | 1.66 |
 | tail_headroom (gain_fast.tail_vsd) | 0.15 V min | 0.257 V | slow_cold | 0.257 V |
