@@ -471,7 +471,7 @@ and R13 of the earlier reviews, which it closes. Two rows stay open, and
      - ``pm_fast`` and ``pm_slow`` on the extracted core, LVS of
        ``ota_core``, ``toggle_excursion``
    * - R25
-     - Changes into the slow range settle later with OUT low, and some
+     - The change from fast to slow settles later with OUT low, and some
        slow-corner mismatch samples pass 10 us.
      - minor
      - Datasheet states the records' conditions; circuit unchanged.
